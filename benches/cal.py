@@ -1,0 +1,48 @@
+"""Calibration bench: characterise, search on the model, hold the code on the transistors"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import calib  # noqa: E402
+
+
+def main():
+    setting = calib.Setting()
+
+    # characterise the whole circuit and fit the model
+    coarse, fine, por = calib.characterise(setting)
+    model = calib.fit(fine)
+    model_path = setting.folder / "model.json"
+    model_path.write_text(model.to_json())
+
+    # search on the model through the RTL
+    found = calib.run_search(model_path, setting.folder / "search", setting.seed)
+    if not found["done"]:
+        raise calib.BenchError("the search never raised DONE")
+
+    # hold the found code on the transistors
+    calibrate, hold = calib.held(setting, found["gain"], found["phase"])
+    optimum_gain, optimum_phase = model.optimum()
+
+    calib.report("rejection_db", calib.db(hold["residue"]))
+    calib.report("rejection_mid_db", calib.db(coarse[-1]["residue"]))
+    calib.report("cal_time_ns", (por + found["cycles"] * calib.CLOCK_PERIOD) * 1e9)
+    calib.report("model_rejection_db", model.rejection_db(found["gain"], found["phase"], hold=True))
+    calib.report("alpha_deg", model.alpha_deg)
+    calib.report("gain_opt_code", optimum_gain)
+    calib.report("phase_opt_code", optimum_phase)
+    calib.report("gain_code", found["gain"])
+    calib.report("phase_code", found["phase"])
+    calib.report("shift_pct", 100 * abs(hold["residue"] - calibrate["residue"]))
+    calib.report("por_ns", por * 1e9)
+    calib.report("carrier_mv", hold["carrier_v"] * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (calib.BenchError, calib.SearchError, ValueError, OSError) as error:
+        print(f"cal bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+"""Settling of every bias after enable and after a supply ramp"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import tones  # noqa: E402
+
+BIASES = ["v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.idet)", "v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(lop)", "v(lon)"]
+EN_TIME = 20e-9
+RAMP_END = 1e-6
+FINAL = 20e-9
+TOLERANCE = 0.01
+
+
+def settle_time(time, values, origin):
+    """Time from origin after which the value stays within 1 % of its final level."""
+    final = np.mean(values[time >= time[-1] - FINAL])
+    outside = np.nonzero((np.abs(values - final) > TOLERANCE * abs(final)) & (time >= origin))[0]
+    if not len(outside):
+        return 0.0
+    if outside[-1] == len(time) - 1 or time[outside[-1]] > time[-1] - FINAL:
+        raise ValueError(f"still moving at the end of the run (final {final:.4g})")
+    return time[outside[-1] + 1] - origin
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd_det = float(os.environ["SIGNOFF_VDD_DET"])
+    for label, origin in (("enable", EN_TIME), ("ramp", RAMP_END)):
+        waves = tones.read_wrdata(folder / f"{label}.txt")
+        worst, which = 0.0, ""
+        for name in BIASES:
+            try:
+                settled = settle_time(waves.time, waves.signal(name), origin)
+            except ValueError as error:
+                raise ValueError(f"{label}: {name} {error}") from None
+            print(f"{label}_{name[2:-1].replace('xdut.', '')}_ns = {settled * 1e9:.4g}")
+            if settled >= worst:
+                worst, which = settled, name
+        por = waves.signal("v(por_n)")
+        high = np.nonzero((por > vdd_det / 2) & (waves.time >= (EN_TIME if label == "enable" else 0)))[0]
+        if not len(high):
+            raise ValueError(f"{label}: POR_N never rose")
+        print(f"{label}_por_ns = {(waves.time[high[0]] - (EN_TIME if label == 'enable' else RAMP_END)) * 1e9:.4g}")
+        print(f"settle_ns = {worst * 1e9:.4g}")
+        print(f"{label}: slowest is {which}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError, KeyError) as error:
+        print(f"startup post failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reading and arithmetic. Each finding below was checked
+against the plan, and the plan was fixed without easing a requirement. A second reading of the plan added the
+cases R2.1 to R2.4. "Built" says whether the test or run that covers a case exists in this tree; an open case
+also stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 20 5
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - built
+   * - DR1
+     - A binary search on both axes at once, with the detector axes 20 degrees off the trim directions, keeps a
+       wrong gain MSB and cannot cross back (27.7 dB); the phase bank's own amplitude change tilts the axes further.
+     - breaks rejection
+     - Redundant signed-step search from mid code on both axes; the model carries the axis angle and the bank tilt.
+     - Logic bench around the model (grid of optima, alpha 0 to 30 degrees, tilt 0 and 30 degrees); ``cal`` prints
+       ``alpha_deg``.
+     - yes
+   * - DR2
+     - One preamp stage and a small StrongARM leave 2.9 % of the 2f as offset against a 1.05 % allowance.
+     - breaks rejection
+     - Two preamp stages with a large PMOS input pair ahead of the StrongARM.
+     - Detector bench with a shorted input over 5 seeds at sf_cold and fs_hot.
+     - no
+   * - DR3
+     - A limiter duty error turns the 2f into DC (pi times the duty error); 3 sigma of an unservoed limiter is 7.5 %.
+     - breaks rejection
+     - Duty-cycle servo on each limiter; a 2f-to-DC term in the model's detector.
+     - Detector bench with a pure 2f at eight phases over corners and seeds.
+     - no
+   * - DR4
+     - A gain range of 20 % is used up by the NMOS/PMOS drift over temperature, skew, replica mismatch and the
+       phase bank's amplitude change; the code clamps at ff_cold.
+     - breaks rejection
+     - 8-bit gain ladder with at least 45 % range and replicas matched to MN and MP.
+     - ``cal`` prints the unclamped optimum of each axis (``gain_opt_code``, ``phase_opt_code``) at every corner
+       and seed.
+     - yes
+   * - DR5
+     - 5 mA of detector current in a shared return shifts the MN-MP bias between calibrate and hold; nothing
+       measured the shift and the model had no term for it.
+     - hides breaks of rejection
+     - Detector and logic on their own supply VDDD/VSSD; the cal bench holds the found code in calibrate mode, then
+       drops DET_EN in the same run; the model carries the shift vector.
+     - ``cal`` prints ``shift_pct``; a planted model fault that drops the shift vector must fail the agreement row.
+     - shift yes, fault no
+   * - DR6
+     - The noise and gain budgets were set against the typical carrier, so 105 C misses the noise limit.
+     - breaks noise at the hot corners
+     - A 28 mV carrier floor and 20 nV/sqrt(Hz) at 105 C.
+     - ``noise`` and ``sweep`` at ss_hot and fs_hot, with that corner's carrier.
+     - yes
+   * - DR7
+     - Calibration started on an EN edge never starts when EN is high through a supply ramp.
+     - breaks function
+     - Start on the level (EN high, DONE low); clear every state flop on EN low and on POR_N; synchronise the release.
+     - Icarus reset test with EN high from time zero; ``startup`` and ``powerup`` with a 1 us supply ramp and EN high.
+     - yes
+   * - DR8
+     - 25 cal samples of five transients each and five power-up runs leave no margin to the CI aim.
+     - eats the CI aim
+     - Few transients a sample with the codes stepped inside each; a CPU budget a bench.
+     - CPU time of one tt cal sample and one powerup run, recorded with the run.
+     - yes
+   * - DR9
+     - 50 dB of ripple rejection leaves four times the ripple claimed at the decision instant.
+     - minor
+     - Ripple entered in the error budget; baseband poles that settle a fine step in one cycle; two cycles a step.
+     - The detector bench prints the ripple at the sampling edge.
+     - no
+   * - DR10
+     - A truncating search leaves a whole step, not the half step budgeted.
+     - minor
+     - One step on both axes in the budget.
+     - Logic bench around the model.
+     - yes
+   * - R2.1
+     - With a -45 % gain error and 150 mrad of phase error at alpha 20 degrees, Q reads the wrong sign on the
+       first phase step, and the remaining phase steps cannot undo it (24 dB).
+     - breaks rejection
+     - Gain takes its first two steps alone; the phase steps are spaced with more redundancy.
+     - Logic bench over the whole trim range at the worst alpha and bank tilt.
+     - yes
+   * - R2.2
+     - With EN tied high and the VCO still starting, the search reads offsets alone, clamps both codes and holds
+       them.
+     - breaks function in that sequence
+     - The datasheet requires a settled input tone before calibration starts, and allows EN tied high only with the
+       tone present before the supply ramp.
+     - ``powerup`` runs with the tone present from time zero; the datasheet rule is not written yet.
+     - no
+   * - R2.3
+     - The held code loses rejection as temperature moves away from the calibration point.
+     - loses rejection in use
+     - Give the allowed temperature change in the datasheet and tell the user to cycle EN beyond it.
+     - A held-code run with the temperature moved from the calibration point.
+     - no
+   * - R2.4
+     - The calibration time left out the bias start-up ahead of POR_N, so the 1 us row could pass while enable to
+       DONE exceeded it.
+     - breaks cal_time
+     - ``cal_time_ns`` adds the time from EN to POR_N measured on the transistors to the cycles of the search.
+     - ``cal`` measures POR_N in its characterisation transient; ``startup`` prints ``enable_por_ns``.
+     - yes

@@ -1,0 +1,202 @@
+"""Residue and detector model of the doubler"""
+
+import json
+import math
+
+import numpy as np
+
+GAIN_MID = 128
+PHASE_MID = 64
+GAIN_TOP = 255
+PHASE_TOP = 127
+WINDOW_KEYS = ("gain", "phase", "hold", "residue", "det_i", "det_q")
+MIN_CALIBRATE_WINDOWS = 5
+
+
+def _complex(value, what):
+    if isinstance(value, (list, tuple)) and len(value) == 2:
+        value = complex(float(value[0]), float(value[1]))
+    if isinstance(value, bool) or not isinstance(value, (int, float, complex, np.number)):
+        raise ValueError(f"{what} is not a complex number: {value!r}")
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise ValueError(f"{what} is not finite: {value!r}")
+    return value
+
+
+def _real(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ValueError(f"{what} is not a real number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {value!r}")
+    return value
+
+
+def _wrap_deg(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+class Doubler:
+    """Residue r(g, p, hold) = r0 + kg*(g - 128) + kp*(p - 64) + hold*s.
+
+    r is the fundamental phasor at LOP-LON over the 2f amplitude there.  In
+    calibrate mode each detector axis reads d = a*Re(r) + b*Im(r) + o, and its
+    comparator decides d > 0.
+    """
+
+    def __init__(self, r0, kg, kp, s, det_i, det_q):
+        self.r0 = _complex(r0, "r0")
+        self.kg = _complex(kg, "kg")
+        self.kp = _complex(kp, "kp")
+        self.s = _complex(s, "s")
+        self.det_i = tuple(_real(x, "det_i") for x in det_i)
+        self.det_q = tuple(_real(x, "det_q") for x in det_q)
+        if len(self.det_i) != 3 or len(self.det_q) != 3:
+            raise ValueError("each detector axis needs (a, b, o)")
+        if abs(self.kg) == 0 or abs(self.kp) == 0:
+            raise ValueError("a trim sensitivity is zero")
+
+    # Fit from measured windows
+    @classmethod
+    def fit(cls, windows):
+        if not isinstance(windows, (list, tuple)):
+            raise ValueError("windows must be a list of dicts")
+        rows = []
+        for number, window in enumerate(windows):
+            if not isinstance(window, dict):
+                raise ValueError(f"window {number} is not a dict")
+            missing = [key for key in WINDOW_KEYS if key not in window]
+            if missing:
+                raise ValueError(f"window {number} lacks {', '.join(missing)}")
+            hold = window["hold"]
+            if isinstance(hold, bool) or hold not in (0, 1):
+                raise ValueError(f"window {number}: hold must be 0 or 1, not {hold!r}")
+            row = {
+                "gain": _real(window["gain"], f"window {number} gain"),
+                "phase": _real(window["phase"], f"window {number} phase"),
+                "hold": int(hold),
+                "residue": _complex(window["residue"], f"window {number} residue"),
+            }
+            if row["hold"] == 0:
+                row["det_i"] = _real(window["det_i"], f"window {number} det_i")
+                row["det_q"] = _real(window["det_q"], f"window {number} det_q")
+            rows.append(row)
+
+        calibrate = [row for row in rows if row["hold"] == 0]
+        held = [row for row in rows if row["hold"] == 1]
+        codes = {(row["gain"], row["phase"]) for row in calibrate}
+        if len(codes) < MIN_CALIBRATE_WINDOWS:
+            raise ValueError(f"need calibrate windows at {MIN_CALIBRATE_WINDOWS} distinct codes, "
+                             f"got {len(codes)}")
+        if not held:
+            raise ValueError("need at least one hold window")
+
+        # Solve the residue plane
+        design = np.array([[1.0, row["gain"] - GAIN_MID, row["phase"] - PHASE_MID, row["hold"]]
+                           for row in rows], dtype=complex)
+        residue = np.array([row["residue"] for row in rows])
+        if np.linalg.matrix_rank(design.real) < 4:
+            raise ValueError("the windows do not span gain, phase and hold")
+        r0, kg, kp, s = np.linalg.lstsq(design, residue, rcond=None)[0]
+
+        # Solve each detector axis against the measured residue
+        measured = np.array([row["residue"] for row in calibrate])
+        basis = np.column_stack([measured.real, measured.imag, np.ones(len(calibrate))])
+        if np.linalg.matrix_rank(basis) < 3:
+            raise ValueError("the calibrate residues do not span the plane")
+        det_i = np.linalg.lstsq(basis, np.array([row["det_i"] for row in calibrate]), rcond=None)[0]
+        det_q = np.linalg.lstsq(basis, np.array([row["det_q"] for row in calibrate]), rcond=None)[0]
+        return cls(r0, kg, kp, s, det_i, det_q)
+
+    # Save and load
+    def to_json(self):
+        def pair(value):
+            return [value.real, value.imag]
+
+        return json.dumps({
+            "r0": pair(self.r0),
+            "kg": pair(self.kg),
+            "kp": pair(self.kp),
+            "s": pair(self.s),
+            "det_i": list(self.det_i),
+            "det_q": list(self.det_q),
+        }, indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+        except (TypeError, json.JSONDecodeError) as error:
+            raise ValueError(f"model is not JSON: {error}") from None
+        if not isinstance(data, dict):
+            raise ValueError("model JSON is not an object")
+        missing = [key for key in ("r0", "kg", "kp", "s", "det_i", "det_q") if key not in data]
+        if missing:
+            raise ValueError(f"model JSON lacks {', '.join(missing)}")
+        for key in ("det_i", "det_q"):
+            if not isinstance(data[key], list) or len(data[key]) != 3:
+                raise ValueError(f"model JSON {key} must be [a, b, o]")
+        return cls(data["r0"], data["kg"], data["kp"], data["s"], data["det_i"], data["det_q"])
+
+    @classmethod
+    def load(cls, path):
+        with open(path, encoding="utf-8") as handle:
+            return cls.from_json(handle.read())
+
+    # Residue and rejection
+    def residue(self, gain, phase, hold):
+        return (self.r0 + self.kg * (np.asarray(gain) - GAIN_MID)
+                + self.kp * (np.asarray(phase) - PHASE_MID) + np.asarray(hold) * self.s)
+
+    def rejection_db(self, gain, phase, hold=True):
+        return -20.0 * np.log10(np.abs(self.residue(gain, phase, 1 if hold else 0)))
+
+    def detector(self, gain, phase):
+        residue = self.residue(gain, phase, 0)
+        a_i, b_i, o_i = self.det_i
+        a_q, b_q, o_q = self.det_q
+        return (a_i * residue.real + b_i * residue.imag + o_i,
+                a_q * residue.real + b_q * residue.imag + o_q)
+
+    def decisions(self, gain, phase):
+        d_i, d_q = self.detector(gain, phase)
+        return bool(d_i > 0), bool(d_q > 0)
+
+    # Unclamped codes where the held residue is zero
+    def optimum(self):
+        target = -(self.r0 + self.s)
+        matrix = np.array([[self.kg.real, self.kp.real], [self.kg.imag, self.kp.imag]])
+        if abs(np.linalg.det(matrix)) < 1e-12 * abs(self.kg) * abs(self.kp):
+            raise ValueError("gain and phase trims are parallel, no optimum")
+        x, y = np.linalg.solve(matrix, [target.real, target.imag])
+        return GAIN_MID + float(x), PHASE_MID + float(y)
+
+    # Detector axes in the residue plane
+    def axis(self, which):
+        a, b, o = self.det_i if which == "i" else self.det_q
+        gain = math.hypot(a, b)
+        return {
+            "gain": gain,
+            "angle_deg": math.degrees(math.atan2(b, a)),
+            "offset_pct": -100.0 * o / gain if gain else math.inf,
+        }
+
+    @property
+    def alpha_deg(self):
+        """Angle of the I axis from the gain trim direction."""
+        return _wrap_deg(self.axis("i")["angle_deg"] - math.degrees(np.angle(self.kg)))
+
+    @property
+    def alpha_q_deg(self):
+        """Angle of the Q axis from the phase trim direction."""
+        return _wrap_deg(self.axis("q")["angle_deg"] - math.degrees(np.angle(self.kp)))
+
+    @property
+    def tilt_deg(self):
+        """Departure of the phase trim direction from square to the gain trim."""
+        return _wrap_deg(math.degrees(np.angle(self.kp) - np.angle(self.kg)) - 90.0)
+
+    @property
+    def shift_pct(self):
+        return 100.0 * abs(self.s)

@@ -1,0 +1,135 @@
+"""Tests of the doubler model fit"""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from model.doubler import Doubler
+
+TRUE = {
+    "r0": 0.05 - 0.03j,
+    "kg": 0.0036 * cmath.exp(1j * math.radians(5)),
+    "kp": 0.0044j * cmath.exp(1j * math.radians(30)),
+    "s": 0.002 + 0.003j,
+    "det_i": (9.0, 3.0, 0.012),
+    "det_q": (-2.0, 8.0, -0.02),
+}
+
+
+def synthetic_windows(model, codes, held_codes, noise=0.0, seed=1):
+    rng = np.random.default_rng(seed)
+    windows = []
+    for gain, phase in codes:
+        residue = complex(model.residue(gain, phase, 0)) + noise * complex(*rng.normal(size=2))
+        d_i, d_q = model.detector(gain, phase)
+        windows.append({"gain": gain, "phase": phase, "hold": 0, "residue": residue,
+                        "det_i": float(d_i), "det_q": float(d_q)})
+    for gain, phase in held_codes:
+        windows.append({"gain": gain, "phase": phase, "hold": 1,
+                        "residue": complex(model.residue(gain, phase, 1)), "det_i": None, "det_q": None})
+    return windows
+
+
+CODES = [(128, 64), (160, 64), (96, 64), (128, 80), (128, 48), (150, 70)]
+
+
+def test_fit_recovers_parameters():
+    model = Doubler(**TRUE)
+    fitted = Doubler.fit(synthetic_windows(model, CODES, [(140, 60)]))
+    for key in ("r0", "kg", "kp", "s"):
+        assert getattr(fitted, key) == pytest.approx(TRUE[key], abs=1e-12)
+    assert fitted.det_i == pytest.approx(TRUE["det_i"], abs=1e-9)
+    assert fitted.det_q == pytest.approx(TRUE["det_q"], abs=1e-9)
+
+
+def test_derived_figures():
+    model = Doubler(**TRUE)
+    assert model.alpha_deg == pytest.approx(math.degrees(math.atan2(3, 9)) - 5)
+    assert model.tilt_deg == pytest.approx(25.0)
+    assert model.shift_pct == pytest.approx(100 * abs(TRUE["s"]))
+    gain, phase = model.optimum()
+    assert abs(model.residue(gain, phase, 1)) < 1e-12
+    assert abs(model.residue(gain, phase, 0)) == pytest.approx(abs(TRUE["s"]))
+    assert model.rejection_db(gain + 10, phase) < model.rejection_db(gain + 1, phase)
+
+
+def test_decisions_point_toward_optimum():
+    model = Doubler(**TRUE)
+    gain, phase = model.optimum()
+    assert model.decisions(gain + 40, phase)[0] is True
+    assert model.decisions(gain - 40, phase)[0] is False
+    assert model.decisions(gain, phase + 30)[1] is True
+    assert model.decisions(gain, phase - 30)[1] is False
+
+
+def test_fit_with_noise_is_close():
+    model = Doubler(**TRUE)
+    fitted = Doubler.fit(synthetic_windows(model, CODES * 3, [(140, 60), (120, 70)], noise=1e-4))
+    gain, phase = model.optimum()
+    fitted_gain, fitted_phase = fitted.optimum()
+    assert fitted_gain == pytest.approx(gain, abs=0.5)
+    assert fitted_phase == pytest.approx(phase, abs=0.5)
+
+
+def test_json_round_trip():
+    model = Doubler(**TRUE)
+    again = Doubler.from_json(model.to_json())
+    assert again.optimum() == pytest.approx(model.optimum())
+    assert again.det_q == model.det_q
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"r0": [0, 0]}',
+                                  '{"r0": [0,0], "kg": [0,0], "kp": [0,1e-3], "s": [0,0], '
+                                  '"det_i": [1,0,0], "det_q": [0,1,0]}',
+                                  '{"r0": "x", "kg": [1,0], "kp": [0,1], "s": [0,0], '
+                                  '"det_i": [1,0,0], "det_q": [0,1,0]}'])
+def test_garbled_json(text):
+    with pytest.raises(ValueError):
+        Doubler.from_json(text)
+
+
+def test_too_few_calibrate_windows():
+    model = Doubler(**TRUE)
+    with pytest.raises(ValueError, match="5 distinct codes"):
+        Doubler.fit(synthetic_windows(model, CODES[:4], [(140, 60)]))
+
+
+def test_repeated_code_does_not_count():
+    model = Doubler(**TRUE)
+    with pytest.raises(ValueError, match="5 distinct codes"):
+        Doubler.fit(synthetic_windows(model, CODES[:4] + [CODES[0]], [(140, 60)]))
+
+
+def test_no_hold_window():
+    model = Doubler(**TRUE)
+    with pytest.raises(ValueError, match="hold window"):
+        Doubler.fit(synthetic_windows(model, CODES, []))
+
+
+def test_codes_on_one_line():
+    model = Doubler(**TRUE)
+    line = [(100 + 10 * k, 64) for k in range(6)]
+    with pytest.raises(ValueError, match="do not span"):
+        Doubler.fit(synthetic_windows(model, line, [(140, 64)]))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda windows: windows.append("window"),
+    lambda windows: windows[0].pop("residue"),
+    lambda windows: windows[1].update(det_i=None),
+    lambda windows: windows[2].update(hold=2),
+    lambda windows: windows[3].update(gain="high"),
+    lambda windows: windows[4].update(residue=float("nan")),
+])
+def test_garbled_windows(damage):
+    windows = synthetic_windows(Doubler(**TRUE), CODES, [(140, 60)])
+    damage(windows)
+    with pytest.raises(ValueError):
+        Doubler.fit(windows)
+
+
+def test_not_a_list():
+    with pytest.raises(ValueError, match="list"):
+        Doubler.fit("windows")
