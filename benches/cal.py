@@ -11,16 +11,8 @@ from benches import calib  # noqa: E402
 def main():
     setting = calib.Setting()
 
-    # characterise the whole circuit and fit the model
-    coarse, fine, por = calib.characterise(setting)
-    model = calib.fit(fine)
-    model_path = setting.folder / "model.json"
-    model_path.write_text(model.to_json())
-
-    # search on the model through the RTL
-    found = calib.run_search(model_path, setting.folder / "search", setting.seed)
-    if not found["done"]:
-        raise calib.BenchError("the search never raised DONE")
+    # characterise the whole circuit, fit the model and search on it through the RTL
+    coarse, por, model, found = calib.calibrate(setting)
 
     # hold the found code on the transistors
     calibrate, hold = calib.held(setting, found["gain"], found["phase"])

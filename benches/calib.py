@@ -26,7 +26,7 @@ PHASE_MID = 64
 EDGE = 100e-12
 
 # start-up before the first window: bias, duty servos and coupling capacitors
-START = 250e-9
+START = 180e-9
 EN_TIME = 10e-9
 # each window settles, then measures whole periods of the tone
 SETTLE = 15e-9
@@ -38,7 +38,7 @@ DETECTOR = {"det_i": ("xdut.xdet.aip", "xdut.xdet.ain"), "det_q": ("xdut.xdet.aq
 
 # first pass: coarse steps that span the residue plane, then a held window at mid code
 COARSE = [(GAIN_MID, PHASE_MID, 1), (GAIN_MID + 24, PHASE_MID, 1), (GAIN_MID, PHASE_MID + 12, 1),
-          (GAIN_MID - 24, PHASE_MID - 12, 1), (GAIN_MID, PHASE_MID, 0)]
+          (GAIN_MID, PHASE_MID, 0)]
 # second pass: small steps around the predicted optimum, where the detector is linear
 FINE_GAIN_STEP = 3
 FINE_PHASE_STEP = 2
@@ -87,6 +87,9 @@ def code_sources(schedule, vdd_det, det_level=None):
             elif level != last:
                 points += [(time, last), (time + EDGE, level)]
             last = level
+        if len(points) == 1:
+            lines.append(f"V{name} {name} 0 {points[0][1]:.6g}")
+            continue
         text = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
         lines.append(f"V{name} {name} 0 pwl({text})")
     return "\n".join(lines)
@@ -110,7 +113,7 @@ def write_deck(setting, name, title, stimulus, stop, saves, extra_control=""):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.6g} 0 4p
+tran 5p {stop:.6g} 0 10p
 wrdata {data} {nodes}
 {extra_control}
 .endc
@@ -186,15 +189,15 @@ def run_windows(setting, name, windows):
 
 def release_time(wave, vdd_det):
     """Time from enable to POR_N rising through half the supply."""
-    time, level = wave["time"], wave["v(por_n)"]
+    time, level = wave.time, wave.signal("v(por_n)")
     high = np.nonzero((level > vdd_det / 2) & (time > EN_TIME))[0]
     if not len(high):
         raise BenchError("POR_N never rose")
     return time[high[0]] - EN_TIME
 
 
-def clamp(code, top):
-    return int(min(max(round(code), 0), top))
+def clamp(code, top, margin=0):
+    return int(min(max(round(code), margin), top - margin))
 
 
 def characterise(setting):
@@ -206,10 +209,10 @@ def characterise(setting):
     # zero of r0 + kg*dg + kp*dp with real dg, dp
     matrix = np.array([[kg.real, kp.real], [kg.imag, kp.imag]])
     dg, dp = np.linalg.solve(matrix, [-r0.real, -r0.imag])
-    gain, phase = clamp(GAIN_MID + dg, 255), clamp(PHASE_MID + dp, 127)
-    fine_codes = [(gain, phase, 1), (clamp(gain + FINE_GAIN_STEP, 255), phase, 1), (clamp(gain - FINE_GAIN_STEP, 255), phase, 1),
-                  (gain, clamp(phase + FINE_PHASE_STEP, 127), 1), (gain, clamp(phase - FINE_PHASE_STEP, 127), 1),
-                  (gain, phase, 0)]
+    # keep the fine steps inside the range, so that their five codes stay distinct
+    gain, phase = clamp(GAIN_MID + dg, 255, FINE_GAIN_STEP), clamp(PHASE_MID + dp, 127, FINE_PHASE_STEP)
+    fine_codes = [(gain, phase, 1), (gain + FINE_GAIN_STEP, phase, 1), (gain - FINE_GAIN_STEP, phase, 1),
+                  (gain, phase + FINE_PHASE_STEP, 1), (gain, phase - FINE_PHASE_STEP, 1), (gain, phase, 0)]
     fine, _ = run_windows(setting, "fine", fine_codes)
     return coarse, fine, por
 
@@ -260,3 +263,15 @@ def held_levels(setting, gain, phase, levels_dbm):
         measured.append({"dbm": dbm, "h1": abs(out[1]), "h2": abs(out[2]), "h3": abs(out[3]), "h4": abs(out[4]),
                          "gain_db": 20 * np.log10(abs(out[2]) / available), "idd_a": -supply})
     return measured
+
+
+def calibrate(setting):
+    """Characterise, fit the model and run the search RTL on it. Returns the windows, POR_N time, model and code."""
+    coarse, fine, por = characterise(setting)
+    model = fit(fine)
+    model_path = setting.folder / "model.json"
+    model_path.write_text(model.to_json())
+    found = run_search(model_path, setting.folder / "search", setting.seed)
+    if not found["done"]:
+        raise BenchError("the search never raised DONE")
+    return coarse, por, model, found

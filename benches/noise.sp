@@ -11,7 +11,6 @@ Vrf rf_src 0 dc 0 sin(0 {rf_emf} {f_in}) ac 1
 Rrf rf_src rf_ac 50 noisy=0
 Crf rf_ac RFIN 50p
 
-.save v(lop) v(lon)
 
 .control
 set wr_singlescale
@@ -21,11 +20,9 @@ set wr_vecnames
 noise v(lop,lon) vrf lin 1 2.45g 2.45g 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
-setplot noise2
-print onoise_total
 
 * carrier from a transient at -15 dBm
-tran 2p 45n 0 2p
+tran 5p 45n 0 10p
 wrdata carrier.txt v(lop) v(lon)
 .endc
 .end

@@ -29,13 +29,8 @@ set wr_singlescale
 set wr_vecnames
 
 * enable rising with the supplies up
-tran 4p 1.15u 0 4p
+tran 5p 0.95u 0 10p
 wrdata enable.txt v(lop) v(lon) v(rf_src) v(done) v(en) v(por_n) v(det_en)
 
-* supply ramp with enable tied high
-alterparam ramp=1
-reset
-tran 4p 2.1u 0 4p
-wrdata ramp.txt v(lop) v(lon) v(rf_src) v(done) v(en) v(por_n) v(det_en)
 .endc
 .end

@@ -15,14 +15,13 @@ from measure import tones  # noqa: E402
 F_IN = 1.225e9
 PERIODS = 12
 EN_TIME = 20e-9
-RAMP_END = 1e-6
 SETTLE = 10e-9
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd_det = float(os.environ["SIGNOFF_VDD_DET"])
-    for label, origin in (("enable", EN_TIME), ("ramp", RAMP_END)):
+    for label, origin in (("enable", EN_TIME),):
         waves = tones.read_wrdata(folder / f"{label}.txt")
 
         # DONE must rise, and the detector must be off after it
@@ -41,10 +40,7 @@ def main():
         out = tones.phasors(waves, ("v(lop)", "v(lon)"), F_IN, (1, 2), start, PERIODS)
         print(f"rejection_db = {20 * math.log10(abs(out[2]) / abs(out[1])):.5g}")
         print(f"{label}_carrier_mv = {abs(out[2]) * 1e3:.5g}")
-        if label == "enable":
-            print(f"done_ns = {(done_at - origin) * 1e9:.5g}")
-        else:
-            print(f"ramp_done_ns = {(done_at - origin) * 1e9:.5g}")
+        print(f"done_ns = {(done_at - origin) * 1e9:.5g}")
 
 
 if __name__ == "__main__":

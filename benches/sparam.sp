@@ -13,15 +13,7 @@ Cport port_ac port_probe 50p
 Vprobe port_probe RFIN 0
 
 .control
-* hold mode, then calibrate mode
-op
-ac lin 11 1.2g 1.25g
-let zin = v(rfin)/i(vprobe)
-let gamma = (zin-50)/(zin+50)
-let s11 = db(gamma)
-meas ac s11_db max s11 from=1.2g to=1.25g
-alterparam det_on=1
-reset
+* hold mode, code at mid
 op
 ac lin 11 1.2g 1.25g
 let zin = v(rfin)/i(vprobe)

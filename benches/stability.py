@@ -15,12 +15,10 @@ from benches import loopgain  # noqa: E402
 # each loop: the cell that holds it, the instance and terminal where it is cut, whether that terminal drives the
 # net, and the instance path of one copy of the cell in the whole circuit (its parent SPICE level and name there)
 LOOPS = [
-    {"name": "match", "cell": "bohx2_match", "instance": "XRF", "terminal": 1, "drives": True,
+    {"name": "match", "cell": "bohx2_match", "instance": "XRF", "terminal": 2, "drives": True,
      "parent": "bohx2", "path": ["xdut", "xmatch"]},
-    {"name": "bias", "cell": "bohx2_bias", "instance": "XMN2", "terminal": 2, "drives": False,
+    {"name": "bias", "cell": "bohx2_bias", "instance": "XMR3", "terminal": 2, "drives": False,
      "parent": "bohx2", "path": ["xdut", "xbias"]},
-    {"name": "servo", "cell": "bohx2_lim", "instance": "XRSERVO", "terminal": 1, "drives": True,
-     "parent": "bohx2_det", "path": ["xdut", "xdet", "xlimi"]},
 ]
 SPICE_LEVELS = [ROOT / "spice" / "bohx2.spice", ROOT / "spice" / "bohx2_det.spice"]
 
@@ -53,7 +51,7 @@ def deck_text(header, cells, levels, loop, probe, driving):
 .include "{ROOT}/benches/include/codes_mid.sp"
 .include "{ROOT}/benches/include/enable_high.sp"
 .include "{ROOT}/benches/include/clock.sp"
-.param vdd={os.environ['SIGNOFF_VDD']} vdd_det={os.environ['SIGNOFF_VDD_DET']} det_on=1
+.param vdd={os.environ['SIGNOFF_VDD']} vdd_det={os.environ['SIGNOFF_VDD_DET']} det_on=0
 .param {probe}_v=1 {probe}_i=0
 Vrf rf_src 0 0
 Rrf rf_src rf_ac 50

@@ -16,7 +16,7 @@ Ven_step en_step 0 pwl(0 0 {en_time} 0 {en_time+100p} {vdd})
 Benable en_src 0 v={ramp*v(vdd_pkg) + (1-ramp)*v(en_step)}
 Renable en_src EN 100
 
-.save v(xdut.nbias) v(xdut.pbias) v(xdut.idet) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n) v(vdd) v(vddd)
+.save v(xdut.nbias) v(xdut.pbias) v(xdut.xdet.pb) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n) v(vdd) v(vddd)
 
 .control
 set wr_singlescale
@@ -25,12 +25,12 @@ set wr_vecnames
 * enable rising with the supplies up
 tran 20p 400n
 
-wrdata enable.txt v(xdut.nbias) v(xdut.pbias) v(xdut.idet) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n)
+wrdata enable.txt v(xdut.nbias) v(xdut.pbias) v(xdut.xdet.pb) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n)
 
 * supply ramp with enable tied high
 alterparam ramp=1
 reset
 tran 20p 1.4u
-wrdata ramp.txt v(xdut.nbias) v(xdut.pbias) v(xdut.idet) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n)
+wrdata ramp.txt v(xdut.nbias) v(xdut.pbias) v(xdut.xdet.pb) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n)
 .endc
 .end

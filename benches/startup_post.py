@@ -11,11 +11,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure import tones  # noqa: E402
 
-BIASES = ["v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.idet)", "v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(lop)", "v(lon)"]
+BIASES = ["v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.xdet.pb)", "v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(lop)", "v(lon)"]
 EN_TIME = 20e-9
 RAMP_END = 1e-6
 FINAL = 20e-9
 TOLERANCE = 0.01
+CLOCK_PERIOD = 25e-9
+STEP = 0.1e-9
 
 
 def settle_time(time, values, origin):
@@ -29,6 +31,15 @@ def settle_time(time, values, origin):
     return time[outside[-1] + 1] - origin
 
 
+def clock_average(time, values):
+    """The level averaged over one clock period on a uniform grid, so clock feedthrough is not taken for motion."""
+    grid = np.arange(time[0], time[-1], STEP)
+    uniform = np.interp(grid, time, values)
+    count = int(round(CLOCK_PERIOD / STEP))
+    average = np.convolve(uniform, np.ones(count) / count, mode="valid")
+    return grid[count // 2: count // 2 + len(average)], average
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd_det = float(os.environ["SIGNOFF_VDD_DET"])
@@ -37,17 +48,18 @@ def main():
         worst, which = 0.0, ""
         for name in BIASES:
             try:
-                settled = settle_time(waves.time, waves.signal(name), origin)
+                settled = settle_time(*clock_average(waves.time, waves.signal(name)), origin)
             except ValueError as error:
                 raise ValueError(f"{label}: {name} {error}") from None
-            print(f"{label}_{name[2:-1].replace('xdut.', '')}_ns = {settled * 1e9:.4g}")
+            print(f"{label}_{name[2:-1].split('.')[-1]}_ns = {settled * 1e9:.4g}")
             if settled >= worst:
                 worst, which = settled, name
         por = waves.signal("v(por_n)")
         high = np.nonzero((por > vdd_det / 2) & (waves.time >= (EN_TIME if label == "enable" else 0)))[0]
         if not len(high):
             raise ValueError(f"{label}: POR_N never rose")
-        print(f"{label}_por_ns = {(waves.time[high[0]] - (EN_TIME if label == 'enable' else RAMP_END)) * 1e9:.4g}")
+        # POR_N from the enable edge, or from the start of the supply ramp
+        print(f"{label}_por_ns = {(waves.time[high[0]] - (EN_TIME if label == 'enable' else 0.0)) * 1e9:.4g}")
         print(f"settle_ns = {worst * 1e9:.4g}")
         print(f"{label}: slowest is {which}")
 

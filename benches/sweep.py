@@ -16,13 +16,7 @@ def main():
     setting = calib.Setting()
 
     # characterise, fit and search as the cal bench does
-    _, fine, _ = calib.characterise(setting)
-    model = calib.fit(fine)
-    model_path = setting.folder / "model.json"
-    model_path.write_text(model.to_json())
-    found = calib.run_search(model_path, setting.folder / "search", setting.seed)
-    if not found["done"]:
-        raise calib.BenchError("the search never raised DONE")
+    _, _, _, found = calib.calibrate(setting)
 
     # step the input level with the code held
     for level in calib.held_levels(setting, found["gain"], found["phase"], LEVELS_DBM):

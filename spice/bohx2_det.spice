@@ -1,0 +1,28 @@
+* bohx2 residue detector
+
+.subckt bohx2_det VDDD VSSD V1 SP SN CLK DET_EN IDET CMPI CMPQ
+
+* enable and comparator clock
+xenb DET_ENB DET_EN VDDD VSSD sg13g2_inv_1
+xclk CLKG CLK DET_EN VDDD VSSD sg13g2_and2_1
+
+* quadrature split and bias
+xquad VDDD VSSD V1 DET_EN DET_ENB IDET LI LQ PB bohx2_quad
+
+* limiters
+xlimi VDDD VSSD PB DET_ENB LI LOI LOIB bohx2_lim
+xlimq VDDD VSSD PB DET_ENB LQ LOQ LOQB bohx2_lim
+
+* mixers
+xmixi VDDD VSSD PB SP SN LOI LOIB BIP BIN bohx2_mixer
+xmixq VDDD VSSD PB SP SN LOQ LOQB BQP BQN bohx2_mixer
+
+* preamps
+xprei VDDD VSSD PB BIP BIN AIP AIN bohx2_preamp
+xpreq VDDD VSSD PB BQP BQN AQP AQN bohx2_preamp
+
+* comparators
+xcmpi VDDD VSSD CLKG AIP AIN CMPI CMPIB bohx2_strongarm
+xcmpq VDDD VSSD CLKG AQP AQN CMPQ CMPQB bohx2_strongarm
+
+.ends bohx2_det
