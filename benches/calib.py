@@ -26,7 +26,7 @@ PHASE_MID = 64
 EDGE = 100e-12
 
 # start-up before the first window: bias, duty servos and coupling capacitors
-START = 180e-9
+START = 260e-9
 EN_TIME = 10e-9
 # each window settles, then measures whole periods of the tone
 SETTLE = 15e-9

@@ -23,14 +23,14 @@ set wr_singlescale
 set wr_vecnames
 
 * enable rising with the supplies up
-tran 20p 400n
+tran 50p 400n
 
 wrdata enable.txt v(xdut.nbias) v(xdut.pbias) v(xdut.xdet.pb) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n)
 
 * supply ramp with enable tied high
 alterparam ramp=1
 reset
-tran 20p 1.4u
+tran 50p 1.3u
 wrdata ramp.txt v(xdut.nbias) v(xdut.pbias) v(xdut.xdet.pb) v(xdut.v1) v(xdut.sp) v(xdut.sn) v(lop) v(lon) v(por_n)
 .endc
 .end
