@@ -22,7 +22,8 @@ xprei VDDD VSSD PB BIP BIN AIP AIN bohx2_preamp
 xpreq VDDD VSSD PB BQP BQN AQP AQN bohx2_preamp
 
 * comparators
-xcmpi VDDD VSSD CLKG AIP AIN CMPI CMPIB bohx2_strongarm
+* The I inputs are swapped, so that each decision has the sign that the search steps against.
+xcmpi VDDD VSSD CLKG AIN AIP CMPI CMPIB bohx2_strongarm
 xcmpq VDDD VSSD CLKG AQP AQN CMPQ CMPQB bohx2_strongarm
 
 .ends bohx2_det

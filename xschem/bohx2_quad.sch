@@ -13,10 +13,10 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=IDET}
 C {opin.sym} -400 240 0 0 {name=p7 lab=I}
 C {opin.sym} -400 280 0 0 {name=p8 lab=Q}
 C {opin.sym} -400 320 0 0 {name=p9 lab=PB}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RI w=1u l=11.337u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RI w=1u l=5.55u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=I}
-T {R of the RC leg, 3000 ohm: wRC = 1 at 1.225 GHz with CI} 60 -60 0 0 0.2 0.2 {}
+T {R of the RC leg, about 1.5 kohm: wRC = 0.49 at 1.225 GHz turns both LO phases ahead, so that each detector axis lines up with one trim} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CI model=cap_cmim w=5.373u l=5.373u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=I}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=VSSD}
@@ -25,7 +25,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=CQ model=cap_cmim w=5.373u l=5.373u m
 C {lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=V1}
 T {43.3 fF series C of the CR leg; bottom plate on V1, which the match drives} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RQ w=1u l=11.337u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RQ w=1u l=5.55u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=VSSD}
 T {equal to RI} 1320 -60 0 0 0.2 0.2 {}
