@@ -57,13 +57,13 @@ also stands in ``signoff/pending``.
      - breaks noise at the hot corners
      - A 28 mV carrier floor and 20 nV/sqrt(Hz) at 105 C.
      - ``noise`` and ``sweep`` at ss_hot and fs_hot, with that corner's carrier.
-     - yes
+     - benches yes, run in the sign-off
    * - DR7
      - Calibration started on an EN edge never starts when EN is high through a supply ramp.
      - breaks function
      - Start on the level (EN high, DONE low); clear every state flop on EN low and on POR_N; synchronise the release.
      - Icarus reset test with EN high from time zero; ``startup`` and ``powerup`` with a 1 us supply ramp and EN high.
-     - yes
+     - reset test and startup yes, powerup ramp no
    * - DR8
      - 25 cal samples of five transients each and five power-up runs leave no margin to the CI aim.
      - eats the CI aim

@@ -1,6 +1,94 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and the fix. The newest come last.
+Each failure met while designing, with its cause and the fix. All were found in schematic simulations at the typical
+corner unless a corner is named.
 
-FAILURES
+RF path
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Match gain 0.36 V/V
+     - The feedback rppd (4u by 1u) was about 65 ohm.
+     - Lengthened to 3.6 um (about 270 ohm).
+   * - Subtractor tail in triode (76 mV)
+     - The pair's input common mode was 0.71 V.
+     - Common mode raised to about 0.81 V and the pair widened to 64 um.
+   * - Gain-ladder DNL of 5.6 LSB
+     - The R-2R ladder loaded its tap string.
+     - 240 uA string with a 347 ohm span and a 50 kohm ladder (load ratio about 0.007); replica widened to keep its
+       current density. DNL is now -0.64 / +0.52 LSB.
+   * - Phase-bank DNL of 1.1 LSB at the major carries
+     - Each bit had one fixed wire load, so the low bits carried more off-capacitance for their weight.
+     - Every bit is built from identical unit capacitors with a wire load that scales with the bit; each bit's
+       switch has one finger a unit. DNL is now 0.25 LSB.
+   * - MIM unit and one rppd below the kit's minimum sizes
+     - A 1.14 um MIM is under 1.3 um^2, and an rppd was 0.05 um long.
+     - MIM unit 1.15 um; the rppd moved to 4 um by 0.5 um.
+   * - Gain bias took 365 ns to settle
+     - A 100 kohm ladder output against a 0.94 pF gate node.
+     - 50 kohm ladder, 24 fF decoupling, 5.2 kohm gate-bias resistor and a 384 fF coupling capacitor (118 ns).
+   * - Subtractor common mode took 316 ns to settle
+     - The coupling capacitors' charge drained through 44 kohm.
+     - 80 uA into 10.4 kohm and 10.4 kohm input-bias resistors (99 ns).
+   * - Whole-circuit transients far over the CPU budget
+     - One switch a unit capacitor put 127 MOS devices in the phase bank alone.
+     - One multi-finger switch a bit (2^bit fingers of the unit switch), with the unit capacitors kept.
+
+Detector
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - No preamp gain
+     - The input common mode drifted to 0.8 V in hold and cut the PMOS pair off.
+     - Common mode of about 0.48 V from an NMOS diode, with 10 kohm bias resistors on both mixer sides.
+   * - Preamp input pair smaller than planned
+     - 1000 um^2 a side against the mixer's 1.5 kohm gives a 12 ns time constant.
+     - 300u by 2u (600 um^2); the offset share is met on paper only, and a step still needs about 2.5 cycles.
+   * - Duty error of 0.6 %
+     - A five-transistor error amplifier gained only 6 to 25.
+     - Two-stage Miller error amplifier.
+   * - Limit cycle in the duty servo
+     - The self-biased first inverter multiplied the servo's injection, about ten times the intended loop gain.
+     - 50 kohm feedback against 400 kohm injection, a 10 uA tail and a small Miller capacitor.
+   * - 3.8 to 7 % of the 2f turned into DC
+     - Unequal switch on-times from slow, skewed LO edges.
+     - Wider supply header with decoupling, larger drivers, AC-coupled switch gates at a threshold replica, a pass
+       gate on the LOB path and cross-coupled keepers: now 0.63 % (I) and 0.24 % (Q), still above the budget.
+   * - Detector reference current starved (IDET at 0.1 V)
+     - The PMOS switch that opens the IDET path sat at the diode, where its gate drive was only the diode voltage.
+     - NMOS switch at the low end, gated by DET_EN.
+
+Whole circuit
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Model fitted to nonsense (optimum at gain code -107)
+     - The first window was read at 180 ns, while the residue still settled with a time constant of about 30 ns.
+     - 260 ns of start-up before the first window.
+   * - Power-up calibration ended at 4 dB
+     - The detector axes were 40 to 60 degrees off the trim directions, and the gain decision had the wrong sign,
+       so the search ran both codes to an end.
+     - The RC/CR split moved to wRC = 0.49, which turns both LO phases until each axis reads one trim, and the I
+       comparator inputs swapped.
+   * - Calibration-mode S11 run failed
+     - The operating point with the limiters and comparators running does not converge.
+     - S11 is taken in hold mode, the mode of normal operation.

@@ -23,7 +23,27 @@ bias: constant-gm reference with start-up and power-on reset
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (xschem netlists with estimated wire loads) in ngspice; none comes from an
+extracted layout, because no block is drawn yet. Rows that are not met, or not yet shown at every corner and
+seed, stand in `signoff/pending` with their reasons. `signoff run signoff/bohx2.toml` gives the full table at every
+corner.
+
+| row | limit | result (typical, 1.2 V, 27 C) | run that made it |
+|---|---|---|---|
+| S11, 1.20 to 1.25 GHz | at most -10 dB | -25.3 dB, hold mode | `signoff sim signoff/bohx2.toml sparam --corner tt` |
+| Phase margin, match loop | at least 45 deg | 147 deg (crossover 441 MHz) | `signoff sim ... stability --corner tt` |
+| Phase margin, bias reference | at least 45 deg | loop gain -5.8 dB at DC, no crossover | `signoff sim ... stability --corner tt` |
+| Bias settling after EN | at most 150 ns | 142.5 ns (slowest node LON); POR_N 2 ns after EN | `signoff sim ... startup --corner tt` |
+| Settling after a 1 us supply ramp | at most 150 ns | 23 ns after the ramp | `signoff sim ... startup --corner tt` |
+| Search logic bench | 0 failures | 0 of 10 080 cases; 0 unknown outputs after reset | `signoff sim ... logic` |
+| Rejection at mid code, detector off | printed | 33.0 dB (no mismatch), 17 to 35 dB over five mismatch samples | characterisation transients of the cal bench |
+| Calibrate-to-hold shift of the residue | budget 0.45 % | 2.9 % of the 2f (no mismatch) | characterisation transient, mid code |
+| Calibration time, model with the search RTL | at most 1000 ns | 827 ns (POR_N 2 ns, 33 cycles) | `signoff run`, cal bench |
+| Conversion gain at -15 dBm | at least -12 dB | +3.1 dB (RF path without the detector) | block bench of the RF path, not in the tree |
+| H3 and H4 below 2f at -15 dBm | at least 20 and 15 dB | 36.0 and 31.5 dB (RF path without the detector) | block bench of the RF path, not in the tree |
+| Supply current, code held | at most 16 mA | 10.4 mA from VDD (RF path) | block bench of the RF path, not in the tree |
+| Power-up calibration on transistors with the search RTL in d_cosim, then rejection with the detector off | at least 20 dB (function) | 27.5 dB, DONE 808 ns after EN | `signoff sim signoff/bohx2.toml powerup --corner tt` |
+| Additive output noise at 2.45 GHz (.noise estimate at the held bias point, no folding) | at most -120 dBc/Hz | -141.8 dBc/Hz (4.2 nV/sqrt(Hz) against a 72 mV carrier) | `signoff sim ... noise --corner tt` |
 
 ## Set-up and use
 
