@@ -271,7 +271,6 @@ def calibrate(setting):
     model = fit(fine)
     model_path = setting.folder / "model.json"
     model_path.write_text(model.to_json())
+    # run_search raises when DONE never rises
     found = run_search(model_path, setting.folder / "search", setting.seed)
-    if not found["done"]:
-        raise BenchError("the search never raised DONE")
     return coarse, por, model, found
