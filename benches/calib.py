@@ -28,10 +28,16 @@ EDGE = 100e-12
 # start-up before the first window: bias, duty servos and coupling capacitors
 START = 260e-9
 EN_TIME = 10e-9
+# every run starts at mid code with the detector on, so that all runs of a sample share one operating point;
+# the run's own codes are applied before EN rises
+CODE_TIME = 5e-9
 # each window settles, then measures whole periods of the tone
 SETTLE = 15e-9
 PERIODS = 12
 WINDOW = SETTLE + PERIODS * PERIOD + 3e-9
+# the detector's DC settles about 20 ns after a code step (the residue in under 15 ns)
+DETECTOR_SETTLE = 30e-9
+DETECTOR_WINDOW = DETECTOR_SETTLE + PERIODS * PERIOD + 3e-9
 
 # detector nodes read as DC, in the polarity of the comparator that each axis feeds
 DETECTOR = {"det_i": ("xdut.xdet.ain", "xdut.xdet.aip"), "det_q": ("xdut.xdet.aqp", "xdut.xdet.aqn")}
@@ -39,8 +45,9 @@ DETECTOR = {"det_i": ("xdut.xdet.ain", "xdut.xdet.aip"), "det_q": ("xdut.xdet.aq
 # first pass: coarse steps that span the residue plane, then a held window at mid code
 COARSE = [(GAIN_MID, PHASE_MID, 1), (GAIN_MID + 24, PHASE_MID, 1), (GAIN_MID, PHASE_MID + 12, 1),
           (GAIN_MID, PHASE_MID, 0)]
-# second pass: small steps around the predicted optimum, where the detector is linear
-FINE_GAIN_STEP = 3
+# second pass: steps around the predicted optimum, where the detector is linear; the gain step moves the
+# residue by about as much as the phase step (about 1.5 % and 2 % of the 2f at tt)
+FINE_GAIN_STEP = 8
 FINE_PHASE_STEP = 2
 
 
@@ -164,13 +171,14 @@ def detector_reading(wave, start):
     return readings
 
 
-def run_windows(setting, name, windows):
-    """One transient that steps the codes; returns a measured dict for each window and the POR_N release time."""
-    schedule, starts, time = [], [], 0.0
+def run_windows(setting, name, windows, window=WINDOW):
+    """One transient that steps the codes; returns a measured dict for each window and the POR_N release time.
+    Detector readings are kept only for windows long enough for the detector to settle."""
+    schedule, starts, time = [(0.0, GAIN_MID, PHASE_MID, 1)], [], 0.0
     for index, (gain, phase, det_en) in enumerate(windows):
-        begin = 0.0 if index == 0 else time
+        begin = CODE_TIME if index == 0 else time
         schedule.append((begin, gain, phase, det_en))
-        time = (START if index == 0 else time + WINDOW)
+        time = (START if index == 0 else time + window)
         starts.append(time - PERIODS * PERIOD - 3e-9)
     stimulus = enable_source(setting) + tone_source() + code_sources(schedule, setting.vdd_det)
     deck, data = write_deck(setting, name, f"bohx2 {name}", stimulus, time, WAVE_SAVES)
@@ -181,7 +189,7 @@ def run_windows(setting, name, windows):
         value, carrier = residue(wave, start)
         entry = {"gain": gain, "phase": phase, "hold": 1 - det_en, "residue": value, "carrier_v": carrier,
                  "det_i": None, "det_q": None}
-        if det_en:
+        if det_en and window >= DETECTOR_WINDOW:
             entry.update(detector_reading(wave, start))
         measured.append(entry)
     return measured, release_time(wave, setting.vdd_det)
@@ -213,13 +221,14 @@ def characterise(setting):
     gain, phase = clamp(GAIN_MID + dg, 255, FINE_GAIN_STEP), clamp(PHASE_MID + dp, 127, FINE_PHASE_STEP)
     fine_codes = [(gain, phase, 1), (gain + FINE_GAIN_STEP, phase, 1), (gain - FINE_GAIN_STEP, phase, 1),
                   (gain, phase + FINE_PHASE_STEP, 1), (gain, phase - FINE_PHASE_STEP, 1), (gain, phase, 0)]
-    fine, _ = run_windows(setting, "fine", fine_codes)
+    fine, _ = run_windows(setting, "fine", fine_codes, window=DETECTOR_WINDOW)
     return coarse, fine, por
 
 
-def fit(fine):
-    """The model, fitted where the search ends: around the predicted zero, where the detector is linear."""
-    return Doubler.fit(fine)
+def fit(coarse, fine):
+    """The model: the residue plane from every window, the detector where the search ends (around the predicted
+    zero, where it is linear, with windows long enough for it to settle)."""
+    return Doubler.fit(fine, plane_only=coarse)
 
 
 def held(setting, gain, phase):
@@ -249,7 +258,7 @@ def held_levels(setting, gain, phase, levels_dbm):
     stimulus = (enable_source(setting)
                 + f"Venvelope rf_envelope 0 pwl({points})\n"
                 + "Brf rf_src 0 v={v(rf_envelope)*sin(2*pi*f_in*time)}\nRrf rf_src rf_ac 50\nCrf rf_ac RFIN 50p\n"
-                + code_sources([(0.0, gain, phase, 0)], setting.vdd_det))
+                + code_sources([(0.0, GAIN_MID, PHASE_MID, 1), (CODE_TIME, gain, phase, 0)], setting.vdd_det))
     saves = ["v(lop)", "v(lon)", "v(rf_src)", "i(vvdd)", "i(vvddd)"]
     deck, data = write_deck(setting, "levels", "bohx2 held code input levels", stimulus, time, saves)
     simulate(deck)
@@ -268,7 +277,7 @@ def held_levels(setting, gain, phase, levels_dbm):
 def calibrate(setting):
     """Characterise, fit the model and run the search RTL on it. Returns the windows, POR_N time, model and code."""
     coarse, fine, por = characterise(setting)
-    model = fit(fine)
+    model = fit(coarse, fine)
     model_path = setting.folder / "model.json"
     model_path.write_text(model.to_json())
     # run_search raises when DONE never rises

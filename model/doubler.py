@@ -59,11 +59,13 @@ class Doubler:
 
     # Fit from measured windows
     @classmethod
-    def fit(cls, windows):
-        if not isinstance(windows, (list, tuple)):
+    def fit(cls, windows, plane_only=()):
+        """windows: each with its detector readings in calibrate mode; plane_only: windows whose detector was
+        not settled, used for the residue plane alone."""
+        if not isinstance(windows, (list, tuple)) or not isinstance(plane_only, (list, tuple)):
             raise ValueError("windows must be a list of dicts")
         rows = []
-        for number, window in enumerate(windows):
+        for number, window in enumerate(list(windows) + list(plane_only)):
             if not isinstance(window, dict):
                 raise ValueError(f"window {number} is not a dict")
             missing = [key for key in WINDOW_KEYS if key not in window]
@@ -78,12 +80,13 @@ class Doubler:
                 "hold": int(hold),
                 "residue": _complex(window["residue"], f"window {number} residue"),
             }
-            if row["hold"] == 0:
+            row["detector"] = number < len(windows) and row["hold"] == 0
+            if row["detector"]:
                 row["det_i"] = _real(window["det_i"], f"window {number} det_i")
                 row["det_q"] = _real(window["det_q"], f"window {number} det_q")
             rows.append(row)
 
-        calibrate = [row for row in rows if row["hold"] == 0]
+        calibrate = [row for row in rows if row["detector"]]
         held = [row for row in rows if row["hold"] == 1]
         codes = {(row["gain"], row["phase"]) for row in calibrate}
         if len(codes) < MIN_CALIBRATE_WINDOWS:

@@ -133,3 +133,26 @@ def test_garbled_windows(damage):
 def test_not_a_list():
     with pytest.raises(ValueError, match="list"):
         Doubler.fit("windows")
+
+
+def test_plane_only_windows_fit_the_plane_not_the_detector():
+    model = Doubler(**TRUE)
+    detector = synthetic_windows(model, CODES, [(140, 60)])
+    # wide steps whose detector readings are wrong (not settled): they must not move the detector fit
+    wide = synthetic_windows(model, [(200, 64), (60, 100)], [])
+    for window in wide:
+        window["det_i"], window["det_q"] = -5.0, 7.0
+    fitted = Doubler.fit(detector, plane_only=wide)
+    assert fitted.kg == pytest.approx(TRUE["kg"], abs=1e-12)
+    assert fitted.det_i == pytest.approx(TRUE["det_i"], abs=1e-9)
+    assert fitted.det_q == pytest.approx(TRUE["det_q"], abs=1e-9)
+    # the same windows given as detector windows spoil the fit
+    spoiled = Doubler.fit(detector + wide)
+    assert spoiled.det_i != pytest.approx(TRUE["det_i"], abs=1e-3)
+
+
+def test_plane_only_windows_do_not_count_as_detector_codes():
+    model = Doubler(**TRUE)
+    with pytest.raises(ValueError, match="5 distinct codes"):
+        Doubler.fit(synthetic_windows(model, CODES[:4], [(140, 60)]),
+                    plane_only=synthetic_windows(model, CODES[4:], []))
