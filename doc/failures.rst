@@ -92,3 +92,15 @@ Whole circuit
    * - Calibration-mode S11 run failed
      - The operating point with the limiters and comparators running does not converge.
      - S11 is taken in hold mode, the mode of normal operation.
+   * - Search on the model ran to the code ends in most mismatch samples (held rejection below 0 dB, h3
+       rejection 8 dB at ff_cold)
+     - The detector was fitted from fine windows of 15 ns settling, while its DC needs about 20 ns after a step,
+       and from gain steps of 3 codes (0.5 % of the 2f), below its offsets and drift; fitted axis angles came out
+       anywhere from -170 to +150 degrees.
+     - Fine windows with 30 ns of settling, gain steps of 8 codes (about 1.5 %), and the residue plane fitted from
+       the coarse and fine windows together, the detector from the fine ones alone.
+   * - Held-code run stopped at its operating point (sf_cold, sample 3)
+     - Each run started at its own code, so its operating point differed from the characterisation run's, and
+       this one did not converge.
+     - Every run of a sample starts at mid code with the detector on and applies its own codes 5 ns later, before
+       EN rises, so all runs share the operating point of the characterisation run.
