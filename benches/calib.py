@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import tones  # noqa: E402
+from measure import edges, tones  # noqa: E402
 from model.doubler import Doubler  # noqa: E402
 from model.search import SearchError, run_search  # noqa: E402
 
@@ -196,12 +196,11 @@ def run_windows(setting, name, windows, window=WINDOW):
 
 
 def release_time(wave, vdd_det):
-    """Time from enable to POR_N rising through half the supply."""
-    time, level = wave.time, wave.signal("v(por_n)")
-    high = np.nonzero((level > vdd_det / 2) & (time > EN_TIME))[0]
-    if not len(high):
-        raise BenchError("POR_N never rose")
-    return time[high[0]] - EN_TIME
+    """Time from enable to POR_N rising through half the supply, for good."""
+    try:
+        return edges.release_time(wave.time, wave.signal("v(por_n)"), vdd_det / 2, EN_TIME)
+    except ValueError as error:
+        raise BenchError(f"POR_N {error}") from None
 
 
 def clamp(code, top, margin=0):

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import tones  # noqa: E402
+from measure import edges, tones  # noqa: E402
 
 BIASES = ["v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.xdet.pb)", "v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(lop)", "v(lon)"]
 EN_TIME = 20e-9
@@ -54,12 +54,13 @@ def main():
             print(f"{label}_{name[2:-1].split('.')[-1]}_ns = {settled * 1e9:.4g}")
             if settled >= worst:
                 worst, which = settled, name
-        por = waves.signal("v(por_n)")
-        high = np.nonzero((por > vdd_det / 2) & (waves.time >= (EN_TIME if label == "enable" else 0)))[0]
-        if not len(high):
-            raise ValueError(f"{label}: POR_N never rose")
         # POR_N from the enable edge, or from the start of the supply ramp
-        print(f"{label}_por_ns = {(waves.time[high[0]] - (EN_TIME if label == 'enable' else 0.0)) * 1e9:.4g}")
+        try:
+            released = edges.release_time(waves.time, waves.signal("v(por_n)"), vdd_det / 2,
+                                          EN_TIME if label == "enable" else 0.0)
+        except ValueError as error:
+            raise ValueError(f"{label}: POR_N {error}") from None
+        print(f"{label}_por_ns = {released * 1e9:.4g}")
         print(f"settle_ns = {worst * 1e9:.4g}")
         print(f"{label}: slowest is {which}")
 

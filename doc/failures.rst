@@ -98,9 +98,16 @@ Whole circuit
        and from gain steps of 3 codes (0.5 % of the 2f), below its offsets and drift; fitted axis angles came out
        anywhere from -170 to +150 degrees.
      - Fine windows with 30 ns of settling, gain steps of 8 codes (about 1.5 %), and the residue plane fitted from
-       the coarse and fine windows together, the detector from the fine ones alone.
+       the coarse and fine windows together, the detector from the fine ones alone. This is not enough: in tt
+       mismatch sample 1 the I preamp output stays pinned at about -0.8 V through every fine window, and four of
+       five tt samples still end at or near a code end, so the detector's own offset under mismatch is still open.
    * - Held-code run stopped at its operating point (sf_cold, sample 3)
      - Each run started at its own code, so its operating point differed from the characterisation run's, and
        this one did not converge.
      - Every run of a sample starts at mid code with the detector on and applies its own codes 5 ns later, before
        EN rises, so all runs share the operating point of the characterisation run.
+   * - POR_N toggled every 4 ns at ff_cold and sf_cold, so the search was reset over and over and DONE never rose
+     - The bias-good detector compared a 1/8 copy of the reference (MS1) with a fixed pull-down (MS2) that is
+       stronger at the cold corners. RUN sat near 0.65 V, half-enabled the start-up kick and relaxed between the two.
+     - MS1 copies half the reference at MR4's length and MS2 is twice as long, so RUN sits within 0.06 V of the
+       supply at every corner. The start-up post and the cal bench now fail when POR_N falls again after release.

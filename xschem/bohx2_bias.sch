@@ -83,20 +83,20 @@ C {lab_pin.sym} 1240 220 0 0 {name=l36 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1280 250 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 220 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {NOR pull-down} 1310 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 220 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3e-13 ad=3e-13 ps=2.6e-06 pd=2.6e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 220 0 0 {name=MS1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6e-13 ad=6e-13 ps=4.6e-06 pd=4.6e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 250 0 1 {name=l39 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1660 220 0 0 {name=l40 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 1700 190 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 220 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {about 5 uA copy of the reference} 1730 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=MS2 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.5e-14 ad=4.5e-14 ps=9e-07 pd=9e-07
+T {half the reference, MR4's length, so RUN stays high at the cold corners} 1730 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=MS2 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.5e-14 ad=4.5e-14 ps=9e-07 pd=9e-07
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 190 0 1 {name=l43 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 2080 220 0 0 {name=l44 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2120 250 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 220 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {weak pull-down, about 1 uA} 2150 160 0 0 0.2 0.2 {}
+T {weak pull-down, under 1 uA at ff_cold} 2150 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.5e-13 ad=1.5e-13 ps=1.6e-06 pd=1.6e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 410 0 1 {name=l47 sig_type=std_logic lab=RUN}
