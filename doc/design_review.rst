@@ -108,5 +108,7 @@ also stands in ``signoff/pending``.
        DONE exceeded it.
      - breaks cal_time
      - ``cal_time_ns`` adds the time from EN to POR_N measured on the transistors to the cycles of the search.
-     - ``cal`` measures POR_N in its characterisation transient; ``startup`` prints ``enable_por_ns``.
+     - ``cal`` measures POR_N in its characterisation transient; ``startup`` prints ``enable_por_ns``. Both fail
+       when POR_N falls again after its release. Before the bias-good fix POR_N toggled at the cold corners, which
+       the powerup run showed only as a DONE that never rose.
      - yes
