@@ -33,20 +33,19 @@ corner.
 | S11, 1.20 to 1.25 GHz | at most -10 dB | -24.1 dB, hold mode (-10.8 dB at ss_hot, the worst corner) | `signoff run`, sparam bench |
 | Phase margin, match loop | at least 45 deg | 146.6 deg (crossover 450 MHz); 130.1 deg at ff_cold, the worst corner | `signoff run`, stability bench |
 | Phase margin, bias reference | at least 45 deg | loop gain -5.8 dB at DC, no crossover at any corner | `signoff run`, stability bench |
-| Settling after EN | at most 150 ns | 146.8 ns (slowest node LON); 190.3 ns at ss_hot and 150.7 ns at sf_cold, open | `signoff sim ... startup` at each corner |
+| Settling after EN | at most 150 ns | 148.3 ns (slowest node LON); 192.0 ns at ss_hot and 150.7 ns at sf_cold, open | `signoff run`, startup bench |
 | Calibration time, POR_N plus 33 search cycles | at most 1000 ns | 826.4 ns (POR_N 1.4 ns after EN) | `signoff run`, cal bench |
-| Fundamental rejection, code found by the search on the fitted model and held on transistors | at least 30 dB | 34.0 dB at -15 dBm with no mismatch; 0.1 to 21.6 dB over five mismatch samples, open | `signoff run`, sweep and cal benches |
+| Fundamental rejection, code found by the search on the fitted model and held on transistors | at least 30 dB | 34.0 dB at -15 dBm with no mismatch; 0.1 to 21.6 dB over five mismatch samples (-7.9 to 28.7 dB over all corners), open | `signoff run`, sweep and cal benches |
 | Rejection at mid code, detector off | printed | 16.7 to 34.5 dB over five mismatch samples | `signoff run`, cal bench |
 | Conversion gain at -15 dBm | at least -12 dB | +2.2 dB (-8.3 dB at ss_hot) | `signoff run`, sweep bench |
-| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 35.7 and 21.5 dB at worst; H3 is open at ss_hot and sf_cold | `signoff run`, sweep bench |
+| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 35.7 and 21.5 dB at worst; H3 is open at ss_hot, fs_hot and sf_cold | `signoff run`, sweep bench |
 | Supply current, code held, both supplies | at most 16 mA | 10.4 mA | `signoff run`, sweep bench |
-| Power-up calibration on transistors with the search RTL in d_cosim, then rejection with the detector off | at least 20 dB (function) | 27.5 dB, DONE 808 ns after EN; 18.4 dB at ff_cold and 2.7 dB at sf_cold, open | `signoff sim signoff/bohx2.toml powerup --corner C` |
+| Power-up calibration on transistors with the search RTL in d_cosim, then rejection with the detector off | at least 20 dB (function) | 27.5 dB, DONE 808 ns after EN; 18.4 dB at ff_cold, 12.5 dB at fs_hot, 2.7 dB at sf_cold and -2.1 dB at ss_hot, open | `signoff run`, powerup bench |
 | Additive output noise at 2.45 GHz (.noise estimate at the held bias point, no folding) | at most -120 dBc/Hz | -141.8 dBc/Hz (4.2 nV/sqrt(Hz) against a 72 mV carrier); -134.1 dBc/Hz at ss_hot | `signoff run`, noise bench |
 | Search logic bench | 0 failures | 0 of 10 080 cases; 0 unknown outputs after reset | `signoff run`, logic bench |
 
-The `signoff run` figures come from the clean-clone CI run of this tree on 2026-12-24. The startup figures come from
-single-corner runs of the same circuit, and the power-up figures at tt from the previous tree, whose bias cell
-differs only in the bias-good detector, which was already high at tt.
+The figures come from the clean-clone CI run (`.ci/run`, that is `signoff run signoff/bohx2.toml`) of this tree on
+2026-12-24, all from the schematic.
 
 ## Set-up and use
 
