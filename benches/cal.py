@@ -12,14 +12,19 @@ def main():
     setting = calib.Setting()
 
     # characterise the whole circuit, fit the model and search on it through the RTL
-    coarse, por, model, found = calib.calibrate(setting)
+    sample, coarse, fine, found = calib.calibrate(setting, "cal")
 
-    # hold the found code on the transistors
-    calibrate, hold = calib.held(setting, found["gain"], found["phase"])
+    # hold the found code on the transistors, then mid code for the untrimmed figure
+    calibrate, held = calib.hold_found(sample, found)
+    mid = sample.held(calib.GAIN_MID, calib.PHASE_MID, calib.TRIM_SETTLE)
+    por = sample.por()
+
+    # refit with the hold windows for the shift and the unclamped optimum
+    model = calib.fit_with_hold(setting, fine + [calibrate], coarse + held + mid)
     optimum_gain, optimum_phase = model.optimum()
 
-    calib.report("rejection_db", calib.db(hold["residue"]))
-    calib.report("rejection_mid_db", calib.db(coarse[-1]["residue"]))
+    calib.report("rejection_db", calib.db(held[-1]["residue"]))
+    calib.report("rejection_mid_db", calib.db(mid[-1]["residue"]))
     calib.report("cal_time_ns", (por + found["cycles"] * calib.CLOCK_PERIOD) * 1e9)
     calib.report("model_rejection_db", model.rejection_db(found["gain"], found["phase"], hold=True))
     calib.report("alpha_deg", model.alpha_deg)
@@ -27,9 +32,9 @@ def main():
     calib.report("phase_opt_code", optimum_phase)
     calib.report("gain_code", found["gain"])
     calib.report("phase_code", found["phase"])
-    calib.report("shift_pct", 100 * abs(hold["residue"] - calibrate["residue"]))
+    calib.report("shift_pct", 100 * abs(held[-1]["residue"] - calibrate["residue"]))
     calib.report("por_ns", por * 1e9)
-    calib.report("carrier_mv", hold["carrier_v"] * 1e3)
+    calib.report("carrier_mv", held[-1]["carrier_v"] * 1e3)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
-"""Whole-circuit characterisation, model search and held code"""
+"""Whole-circuit characterisation, model search and held code in one ngspice session"""
 
-import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.session import MAX_STEP, Session, SessionError  # noqa: E402
 from measure import edges, tones  # noqa: E402
 from model.doubler import Doubler  # noqa: E402
 from model.search import SearchError, run_search  # noqa: E402
@@ -23,32 +21,47 @@ GAIN_BITS = 8
 PHASE_BITS = 7
 GAIN_MID = 128
 PHASE_MID = 64
-EDGE = 100e-12
-
-# start-up before the first window: bias, duty servos and coupling capacitors
-START = 260e-9
+GAIN_TOP = 255
+PHASE_TOP = 127
+LEVEL_DBM = -15
 EN_TIME = 10e-9
-# every run starts at mid code with the detector on, so that all runs of a sample share one operating point;
-# the run's own codes are applied before EN rises
-CODE_TIME = 5e-9
-# each window settles, then measures whole periods of the tone
-SETTLE = 15e-9
+
+# window timing: start-up, then a settle and whole periods of the tone after every change
+START_UP = 150e-9
 PERIODS = 12
-WINDOW = SETTLE + PERIODS * PERIOD + 3e-9
-# the detector's DC settles about 20 ns after a code step (the residue in under 15 ns)
+MEASURE = PERIODS * PERIOD
+# five time constants of the trim node (tau at most 5 ns), and of the baseband after a code step
+TRIM_SETTLE = 25e-9
 DETECTOR_SETTLE = 30e-9
-DETECTOR_WINDOW = DETECTOR_SETTLE + PERIODS * PERIOD + 3e-9
+# hold transition after DET_EN falls, and the input's coupling after a level step
+HOLD_SETTLE = 50e-9
+LEVEL_SETTLE = 30e-9
+
+# a window read with the detector on ends just before a decision edge of the clock source, so every window
+# sees the same clock ripple
+CLOCK_EDGE = 2.05e-9
+EDGE_GUARD = 0.2e-9
+
+# settled means: the two halves of a window agree, and held windows agree in pairs; the clock ripple alone
+# leaves about 5 mV between the halves of an aligned detector window
+HALF_RESIDUE = 0.0025
+HALF_DETECTOR = 0.01
+AGREE_DB = 0.5
+HELD_WINDOWS = 4
+# a code step must move the residue by this share of the 2f, toward the fitted plane's prediction
+STEP_FLOOR = 0.003
 
 # detector nodes read as DC, in the polarity of the comparator that each axis feeds
 DETECTOR = {"det_i": ("xdut.xdet.ain", "xdut.xdet.aip"), "det_q": ("xdut.xdet.aqp", "xdut.xdet.aqn")}
+SAVES = ["v(lop)", "v(lon)", "v(rf_src)", "v(por_n)", "v(clk)", "i(vvdd)", "i(vvddd)"] + [
+    f"v({node})" for pair in DETECTOR.values() for node in pair]
 
-# first pass: coarse steps that span the residue plane, then a held window at mid code
-COARSE = [(GAIN_MID, PHASE_MID, 1), (GAIN_MID + 24, PHASE_MID, 1), (GAIN_MID, PHASE_MID + 12, 1),
-          (GAIN_MID, PHASE_MID, 0)]
-# second pass: steps around the predicted optimum, where the detector is linear; the gain step moves the
-# residue by about as much as the phase step (about 1.5 % and 2 % of the 2f at tt)
+# coarse steps that span the residue plane from mid code, then fine steps around its zero
+COARSE_GAIN_STEP = 24
+COARSE_PHASE_STEP = 12
 FINE_GAIN_STEP = 8
 FINE_PHASE_STEP = 2
+CODE_NAMES = [f"g{bit}" for bit in range(GAIN_BITS)] + [f"p{bit}" for bit in range(PHASE_BITS)] + ["det_en"]
 
 
 class BenchError(RuntimeError):
@@ -67,9 +80,13 @@ class Setting:
             self.vdd_det = float(os.environ["SIGNOFF_VDD_DET"])
         except KeyError as missing:
             raise BenchError(f"the sign-off environment lacks {missing}") from None
+        try:
+            self.init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+        except KeyError:
+            raise BenchError("SPICE_USERINIT_DIR is not set, so the models cannot be loaded") from None
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-        for path in (self.header, self.netlist):
+        for path in (self.header, self.netlist, self.init):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
 
@@ -78,162 +95,20 @@ def bits(code, count):
     return [(code >> bit) & 1 for bit in range(count)]
 
 
-def code_sources(schedule, vdd_det, det_level=None):
-    """PWL sources for the code and DET_EN buffer inputs. schedule: [(time, gain, phase, det_en)]."""
-    names = [f"g{bit}_in" for bit in range(GAIN_BITS)] + [f"p{bit}_in" for bit in range(PHASE_BITS)] + ["det_en_in"]
-    levels = {name: [] for name in names}
-    for time, gain, phase, det_en in schedule:
-        for name, level in zip(names, bits(gain, GAIN_BITS) + bits(phase, PHASE_BITS) + [det_en]):
-            levels[name].append((time, level * vdd_det))
+def code_levels(gain, phase, det_en, vdd_det):
+    """Level of each code and DET_EN buffer input."""
+    if not (0 <= gain <= GAIN_TOP and 0 <= phase <= PHASE_TOP):
+        raise BenchError(f"code ({gain}, {phase}) is outside the trim range")
+    return dict(zip(CODE_NAMES, [vdd_det * bit for bit in bits(gain, GAIN_BITS) + bits(phase, PHASE_BITS) + [det_en]]))
+
+
+def code_sources(gain, phase, det_en, vdd_det):
+    """DC sources that alter can change between windows, each through 100 ps of RC to its buffer."""
     lines = []
-    for name in names:
-        points, last = [], None
-        for time, level in levels[name]:
-            if last is None:
-                points.append((0.0, level))
-            elif level != last:
-                points += [(time, last), (time + EDGE, level)]
-            last = level
-        if len(points) == 1:
-            lines.append(f"V{name} {name} 0 {points[0][1]:.6g}")
-            continue
-        text = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
-        lines.append(f"V{name} {name} 0 pwl({text})")
+    for name, level in code_levels(gain, phase, det_en, vdd_det).items():
+        lines += [f"V{name} {name}_src 0 dc {level:.6g}", f"R{name} {name}_src {name}_in 10k",
+                  f"C{name} {name}_in 0 10f"]
     return "\n".join(lines)
-
-
-def write_deck(setting, name, title, stimulus, stop, saves, extra_control=""):
-    """A whole-circuit transient deck; every run of one sample shares its netlist lines."""
-    deck = setting.folder / f"{name}.sp"
-    data = setting.folder / f"{name}.txt"
-    nodes = " ".join(saves)
-    deck.write_text(f"""{title}
-.include "{setting.header}"
-.include "{setting.netlist}"
-.include "{ROOT}/spice/bohx2.spice"
-.include "{ROOT}/spice/bohx2_det.spice"
-.include "{ROOT}/benches/include/fixture.sp"
-.include "{ROOT}/benches/include/clock.sp"
-.param vdd={setting.vdd} vdd_det={setting.vdd_det}
-{stimulus}
-.save {nodes}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 5p {stop:.6g} 0 10p
-wrdata {data} {nodes}
-{extra_control}
-.endc
-.end
-""")
-    return deck, data
-
-
-def simulate(deck):
-    """Run ngspice in batch mode; any error voids the run."""
-    log = deck.with_suffix(".log")
-    print(f"running {deck.name}", flush=True)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|.*[Tt]imestep too small)", line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck.name}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
-    return text
-
-
-def enable_source(setting):
-    return (f"Venable en_src 0 pwl(0 0 {EN_TIME:.6g} 0 {EN_TIME + EDGE:.6g} {setting.vdd})\n"
-            "Renable en_src EN 100\n")
-
-
-def tone_source(dbm=-15):
-    return (f".param rf_dbm={dbm}\n"
-            "Vrf rf_src 0 dc 0 sin(0 {rf_emf} {f_in})\nRrf rf_src rf_ac 50\nCrf rf_ac RFIN 50p\n")
-
-
-WAVE_SAVES = ["v(lop)", "v(lon)", "v(rf_src)", "v(por_n)"] + [f"v({node})" for pair in DETECTOR.values() for node in pair]
-
-
-def residue(wave, start):
-    """Fundamental at LOP-LON over its 2f amplitude, its phase referred to the source tone."""
-    out = tones.phasors(wave, ("v(lop)", "v(lon)"), F_IN, (1, 2), start, PERIODS)
-    source = tones.phasors(wave, "v(rf_src)", F_IN, (1,), start, PERIODS)
-    if abs(out[2]) == 0 or abs(source[1]) == 0:
-        raise BenchError(f"no tone at {start * 1e9:.1f} ns")
-    return out[1] / abs(out[2]) * np.conj(source[1]) / abs(source[1]), abs(out[2])
-
-
-def detector_reading(wave, start):
-    readings = {}
-    for key, (positive, negative) in DETECTOR.items():
-        readings[key] = tones.phasors(wave, (f"v({positive})", f"v({negative})"), F_IN, (0,), start, PERIODS)[0].real
-    return readings
-
-
-def run_windows(setting, name, windows, window=WINDOW):
-    """One transient that steps the codes; returns a measured dict for each window and the POR_N release time.
-    Detector readings are kept only for windows long enough for the detector to settle."""
-    schedule, starts, time = [(0.0, GAIN_MID, PHASE_MID, 1)], [], 0.0
-    for index, (gain, phase, det_en) in enumerate(windows):
-        begin = CODE_TIME if index == 0 else time
-        schedule.append((begin, gain, phase, det_en))
-        time = (START if index == 0 else time + window)
-        starts.append(time - PERIODS * PERIOD - 3e-9)
-    stimulus = enable_source(setting) + tone_source() + code_sources(schedule, setting.vdd_det)
-    deck, data = write_deck(setting, name, f"bohx2 {name}", stimulus, time, WAVE_SAVES)
-    simulate(deck)
-    wave = tones.read_wrdata(data)
-    measured = []
-    for (gain, phase, det_en), start in zip(windows, starts):
-        value, carrier = residue(wave, start)
-        entry = {"gain": gain, "phase": phase, "hold": 1 - det_en, "residue": value, "carrier_v": carrier,
-                 "det_i": None, "det_q": None}
-        if det_en and window >= DETECTOR_WINDOW:
-            entry.update(detector_reading(wave, start))
-        measured.append(entry)
-    return measured, release_time(wave, setting.vdd_det)
-
-
-def release_time(wave, vdd_det):
-    """Time from enable to POR_N rising through half the supply, for good."""
-    try:
-        return edges.release_time(wave.time, wave.signal("v(por_n)"), vdd_det / 2, EN_TIME)
-    except ValueError as error:
-        raise BenchError(f"POR_N {error}") from None
-
-
-def clamp(code, top, margin=0):
-    return int(min(max(round(code), margin), top - margin))
-
-
-def characterise(setting):
-    """Two transients: coarse steps for the residue plane, fine steps around its zero for the detector."""
-    coarse, por = run_windows(setting, "coarse", COARSE)
-    plane = np.array([[1, entry["gain"] - GAIN_MID, entry["phase"] - PHASE_MID] for entry in coarse if not entry["hold"]], dtype=complex)
-    values = np.array([entry["residue"] for entry in coarse if not entry["hold"]])
-    r0, kg, kp = np.linalg.lstsq(plane, values, rcond=None)[0]
-    # zero of r0 + kg*dg + kp*dp with real dg, dp
-    matrix = np.array([[kg.real, kp.real], [kg.imag, kp.imag]])
-    dg, dp = np.linalg.solve(matrix, [-r0.real, -r0.imag])
-    # keep the fine steps inside the range, so that their five codes stay distinct
-    gain, phase = clamp(GAIN_MID + dg, 255, FINE_GAIN_STEP), clamp(PHASE_MID + dp, 127, FINE_PHASE_STEP)
-    fine_codes = [(gain, phase, 1), (gain + FINE_GAIN_STEP, phase, 1), (gain - FINE_GAIN_STEP, phase, 1),
-                  (gain, phase + FINE_PHASE_STEP, 1), (gain, phase - FINE_PHASE_STEP, 1), (gain, phase, 0)]
-    fine, _ = run_windows(setting, "fine", fine_codes, window=DETECTOR_WINDOW)
-    return coarse, fine, por
-
-
-def fit(coarse, fine):
-    """The model: the residue plane from every window, the detector where the search ends (around the predicted
-    zero, where it is linear, with windows long enough for it to settle)."""
-    return Doubler.fit(fine, plane_only=coarse)
-
-
-def held(setting, gain, phase):
-    """The found code on the transistors: calibrate mode, then DET_EN dropped in the same run."""
-    measured, _ = run_windows(setting, "held", [(gain, phase, 1), (gain, phase, 0)])
-    return measured
 
 
 def db(value):
@@ -244,41 +119,278 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def held_levels(setting, gain, phase, levels_dbm):
-    """The found code held with the detector off while the input steps through the given levels."""
-    envelope, starts, time = [], [], 0.0
-    for index, dbm in enumerate(levels_dbm):
-        emf = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
-        envelope += [(time + (EDGE if index else 0.0), emf)]
-        time = START if index == 0 else time + WINDOW + SETTLE
-        envelope += [(time, emf)]
-        starts.append(time - PERIODS * PERIOD - 3e-9)
-    points = " ".join(f"{moment:.6g} {level:.6g}" for moment, level in envelope)
-    stimulus = (enable_source(setting)
-                + f"Venvelope rf_envelope 0 pwl({points})\n"
-                + "Brf rf_src 0 v={v(rf_envelope)*sin(2*pi*f_in*time)}\nRrf rf_src rf_ac 50\nCrf rf_ac RFIN 50p\n"
-                + code_sources([(0.0, GAIN_MID, PHASE_MID, 1), (CODE_TIME, gain, phase, 0)], setting.vdd_det))
-    saves = ["v(lop)", "v(lon)", "v(rf_src)", "i(vvdd)", "i(vvddd)"]
-    deck, data = write_deck(setting, "levels", "bohx2 held code input levels", stimulus, time, saves)
-    simulate(deck)
-    wave = tones.read_wrdata(data)
-    measured = []
-    for dbm, start in zip(levels_dbm, starts):
-        out = tones.phasors(wave, ("v(lop)", "v(lon)"), F_IN, (1, 2, 3, 4), start, PERIODS)
-        supply = tones.phasors(wave, "i(vvdd)", F_IN, (0,), start, PERIODS)[0].real
-        supply += tones.phasors(wave, "i(vvddd)", F_IN, (0,), start, PERIODS)[0].real
-        available = np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
-        measured.append({"dbm": dbm, "h1": abs(out[1]), "h2": abs(out[2]), "h3": abs(out[3]), "h4": abs(out[4]),
-                         "gain_db": 20 * np.log10(abs(out[2]) / available), "idd_a": -supply})
-    return measured
+class Sample:
+    """One mismatch sample: one netlist, one start-up, codes and input level changed between windows."""
+
+    def __init__(self, setting, name):
+        self.setting = setting
+        self.code = (GAIN_MID, PHASE_MID, 1)
+        self.deck = setting.folder / f"{name}.sp"
+        self.deck.write_text(f"""bohx2 {name}
+.include "{setting.header}"
+.include "{setting.netlist}"
+.include "{ROOT}/spice/bohx2.spice"
+.include "{ROOT}/spice/bohx2_det.spice"
+.include "{ROOT}/benches/include/fixture.sp"
+.include "{ROOT}/benches/include/clock.sp"
+.param vdd={setting.vdd} vdd_det={setting.vdd_det}
+Venable en_src 0 pwl(0 0 {EN_TIME:.6g} 0 {EN_TIME + 100e-12:.6g} {setting.vdd})
+Renable en_src EN 100
+Venvelope rf_envelope 0 dc {emf(LEVEL_DBM):.6g}
+Brf rf_src 0 v={{v(rf_envelope)*sin(2*pi*f_in*time)}}
+Rrf rf_src rf_ac 50
+Crf rf_ac RFIN 50p
+{code_sources(*self.code, setting.vdd_det)}
+.save {" ".join(SAVES)}
+.end
+""")
+        print(f"starting {self.deck.name}", flush=True)
+        try:
+            self.session = Session(setting.folder / f"{name}.log", setting.init)
+            self.session.load(self.deck)
+        except SessionError as error:
+            raise BenchError(str(error)) from None
+
+    def set_code(self, gain, phase, det_en):
+        before = code_levels(*self.code, self.setting.vdd_det)
+        for name, level in code_levels(gain, phase, det_en, self.setting.vdd_det).items():
+            if level != before[name]:
+                self._alter(f"alter v{name} dc = {level:.6g}")
+        self.code = (gain, phase, det_en)
+
+    def set_level(self, dbm):
+        self._alter(f"alter venvelope dc = {emf(dbm):.6g}")
+
+    def _alter(self, command):
+        try:
+            self.session.command(command)
+        except SessionError as error:
+            raise BenchError(str(error)) from None
+
+    def run(self, settle, aligned=False):
+        """Run through a settle and one window; returns the window's start."""
+        start = self.session.now + settle
+        if aligned:
+            start = aligned_start(start)
+
+        # run a step past the window, since a stop may land a little short of its time, and an aligned window on
+        # through its clock edge, so that the edge can be checked
+        end = start + MEASURE + (2 * EDGE_GUARD if aligned else MAX_STEP)
+        try:
+            self.session.run_to(end)
+        except SessionError as error:
+            raise BenchError(str(error)) from None
+        return start
+
+    def waves(self):
+        return self.session.waves(SAVES)
+
+    def window(self, gain, phase, det_en, settle):
+        """Set a code, settle, read the residue and, in calibrate mode, both detector axes."""
+        self.set_code(gain, phase, det_en)
+        start = self.run(settle, aligned=bool(det_en))
+        wave = self.waves()
+        if det_en:
+            check_edge(wave, start + MEASURE + EDGE_GUARD, self.setting.vdd_det)
+        value, carrier = settled_residue(wave, start)
+        entry = {"gain": gain, "phase": phase, "hold": 1 - det_en, "residue": value, "carrier_v": carrier,
+                 "det_i": None, "det_q": None, "start": start}
+        if det_en:
+            entry.update(settled_detector(wave, start))
+        print(f"window at {start * 1e9:.1f} ns, code ({gain}, {phase}), detector {'on' if det_en else 'off'}: "
+              f"{db(value):.2f} dB", flush=True)
+        return entry
+
+    def held(self, gain, phase, settle):
+        """Hold a code with the detector off until two consecutive windows agree within AGREE_DB."""
+        readings = [self.window(gain, phase, 0, settle)]
+        while len(readings) < HELD_WINDOWS:
+            readings.append(self.window(gain, phase, 0, 0.0))
+            if abs(db(readings[-1]["residue"]) - db(readings[-2]["residue"])) <= AGREE_DB:
+                return readings[-2:]
+        found = ", ".join(f"{db(entry['residue']):.2f}" for entry in readings)
+        raise BenchError(f"the held rejection at code ({gain}, {phase}) has not settled: {found} dB")
+
+    def por(self):
+        """Time from enable to POR_N rising through half the supply, for good."""
+        wave = self.waves()
+        try:
+            return edges.release_time(wave.time, wave.signal("v(por_n)"), self.setting.vdd_det / 2, EN_TIME)
+        except ValueError as error:
+            raise BenchError(f"POR_N {error}") from None
 
 
-def calibrate(setting):
-    """Characterise, fit the model and run the search RTL on it. Returns the windows, POR_N time, model and code."""
-    coarse, fine, por = characterise(setting)
-    model = fit(coarse, fine)
-    model_path = setting.folder / "model.json"
+def aligned_start(earliest):
+    """First window start, at or after earliest, whose window ends EDGE_GUARD before a rising clock edge."""
+    edges_after = np.ceil((earliest + MEASURE + EDGE_GUARD - CLOCK_EDGE) / CLOCK_PERIOD - 1e-9)
+    return CLOCK_EDGE + edges_after * CLOCK_PERIOD - MEASURE - EDGE_GUARD
+
+
+def check_edge(wave, edge, vdd_det):
+    """The clock must rise through half the supply where the window schedule expects it."""
+    time, clock = wave.time, wave.signal("v(clk)")
+    near = (time > edge - CLOCK_PERIOD / 4) & (time < edge + CLOCK_PERIOD / 4)
+    rising = np.nonzero(near[1:] & (clock[:-1] < vdd_det / 2) & (clock[1:] >= vdd_det / 2))[0]
+    if len(rising) != 1 or abs(time[rising[0] + 1] - edge) > 0.1e-9:
+        raise BenchError(f"the clock does not rise at {edge * 1e9:.2f} ns, where the detector window ends")
+
+
+def emf(dbm):
+    """Open-circuit amplitude of a 50 ohm source that delivers dbm into a match."""
+    return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def residue(wave, start, periods=PERIODS):
+    """Fundamental at LOP-LON over its 2f amplitude, its phase referred to the source tone."""
+    out = tones.phasors(wave, ("v(lop)", "v(lon)"), F_IN, (1, 2), start, periods)
+    source = tones.phasors(wave, "v(rf_src)", F_IN, (1,), start, periods)
+    if abs(out[2]) == 0 or abs(source[1]) == 0:
+        raise BenchError(f"no tone at {start * 1e9:.1f} ns")
+    return out[1] / abs(out[2]) * np.conj(source[1]) / abs(source[1]), abs(out[2])
+
+
+def settled_residue(wave, start):
+    """Residue over a whole window, once its two halves agree."""
+    half = PERIODS // 2
+    first, _ = residue(wave, start, half)
+    second, _ = residue(wave, start + half * PERIOD, half)
+    if abs(second - first) > HALF_RESIDUE:
+        raise BenchError(f"the residue at {start * 1e9:.1f} ns has not settled: it moved by "
+                         f"{100 * abs(second - first):.2f} % of the 2f within the window")
+    return residue(wave, start)
+
+
+def detector_reading(wave, start, periods=PERIODS):
+    readings = {}
+    for key, (positive, negative) in DETECTOR.items():
+        readings[key] = tones.phasors(wave, (f"v({positive})", f"v({negative})"), F_IN, (0,), start, periods)[0].real
+    return readings
+
+
+def settled_detector(wave, start):
+    half = PERIODS // 2
+    first = detector_reading(wave, start, half)
+    second = detector_reading(wave, start + half * PERIOD, half)
+    for key in DETECTOR:
+        if abs(second[key] - first[key]) > HALF_DETECTOR:
+            raise BenchError(f"{key} at {start * 1e9:.1f} ns has not settled: it moved by "
+                             f"{1e3 * abs(second[key] - first[key]):.1f} mV within the window")
+    return detector_reading(wave, start)
+
+
+def plane(windows):
+    """Residue plane r0 + kg*(g - mid) + kp*(p - mid) through the given windows."""
+    design = np.array([[1, entry["gain"] - GAIN_MID, entry["phase"] - PHASE_MID] for entry in windows], dtype=complex)
+    values = np.array([entry["residue"] for entry in windows])
+    if np.linalg.matrix_rank(design.real) < 3:
+        raise BenchError("the coarse windows do not span gain and phase")
+    return np.linalg.lstsq(design, values, rcond=None)[0]
+
+
+def check_step(reference, stepped, kg, kp):
+    """A code step must move the residue by at least STEP_FLOOR, within 90 degrees of the plane's prediction."""
+    moved = stepped["residue"] - reference["residue"]
+    expected = kg * (stepped["gain"] - reference["gain"]) + kp * (stepped["phase"] - reference["phase"])
+    step = f"({reference['gain']}, {reference['phase']}) to ({stepped['gain']}, {stepped['phase']})"
+    if abs(moved) < STEP_FLOOR:
+        raise BenchError(f"the step {step} moved the residue by {100 * abs(moved):.3f} % of the 2f only")
+    if expected != 0 and (moved * np.conj(expected)).real <= 0:
+        raise BenchError(f"the step {step} moved the residue {np.degrees(np.angle(moved / expected)):.0f} deg "
+                         f"away from the fitted plane's direction")
+
+
+def clamp(code, top, margin=0):
+    return int(min(max(round(code), margin), top - margin))
+
+
+def characterise(sample):
+    """Coarse steps for the residue plane, fine steps around its zero for the detector."""
+    coarse = [sample.window(GAIN_MID, PHASE_MID, 1, START_UP - sample.session.now)]
+    coarse.append(sample.window(GAIN_MID + COARSE_GAIN_STEP, PHASE_MID, 1, TRIM_SETTLE))
+    coarse.append(sample.window(GAIN_MID, PHASE_MID + COARSE_PHASE_STEP, 1, TRIM_SETTLE))
+    r0, kg, kp = plane(coarse)
+    for stepped in coarse[1:]:
+        check_step(coarse[0], stepped, kg, kp)
+
+    # zero of r0 + kg*dg + kp*dp with real dg, dp, kept inside the range so that the fine codes stay distinct
+    matrix = np.array([[kg.real, kp.real], [kg.imag, kp.imag]])
+    dg, dp = np.linalg.solve(matrix, [-r0.real, -r0.imag])
+    gain, phase = clamp(GAIN_MID + dg, GAIN_TOP, FINE_GAIN_STEP), clamp(PHASE_MID + dp, PHASE_TOP, FINE_PHASE_STEP)
+    fine = [sample.window(gain, phase, 1, DETECTOR_SETTLE)]
+    for step_gain, step_phase in ((FINE_GAIN_STEP, 0), (-FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (0, -FINE_PHASE_STEP)):
+        fine.append(sample.window(gain + step_gain, phase + step_phase, 1, DETECTOR_SETTLE))
+        check_step(fine[0], fine[-1], kg, kp)
+    return coarse, fine
+
+
+def calibrate(setting, name):
+    """One session: characterise, fit the model and run the search RTL on it. Returns the sample, the coarse and
+    fine windows and the found code."""
+    sample = Sample(setting, name)
+    coarse, fine = characterise(sample)
+
+    # the model of calibrate mode drives the search; the hold shift is fitted once the code is held
+    try:
+        model = Doubler.fit(fine, plane_only=coarse, shift=False)
+    except ValueError as error:
+        raise BenchError(f"model fit: {error}") from None
+    model_path = setting.folder / "model_calibrate.json"
     model_path.write_text(model.to_json())
     # run_search raises when DONE never rises
     found = run_search(model_path, setting.folder / "search", setting.seed)
-    return coarse, por, model, found
+    print(f"search found ({found['gain']}, {found['phase']}) in {found['cycles']} cycles", flush=True)
+    return sample, coarse, fine, found
+
+
+def hold_found(sample, found):
+    """The found code in calibrate mode, then DET_EN dropped; returns the calibrate window and the held pair."""
+    calibrate_window = sample.window(found["gain"], found["phase"], 1, DETECTOR_SETTLE)
+    return calibrate_window, sample.held(found["gain"], found["phase"], HOLD_SETTLE)
+
+
+def fit_with_hold(setting, detector_windows, plane_windows):
+    """The model with its calibrate-to-hold shift, from every window of the sample."""
+    try:
+        model = Doubler.fit(detector_windows, plane_only=plane_windows)
+    except ValueError as error:
+        raise BenchError(f"model fit with the hold: {error}") from None
+    (setting.folder / "model.json").write_text(model.to_json())
+    return model
+
+
+def levels(sample, dbm_levels):
+    """Harmonics, conversion gain and supply current at each input level, with the code held."""
+    measured = []
+    for index, dbm in enumerate(dbm_levels):
+        if index:
+            sample.set_level(dbm)
+        readings = [held_level(sample, dbm, LEVEL_SETTLE if index else 0.0)]
+        while True:
+            readings.append(held_level(sample, dbm, 0.0))
+            if agree(readings[-2], readings[-1]):
+                break
+            if len(readings) == HELD_WINDOWS:
+                raise BenchError(f"the held output at {dbm} dBm has not settled: "
+                                 + ", ".join(f"{entry['gain_db']:.2f} dB gain" for entry in readings))
+        measured.append(readings[-1])
+    return measured
+
+
+def agree(first, second):
+    return all(abs(first[key] - second[key]) <= AGREE_DB for key in ("gain_db", "h1_db"))
+
+
+def held_level(sample, dbm, settle):
+    start = sample.run(settle)
+    wave = sample.waves()
+    out = tones.phasors(wave, ("v(lop)", "v(lon)"), F_IN, (1, 2, 3, 4), start, PERIODS)
+    supply = sum(tones.phasors(wave, name, F_IN, (0,), start, PERIODS)[0].real for name in ("i(vvdd)", "i(vvddd)"))
+    if abs(out[2]) == 0:
+        raise BenchError(f"no 2f at {dbm} dBm")
+    available = np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+    entry = {"dbm": dbm, "gain_db": 20 * np.log10(abs(out[2]) / available), "idd_a": -supply}
+    for harmonic in (1, 3, 4):
+        entry[f"h{harmonic}_db"] = 20 * np.log10(abs(out[2]) / abs(out[harmonic]))
+    print(f"window at {start * 1e9:.1f} ns, {dbm} dBm: gain {entry['gain_db']:.2f} dB, "
+          f"fundamental {entry['h1_db']:.2f} dB below 2f", flush=True)
+    return entry

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed once before any design work, by reading and arithmetic. Each finding below was checked
 against the plan, and the plan was fixed without easing a requirement. A second reading of the plan added the
-cases R2.1 to R2.4. "Built" says whether the test or run that covers a case exists in this tree; an open case
+cases R2.1 to R2.4, and a third round, measured on the first whole circuit, added R3.1 to R3.10. "Built" says whether the test or run that covers a case exists in this tree; an open case
 also stands in ``signoff/pending``.
 
 .. list-table::
@@ -111,4 +111,79 @@ also stands in ``signoff/pending``.
      - ``cal`` measures POR_N in its characterisation transient; ``startup`` prints ``enable_por_ns``. Both fail
        when POR_N falls again after its release. Before the bias-good fix POR_N toggled at the cold corners, which
        the powerup run showed only as a DONE that never rose.
+     - yes
+   * - R3.1
+     - The detector turns 1.4 % of the 2f into DC with no mismatch and 2.0 to 4.4 % over tt samples (limit 1.1 %),
+       mostly through the LO duty error at the mixer switches (48.6 to 49.0 %), then the preamp offset and its
+       rectified ripple.
+     - breaks rejection
+     - Duty servo that senses the LO at the switch gates and holds 50 +/- 0.15 %; offset cancellation of the preamp
+       and comparator.
+     - Detector bench: offset of each axis with a pure 2f at eight phases, LO duty at the switch gates, nominal at
+       every corner in CI and five seeds a corner recorded.
+     - DETECTOR
+   * - R3.2
+     - The mixers load SP/SN, so the residue moves by 3.1 to 3.6 % of the 2f (4 to 11 % over samples) when DET_EN
+       falls, against 0.45 % in the budget, and the search zeroes the calibrate-mode residue.
+     - breaks rejection
+     - Isolation stage ``bohx2_iso`` between SP/SN and both mixers.
+     - ``cal`` prints ``shift_pct``; the detector bench prints the shift.
+     - SHIFT
+   * - R3.3
+     - After a trim step the residue settles with a time constant of about 30 ns (MN gate bias behind CCN and the
+       gain ladder), and the same node gives 192 ns of start-up at ss_hot.
+     - breaks rejection and startup
+     - MN's gate bias from a low impedance, time constant at most 5 ns at every corner.
+     - ``startup`` at every corner; the cal bench fails on a window whose residue still moves.
+     - TRIM
+   * - R3.4
+     - Benches read 15 ns after a code step or a DET_EN edge, so the coarse slopes came out low and the powerup post
+       read 27.5 dB where the settled hold gives 31.5 dB.
+     - hides the rejection
+     - Windows start after five time constants of the slowest node they read, and a held rejection counts once two
+       consecutive windows agree within 0.5 dB.
+     - ``cal``, ``sweep`` and the powerup posts fail on an unsettled window; tests with waveforms that still move
+       (``tests/test_benches.py``, ``tests/test_powerup_post.py``).
+     - yes
+   * - R3.5
+     - CI took 108 of its 120 minutes, and a cal sample spent 70 % of its time on three start-ups.
+     - blocks every landing
+     - One ngspice session a cal or sweep sample, with one start-up of 150 ns and codes changed between windows.
+     - The CPU table in the README, from one run of each bench at tt, and CI's wall time.
+     - yes
+   * - R3.6
+     - LO chopping that needs its own settle cycle makes each step three cycles, 45 cycles in all, over the 1 us
+       limit; auto-zero with parked inputs leaves the rectified ripple.
+     - breaks cal_time
+     - At most 38 cycles from EN to DONE, with chopping only on the last unit steps.
+     - ``cal_time_ns`` at every corner and seed; the logic bench with the chopped steps.
+     - no
+   * - R3.7
+     - Swapping LO and LOB after the limiter reverses the sense of a servo that senses at the switch gates, so one
+       polarity is positive feedback.
+     - breaks rejection and stability
+     - Swap the servo's sense inputs on the same edge, or invert the limiter's input instead.
+     - Stability bench with both servo loops in each polarity; the detector bench's duty in each polarity.
+     - no
+   * - R3.8
+     - The revised CPU table undercounted the powerup hold, a 1 us ramp case and the detector bench.
+     - eats the CI budget
+     - The ramp case is its own bench ``powerup_ramp`` with a 200 ns ramp; the detector bench runs nominal at every
+       corner in CI.
+     - ``powerup_ramp`` with its own row ``function_ramp``; the README's CPU table and CI's wall time.
+     - yes
+   * - R3.9
+     - The gain step per code goes as 1/V1, so quantization is 0.78 % of residue at ss_hot, not 0.5 %.
+     - eats the error budget
+     - Quantization budgeted as the root-sum-square of both axes at the corner with the largest step.
+     - ``cal`` prints the optima and the codes; the model's quantization term from block simulations.
+     - no
+   * - R3.10
+     - Codes changed by ``alterparam`` inside one transient take effect only after a ``reset``, so the fitted slope
+       comes out zero and a two-window check still passes.
+     - hides a break
+     - Codes from sources changed with ``alter`` on the stopped run; the fit fails where a code step moved the
+       residue by nothing or with the wrong sign.
+     - Tests of the step check on a step that moved nothing and one with the wrong sign (``tests/test_benches.py``);
+       a test of ``alter`` between windows on an RC (``tests/test_session.py``).
      - yes

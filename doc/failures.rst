@@ -111,3 +111,34 @@ Whole circuit
        stronger at the cold corners. RUN sat near 0.65 V, half-enabled the start-up kick and relaxed between the two.
      - MS1 copies half the reference at MR4's length and MS2 is twice as long, so RUN sits within 0.06 V of the
        supply at every corner. The start-up post and the cal bench now fail when POR_N falls again after release.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Every cal sample stopped at its operating point with "Unknown model type pspnqs103va"
+     - libngspice reads no ``.spiceinit``, so the OSDI models of the run were never loaded.
+     - The session runs the lines of the run's ``.spiceinit`` (from ``SPICE_USERINIT_DIR``) as commands before
+       it loads the deck.
+   * - First cal window refused as "outside the data"
+     - ``stop when time = T`` may stop a fraction of a step short of T, so a window ending at T lacked its last
+       point.
+     - Every run goes one step past its window; a detector window runs on through its clock edge.
+   * - First cal window at 150 ns refused at tt in every sample: the residue moved by 1.7 to 1.8 % of the 2f
+       within the window
+     - MN's gate bias still settled with a time constant of about 30 ns behind the gain ladder.
+     - See the trim-node entry; the bench keeps its 150 ns start-up and fails until the node settles.
+   * - Detector reading refused as unsettled (21.8 mV between the halves of a window at 300 ns)
+     - The comparator clock leaves about 12 mV of ripple on the preamp outputs, and a window that straddles a
+       clock edge splits it unevenly.
+     - Every window read with the detector on ends 0.2 ns before a rising clock edge, so all windows see the same
+       ripple and the fit's offset term takes it; the bench checks that the clock rises where the window ends.
+   * - Powerup rejection read while the hold still settled (27.5 dB at DONE + 10 ns at tt)
+     - The post read one window right after DONE.
+     - Windows from DONE + 50 ns until two in a row agree within 0.5 dB: 31.1 dB at tt.

@@ -59,9 +59,10 @@ class Doubler:
 
     # Fit from measured windows
     @classmethod
-    def fit(cls, windows, plane_only=()):
+    def fit(cls, windows, plane_only=(), shift=True):
         """windows: each with its detector readings in calibrate mode; plane_only: windows whose detector was
-        not settled, used for the residue plane alone."""
+        not settled, used for the residue plane alone. shift=False fits calibrate windows alone and leaves the
+        calibrate-to-hold shift at zero, for a search that runs before the code is held."""
         if not isinstance(windows, (list, tuple)) or not isinstance(plane_only, (list, tuple)):
             raise ValueError("windows must be a list of dicts")
         rows = []
@@ -92,16 +93,19 @@ class Doubler:
         if len(codes) < MIN_CALIBRATE_WINDOWS:
             raise ValueError(f"need calibrate windows at {MIN_CALIBRATE_WINDOWS} distinct codes, "
                              f"got {len(codes)}")
-        if not held:
+        if shift and not held:
             raise ValueError("need at least one hold window")
+        if not shift and held:
+            raise ValueError("hold windows given to a fit without the shift")
 
         # Solve the residue plane
-        design = np.array([[1.0, row["gain"] - GAIN_MID, row["phase"] - PHASE_MID, row["hold"]]
+        columns = 4 if shift else 3
+        design = np.array([[1.0, row["gain"] - GAIN_MID, row["phase"] - PHASE_MID, row["hold"]][:columns]
                            for row in rows], dtype=complex)
         residue = np.array([row["residue"] for row in rows])
-        if np.linalg.matrix_rank(design.real) < 4:
-            raise ValueError("the windows do not span gain, phase and hold")
-        r0, kg, kp, s = np.linalg.lstsq(design, residue, rcond=None)[0]
+        if np.linalg.matrix_rank(design.real) < columns:
+            raise ValueError("the windows do not span gain, phase" + (" and hold" if shift else ""))
+        r0, kg, kp, s = (*np.linalg.lstsq(design, residue, rcond=None)[0], 0.0)[:4]
 
         # Solve each detector axis against the measured residue
         measured = np.array([row["residue"] for row in calibrate])

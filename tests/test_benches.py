@@ -1,4 +1,4 @@
-"""Tests of the bench measurements: residue, code schedule, settling"""
+"""Tests of the bench measurements: residue, codes, code steps, settling"""
 
 import numpy as np
 import pytest
@@ -49,15 +49,106 @@ def test_residue_without_tone_fails(tmp_path):
         calib.residue(write_waves(tmp_path / "flat.txt", time, flat), 20e-9)
 
 
-def test_code_sources_set_every_bit_in_order():
-    text = calib.code_sources([(0.0, 128, 64, 1), (100e-9, 129, 63, 0)], 1.2)
-    lines = {line.split()[1]: line for line in text.splitlines()}
-    assert lines["g7_in"].endswith(" 0 1.2") and lines["g1_in"].endswith(" 0 0")
-    assert lines["g0_in"].endswith("pwl(0 0 1e-07 0 1.001e-07 1.2)")
-    assert lines["p6_in"].endswith("pwl(0 1.2 1e-07 1.2 1.001e-07 0)")
-    assert lines["p0_in"].endswith("pwl(0 0 1e-07 0 1.001e-07 1.2)")
-    assert lines["det_en_in"].endswith("pwl(0 1.2 1e-07 1.2 1.001e-07 0)")
-    assert len(lines) == 16
+def test_code_levels_set_every_bit():
+    levels = calib.code_levels(129, 63, 1, 1.2)
+    assert levels["g0"] == 1.2 and levels["g7"] == 1.2 and levels["g1"] == 0
+    assert [levels[f"p{bit}"] for bit in range(7)] == [1.2] * 6 + [0]
+    assert levels["det_en"] == 1.2 and len(levels) == 16
+    assert calib.code_levels(128, 64, 0, 1.2)["det_en"] == 0
+
+
+@pytest.mark.parametrize("code", [(256, 64), (-1, 64), (128, 128), (128, -1)])
+def test_code_outside_the_range_fails(code):
+    with pytest.raises(calib.BenchError, match="outside the trim range"):
+        calib.code_levels(*code, 1, 1.2)
+
+
+def test_code_sources_drive_each_buffer_through_its_filter():
+    lines = {line.split()[0]: line for line in calib.code_sources(1, 64, 0, 1.2).splitlines()}
+    assert lines["Vg0"] == "Vg0 g0_src 0 dc 1.2" and lines["Vg1"] == "Vg1 g1_src 0 dc 0"
+    assert lines["Vp6"] == "Vp6 p6_src 0 dc 1.2" and lines["Vdet_en"] == "Vdet_en det_en_src 0 dc 0"
+    assert lines["Rg0"] == "Rg0 g0_src g0_in 10k" and lines["Cg0"] == "Cg0 g0_in 0 10f"
+    assert len(lines) == 48
+
+
+def window(gain, phase, residue):
+    return {"gain": gain, "phase": phase, "residue": residue}
+
+
+def test_code_step_toward_the_plane_passes():
+    kg, kp = 0.004, 0.004j
+    calib.check_step(window(128, 64, 0.1), window(152, 64, 0.1 + 24 * kg), kg, kp)
+    calib.check_step(window(128, 64, 0.1), window(128, 52, 0.1 - 12 * kp), kg, kp)
+
+
+def test_code_step_that_moves_nothing_fails():
+    with pytest.raises(calib.BenchError, match="moved the residue by 0.100 %"):
+        calib.check_step(window(128, 64, 0.1), window(152, 64, 0.101), 0.004, 0.004j)
+
+
+def test_code_step_with_the_wrong_sign_fails():
+    # the gain step moved the residue against the fitted slope
+    with pytest.raises(calib.BenchError, match="180 deg away"):
+        calib.check_step(window(128, 64, 0.1), window(152, 64, 0.1 - 24 * 0.004), 0.004, 0.004j)
+    # a phase step that moved along the gain axis only
+    with pytest.raises(calib.BenchError, match="90 deg away"):
+        calib.check_step(window(128, 64, 0.1), window(128, 76, 0.1 + 0.05), 0.004, 0.004j)
+
+
+def drifting_waves(tmp_path, drift):
+    """A residue that grows by drift (share of the 2f) over the window."""
+    time = np.linspace(0, 40e-9, 40001)
+    angle = 2 * np.pi * F * time
+    residue = 0.05 + drift * (time - 20e-9) / (calib.MEASURE)
+    output = 0.2 * residue * np.cos(angle) + 0.2 * np.cos(2 * angle + 1.0)
+    columns = {"v(lop)": 0.5 + output / 2, "v(lon)": 0.5 - output / 2, "v(rf_src)": 0.1 * np.cos(angle)}
+    return write_waves(tmp_path / "drift.txt", time, columns)
+
+
+def test_settled_residue_reads_a_steady_window(tmp_path):
+    value, carrier = calib.settled_residue(drifting_waves(tmp_path, 0.0), 20e-9)
+    assert value.real == pytest.approx(0.05, rel=1e-3) and carrier == pytest.approx(0.2, rel=1e-3)
+
+
+def test_settled_residue_refuses_a_moving_window(tmp_path):
+    # 1 % of the 2f over the window moves the halves apart by 0.5 %, twice the allowance
+    with pytest.raises(calib.BenchError, match="has not settled"):
+        calib.settled_residue(drifting_waves(tmp_path, 0.01), 20e-9)
+    with pytest.raises(calib.BenchError, match="has not settled"):
+        calib.settled_residue(drifting_waves(tmp_path, -0.01), 20e-9)
+
+
+class Recorded:
+    """Held windows with given rejections, in place of a session."""
+
+    def __init__(self, rejections):
+        self.rejections = list(rejections)
+        self.calls = 0
+
+    def window(self, gain, phase, det_en, settle):
+        self.calls += 1
+        return {"residue": 10 ** (-self.rejections.pop(0) / 20)}
+
+
+@pytest.mark.parametrize("rejections, used", [([30.0, 30.3], 2), ([26.0, 30.0, 30.4], 3), ([30.4, 26.0, 30.0, 29.6], 4)])
+def test_held_rejection_needs_two_agreeing_windows(rejections, used):
+    sample = Recorded(rejections)
+    pair = calib.Sample.held(sample, 128, 64, 50e-9)
+    assert sample.calls == used
+    assert calib.db(pair[-1]["residue"]) == pytest.approx(rejections[used - 1])
+
+
+@pytest.mark.parametrize("rejections", [[30.0, 31.0, 32.0, 33.0], [33.0, 32.0, 31.0, 30.0]])
+def test_held_rejection_that_keeps_moving_fails(rejections):
+    with pytest.raises(calib.BenchError, match="has not settled"):
+        calib.Sample.held(Recorded(rejections), 128, 64, 50e-9)
+
+
+def test_held_levels_agree_in_gain_and_fundamental():
+    first = {"gain_db": 2.0, "h1_db": 30.0}
+    assert calib.agree(first, {"gain_db": 2.4, "h1_db": 29.6})
+    assert not calib.agree(first, {"gain_db": 2.6, "h1_db": 30.0})
+    assert not calib.agree({"gain_db": 2.0, "h1_db": 29.4}, first)
 
 
 def test_settle_time_of_a_known_exponential():
@@ -83,3 +174,33 @@ def test_clock_average_removes_clock_ripple_but_keeps_a_step():
     assert np.max(np.abs(average[grid > 150e-9] - 0.5)) < 1e-3
     assert np.max(np.abs(average[grid < 80e-9] - 0.3)) < 1e-3
     assert startup_post.settle_time(grid, average, 20e-9) == pytest.approx(92.5e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("earliest", [0.0, 150e-9, 167.05e-9 - 1e-12, 190e-9])
+def test_aligned_window_ends_just_before_a_clock_edge(earliest):
+    start = calib.aligned_start(earliest)
+    end = start + calib.MEASURE + calib.EDGE_GUARD
+    assert earliest <= start < earliest + calib.CLOCK_PERIOD
+    cycles = (end - calib.CLOCK_EDGE) / calib.CLOCK_PERIOD
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_aligned_window_at_150_ns_starts_at_167_ns():
+    assert calib.aligned_start(150e-9) == pytest.approx(177.05e-9 - calib.MEASURE - calib.EDGE_GUARD, abs=1e-15)
+
+
+def clock_waves(tmp_path, delay):
+    time = np.linspace(0, 100e-9, 100001)
+    phase = (time - delay) % 25e-9
+    clock = np.where((time >= delay) & (phase < 12.5e-9), 1.2, 0.0)
+    return write_waves(tmp_path / "clock.txt", time, {"v(clk)": clock})
+
+
+def test_clock_edge_where_the_schedule_expects_it(tmp_path):
+    calib.check_edge(clock_waves(tmp_path, 2.05e-9), 52.05e-9, 1.2)
+
+
+@pytest.mark.parametrize("delay", [1.05e-9, 3.05e-9, 14.55e-9])
+def test_clock_edge_elsewhere_fails(tmp_path, delay):
+    with pytest.raises(calib.BenchError, match="does not rise"):
+        calib.check_edge(clock_waves(tmp_path, delay), 52.05e-9, 1.2)

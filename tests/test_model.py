@@ -156,3 +156,18 @@ def test_plane_only_windows_do_not_count_as_detector_codes():
     with pytest.raises(ValueError, match="5 distinct codes"):
         Doubler.fit(synthetic_windows(model, CODES[:4], [(140, 60)]),
                     plane_only=synthetic_windows(model, CODES[4:], []))
+
+
+def test_fit_without_shift_uses_calibrate_windows_alone():
+    model = Doubler(**TRUE)
+    fitted = Doubler.fit(synthetic_windows(model, CODES, []), shift=False)
+    for key in ("r0", "kg", "kp"):
+        assert getattr(fitted, key) == pytest.approx(TRUE[key], abs=1e-12)
+    assert fitted.s == 0
+    assert fitted.det_i == pytest.approx(TRUE["det_i"], abs=1e-9)
+
+
+def test_fit_without_shift_refuses_hold_windows():
+    model = Doubler(**TRUE)
+    with pytest.raises(ValueError, match="without the shift"):
+        Doubler.fit(synthetic_windows(model, CODES, [(140, 60)]), shift=False)
