@@ -14,7 +14,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam noise startup stability cal sweep powerup powerup_ramp logic
 
-.PHONY: all build netlists venv typ corners core cal model datasheet test pytest signoff pending
+.PHONY: all build netlists venv typ corners crossings core cal model datasheet test pytest signoff pending
 
 all: build
 
@@ -49,6 +49,11 @@ typ: build
 # the whole sign-off
 corners: build
 	signoff run signoff/bohx2.toml
+
+# the short benches at corners that cross the sign-off corners, outside CI
+CROSSINGS := ss_cold_low,ff_hot_low,ff_passives_wcs,ss_passives_bcs
+crossings: build
+	signoff sim signoff/crossings/crossings.toml sparam noise startup stability --corner $(CROSSINGS)
 
 core:
 	@echo "make core: the layout of the rectifier pair, trim banks and subtractor is not drawn yet (signoff/pending)"; exit 1
