@@ -19,6 +19,8 @@ LOOPS = [
      "parent": "bohx2", "path": ["xdut", "xmatch"]},
     {"name": "bias", "cell": "bohx2_bias", "instance": "XMR3", "terminal": 2, "drives": False,
      "parent": "bohx2", "path": ["xdut", "xbias"]},
+    {"name": "vbn_follower", "cell": "bohx2_core", "instance": "XMBI2", "terminal": 2, "drives": False,
+     "parent": "bohx2", "path": ["xdut", "xcore"]},
 ]
 SPICE_LEVELS = [ROOT / "spice" / "bohx2.spice", ROOT / "spice" / "bohx2_det.spice"]
 
