@@ -143,7 +143,7 @@ wrdata {data} {nodes}
     return deck, data
 
 
-SHIFT_SAVES = ["v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)"]
+SHIFT_SAVES = ["v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(xdut.xdet.xlimi.vb)", "v(xdut.xdet.xlimq.vb)"]
 
 
 def shift_deck(setting):
@@ -212,18 +212,26 @@ def read_window(wave, index, vdd_det):
     return entry
 
 
+def largest_move(entries, key, before, item):
+    """The largest change of one reading over the clock period before a window, and that window."""
+    moves = [(entry[key][item] - entry[before][item], entry["index"]) for entry in entries]
+    return max(moves, key=lambda move: abs(move[0]))
+
+
 def check_servos(entries):
-    for entry in entries:
-        for axis in AXES:
-            moved = entry["servo"][axis] - entry["servo_before"][axis]
-            if abs(moved) > SERVO_TOLERANCE:
-                raise BenchError(f"the {axis.upper()} limiter's duty servo is not settled: its bias moved by "
-                                 f"{moved * 1e3:.3g} mV over the clock period before window {entry['index']}")
-        for (axis, pin), value in entry["duty"].items():
-            moved = value - entry["duty_before"][(axis, pin)]
-            if abs(moved) > DUTY_TOLERANCE:
-                raise BenchError(f"the {axis.upper()} LO duty at {pin.upper()} is not settled: it moved by "
-                                 f"{moved * 100:.3g} % over the clock period before window {entry['index']}")
+    """Both duty servos and the four gate duties must hold still; every one that does not is named."""
+    causes = []
+    for axis in AXES:
+        moved, index = largest_move(entries, "servo", "servo_before", axis)
+        if abs(moved) > SERVO_TOLERANCE:
+            causes.append(f"the {axis.upper()} limiter's duty servo bias moved by {moved * 1e3:.3g} mV (window {index})")
+    for item in entries[0]["duty"]:
+        moved, index = largest_move(entries, "duty", "duty_before", item)
+        if abs(moved) > DUTY_TOLERANCE:
+            causes.append(f"the {item[0].upper()} LO duty at {item[1].upper()} moved by {moved * 100:.3g} % "
+                          f"(window {index})")
+    if causes:
+        raise BenchError("the LO is not settled over the clock period before a window: " + "; ".join(causes))
 
 
 def fit_gains(entries, windows):
@@ -241,12 +249,14 @@ def fit_gains(entries, windows):
 
 
 def check_outputs(entries, gains):
-    for entry in entries:
-        for axis, gain in gains.items():
-            moved = (entry["output"][axis] - entry["before"][axis]) / abs(gain)
-            if abs(moved) > OUTPUT_TOLERANCE:
-                raise BenchError(f"the {axis.upper()} axis output is not settled: it moved by {moved * 100:.3g} % "
-                                 f"of the 2f over the clock period before window {entry['index']}")
+    causes = []
+    for axis, gain in gains.items():
+        moved, index = largest_move(entries, "output", "before", axis)
+        if abs(moved) / abs(gain) > OUTPUT_TOLERANCE:
+            causes.append(f"the {axis.upper()} axis output moved by {abs(moved) / abs(gain) * 100:.3g} % of the 2f "
+                          f"(window {index})")
+    if causes:
+        raise BenchError("the baseband is not settled over the clock period before a window: " + "; ".join(causes))
 
 
 def settling(wave, entries, windows, gains):
@@ -273,7 +283,14 @@ def settling(wave, entries, windows, gains):
 
 
 def shift(wave):
+    """Residue at SP-SN in calibrate and in hold mode, each read twice to show that it has settled."""
     reads = [residue(wave, "v(xdut.sp)", "v(xdut.sn)", "v(xdut.v1)", begin, SHIFT_PERIODS) for begin in SHIFT_READS]
+    for axis, node in SERVOS.items():
+        servo = [detector.mean(wave.time, signal(wave, f"xdut.{node}"), begin, begin + SHIFT_PERIODS * RF_PERIOD)
+                 for begin in SHIFT_READS[:2]]
+        if abs(servo[1] - servo[0]) > SERVO_TOLERANCE:
+            raise BenchError(f"the {axis.upper()} limiter's duty servo bias moved by {(servo[1] - servo[0]) * 1e3:.3g} mV "
+                             f"between the calibrate-mode reads of the whole circuit")
     for (first, second), mode in ((reads[0:2], "calibrate"), (reads[2:4], "hold")):
         moved = abs(second[0] - first[0])
         if moved > SHIFT_TOLERANCE:
@@ -300,13 +317,29 @@ def main():
     wave = tones.read_wrdata(runs[0][1])
     whole = tones.read_wrdata(runs[1][1])
 
-    # read and check every window
+    # calibrate-to-hold shift of the whole circuit at mid code
+    try:
+        calibrate, hold = shift(whole)
+        unsettled = None
+    except BenchError as error:
+        unsettled = str(error)
+    else:
+        calib.report("shift_pct", 100 * abs(hold[0] - calibrate[0]))
+        calib.report("residue_mid_pct", 100 * abs(calibrate[0]))
+        calib.report("sp_2f_mv", calibrate[1] * 1e3)
+        calib.report("v1_mv", calibrate[2] * 1e3)
+
+    # read and check every window of the detector alone
     entries = [read_window(wave, index, setting.vdd_det) for index in range(len(windows))]
-    check_servos(entries)
-    gains = fit_gains(entries, windows)
-    check_outputs(entries, gains)
-    calibrate, hold = shift(whole)
-    settle = settling(wave, entries, windows, gains)
+    try:
+        check_servos(entries)
+        gains = fit_gains(entries, windows)
+        check_outputs(entries, gains)
+        settle = settling(wave, entries, windows, gains)
+    except BenchError as error:
+        raise BenchError("; ".join(filter(None, [str(error), unsettled]))) from None
+    if unsettled:
+        raise BenchError(unsettled)
 
     # refer everything to SP-SN in % of the 2f
     offsets = {axis: [entry["output"][axis] / abs(gain) for entry, (_, value) in zip(entries, windows) if value == 0]
@@ -319,16 +352,12 @@ def main():
     calib.report("offset_q_pct", 100 * abs(detector.worst(offsets["q"])))
     calib.report("duty_pct", 100 * duty)
     calib.report("duty_error_pct", 100 * (duty - 0.5))
-    calib.report("shift_pct", 100 * abs(hold[0] - calibrate[0]))
     calib.report("settle_ns", settle * 1e9)
     calib.report("settle_cycles", settle / CLOCK_PERIOD)
     calib.report("ripple_pct", 100 * ripple)
     calib.report("axis_deg", detector.angle_between_deg(gains["i"], gains["q"]))
     calib.report("gain_i_mv_pct", abs(gains["i"]) * 10)
     calib.report("gain_q_mv_pct", abs(gains["q"]) * 10)
-    calib.report("residue_mid_pct", 100 * abs(calibrate[0]))
-    calib.report("sp_2f_mv", calibrate[1] * 1e3)
-    calib.report("v1_mv", calibrate[2] * 1e3)
 
 
 if __name__ == "__main__":

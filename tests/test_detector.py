@@ -160,3 +160,36 @@ def test_worst_in_both_orders():
         detector.worst([])
     with pytest.raises(detector.DetectorError):
         detector.worst([0.1, math.nan])
+
+
+def window_entry(index, servo=(0.55, 0.55), duty=0.5, output=(0.0, 0.0)):
+    """One window's readings as the detector bench keeps them, with the clock period before it at rest."""
+    pins = [(axis, pin) for axis in "iq" for pin in ("gl", "glb")]
+    return {"index": index, "residue": 0j, "two_f": 0.15,
+            "servo": dict(zip("iq", servo)), "servo_before": {"i": 0.55, "q": 0.55},
+            "duty": {pin: duty for pin in pins}, "duty_before": {pin: 0.5 for pin in pins},
+            "output": dict(zip("iq", output)), "before": {"i": 0.0, "q": 0.0}}
+
+
+def test_bench_names_every_unsettled_servo():
+    from benches import detector as bench
+    print("servos at rest pass")
+    bench.check_servos([window_entry(0), window_entry(1)])
+    for servos in (((0.55, 0.61), "Q limiter"), ((0.56, 0.55), "I limiter")):
+        print(f"servo biases {servos[0]} after 0.55 must fail naming the {servos[1]}")
+        with pytest.raises(bench.BenchError, match=servos[1]):
+            bench.check_servos([window_entry(0), window_entry(1, servo=servos[0])])
+    print("a duty that moves by 0.2 %")
+    with pytest.raises(bench.BenchError, match="duty at GL moved by 0.2"):
+        bench.check_servos([window_entry(0, duty=0.502), window_entry(1)])
+
+
+def test_bench_refers_the_output_check_through_the_gain():
+    from benches import detector as bench
+    gains = {"i": 40.0, "q": -40j}
+    print("0.01 mV of drift on a 40 V gain is 0.00003 % of the 2f and passes")
+    bench.check_outputs([window_entry(0, output=(1e-5, 1e-5))], gains)
+    print("1 mV on Q is 0.0025 % and passes, 1 mV on a 1 V gain is 0.1 % and fails")
+    bench.check_outputs([window_entry(0, output=(0.0, 1e-3))], gains)
+    with pytest.raises(bench.BenchError, match="Q axis output moved by 0.1 %"):
+        bench.check_outputs([window_entry(0, output=(0.0, 1e-3))], {"i": 40.0, "q": 1.0})
