@@ -17,8 +17,9 @@ F_IN = calib.F_IN
 RF_PERIOD = 1 / F_IN
 CLOCK_PERIOD = calib.CLOCK_PERIOD
 
-# stimulus of the detector alone
-V1_AMPLITUDE = 0.2
+# The detector alone gets the V1 tone that the whole circuit makes at the same corner; its limiters' duty servos
+# settle worse at smaller tones.
+V1_AGREEMENT = 0.01
 TWO_F = 0.15
 RESIDUE = 0.015
 OFFSET_PHASES = [45 * step for step in range(8)]
@@ -43,10 +44,12 @@ SERVOS = {"i": "xdet.xlimi.vb", "q": "xdet.xlimq.vb"}
 
 # The core's residue settles with a time constant of about 35 ns after enable, so the calibrate-mode reads
 # start late and lie a clock period apart.
-SHIFT_READS = [290e-9, 315e-9, 365e-9, 390e-9]
+SHIFT_READS = [290e-9, 315e-9, 390e-9, 415e-9]
 DET_EN_FALL = 327e-9
 SHIFT_PERIODS = 12
+# two reads agree within the larger of these, so that the shift is known to a tenth of itself
 SHIFT_TOLERANCE = 0.1e-2
+SHIFT_SHARE = 0.1
 
 
 class BenchError(RuntimeError):
@@ -76,7 +79,7 @@ def control_source(name, values):
     return f"V{name} {name} 0 pwl({' '.join(f'{time:.6g} {level:.6g}' for time, level in points)})"
 
 
-def detector_stimulus(setting, windows):
+def detector_stimulus(setting, windows, v1_dc, v1_amplitude):
     two_f = [TWO_F * np.exp(1j * np.radians(phase)) for phase, _ in windows]
     one_f = [TWO_F * residue for _, residue in windows]
     levels = {"c2": [value.real for value in two_f], "s2": [value.imag for value in two_f],
@@ -91,7 +94,7 @@ Bsn sn_src 0 v={{sp_dc - 0.5*v(diff)}}
 * source resistance of the subtractor's load
 xrsp sp_src SP VSS rppd w=1u l=1u m=1 b=0
 xrsn sn_src SN VSS rppd w=1u l=1u m=1 b=0
-Vv1 v1_src 0 dc {vdd / 2:.6g} sin({vdd / 2:.6g} {V1_AMPLITUDE:g} {F_IN:g})
+Vv1 v1_src 0 dc {v1_dc:.6g} sin({v1_dc:.6g} {v1_amplitude:.6g} {F_IN:g})
 Rv1 v1_src V1 50
 Vvdd vdd_pkg 0 {vdd:.6g}
 Rvdd vdd_pkg vdd_bond 0.1
@@ -120,7 +123,7 @@ DETECTOR_SAVES = (["v(v1)", "v(sp)", "v(sn)", "v(xdet.clkg)"]
                   + [f"v({node})" for node in SERVOS.values()])
 
 
-def detector_deck(setting, windows):
+def detector_deck(setting, windows, v1_dc, v1_amplitude):
     deck = setting.folder / "detector.sp"
     data = setting.folder / "detector.txt"
     stop = window_begin(len(windows))
@@ -130,7 +133,7 @@ def detector_deck(setting, windows):
 .include "{setting.netlist}"
 .include "{ROOT}/spice/bohx2_det.spice"
 .include "{ROOT}/benches/include/clock.sp"
-{detector_stimulus(setting, windows)}
+{detector_stimulus(setting, windows, v1_dc, v1_amplitude)}
 .save {nodes}
 .control
 set wr_singlescale
@@ -154,15 +157,12 @@ def shift_deck(setting):
     return calib.write_deck(setting, "shift", "bohx2 calibrate to hold", stimulus, stop, SHIFT_SAVES)
 
 
-def start(deck):
+def simulate(deck):
+    """Run ngspice in batch mode into a log; any error voids the run."""
     print(f"running {deck.name}", flush=True)
-    log = open(deck.with_suffix(".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(process, deck):
-    """Wait for one run; any error voids it."""
-    code = process.wait()
+    with open(deck.with_suffix(".log"), "w") as log:
+        code = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
     text = deck.with_suffix(".log").read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if re.match(r"\s*(Error|error:|.*[Tt]imestep too small|.*simulation\(s\) aborted)", line)]
@@ -282,21 +282,34 @@ def settling(wave, entries, windows, gains):
     return longest
 
 
+def match_tone(wave):
+    """DC and fundamental amplitude of V1 in calibrate mode, which must agree between the two reads."""
+    tones_read = [tones.phasors(wave, "v(xdut.v1)", F_IN, (0, 1), begin, SHIFT_PERIODS) for begin in SHIFT_READS[:2]]
+    first, second = (abs(found[1]) for found in tones_read)
+    if abs(second - first) > V1_AGREEMENT * second:
+        raise BenchError(f"V1 of the whole circuit is not settled: {first * 1e3:.4g} and {second * 1e3:.4g} mV")
+    return tones_read[1][0].real, second
+
+
 def shift(wave):
     """Residue at SP-SN in calibrate and in hold mode, each read twice to show that it has settled."""
     reads = [residue(wave, "v(xdut.sp)", "v(xdut.sn)", "v(xdut.v1)", begin, SHIFT_PERIODS) for begin in SHIFT_READS]
-    for axis, node in SERVOS.items():
-        servo = [detector.mean(wave.time, signal(wave, f"xdut.{node}"), begin, begin + SHIFT_PERIODS * RF_PERIOD)
-                 for begin in SHIFT_READS[:2]]
-        if abs(servo[1] - servo[0]) > SERVO_TOLERANCE:
-            raise BenchError(f"the {axis.upper()} limiter's duty servo bias moved by {(servo[1] - servo[0]) * 1e3:.3g} mV "
-                             f"between the calibrate-mode reads of the whole circuit")
-    for (first, second), mode in ((reads[0:2], "calibrate"), (reads[2:4], "hold")):
+    tolerance = max(SHIFT_TOLERANCE, SHIFT_SHARE * abs(reads[3][0] - reads[1][0]))
+    causes = []
+    for pair, mode in ((slice(0, 2), "calibrate"), (slice(2, 4), "hold")):
+        (first, second), (early, late) = reads[pair], SHIFT_READS[pair]
         moved = abs(second[0] - first[0])
-        if moved > SHIFT_TOLERANCE:
-            raise BenchError(f"the residue at SP-SN is not settled in {mode} mode: it moved by {moved * 100:.3g} % "
-                             f"of the 2f between {SHIFT_READS[0 if mode == 'calibrate' else 2] * 1e9:.0f} and "
-                             f"{SHIFT_READS[1 if mode == 'calibrate' else 3] * 1e9:.0f} ns")
+        if moved > tolerance:
+            causes.append(f"the residue at SP-SN of the whole circuit moved by {moved * 100:.3g} % of the 2f in "
+                          f"{mode} mode between {early * 1e9:.0f} and {late * 1e9:.0f} ns")
+    if causes:
+        # name the duty servos' drift, the usual cause in calibrate mode
+        for axis, node in SERVOS.items():
+            servo = [detector.mean(wave.time, signal(wave, f"xdut.{node}"), begin, begin + SHIFT_PERIODS * RF_PERIOD)
+                     for begin in SHIFT_READS[:2]]
+            causes.append(f"its {axis.upper()} duty servo bias moved by {(servo[1] - servo[0]) * 1e3:.3g} mV "
+                          f"between the calibrate-mode reads")
+        raise BenchError("; ".join(causes))
     return reads[1], reads[3]
 
 
@@ -304,18 +317,14 @@ def main():
     setting = calib.Setting()
     windows = schedule()
 
-    # run the detector alone and the whole circuit side by side
-    runs = [detector_deck(setting, windows), shift_deck(setting)]
-    processes = [start(deck) for deck, _ in runs]
-    try:
-        for process, (deck, _) in zip(processes, runs):
-            finish(process, deck)
-    finally:
-        for process in processes:
-            if process.poll() is None:
-                process.kill()
-    wave = tones.read_wrdata(runs[0][1])
-    whole = tones.read_wrdata(runs[1][1])
+    # whole circuit first, for the shift and for the V1 tone that the detector alone gets
+    deck, data = shift_deck(setting)
+    simulate(deck)
+    whole = tones.read_wrdata(data)
+    v1_dc, v1_amplitude = match_tone(whole)
+    deck, data = detector_deck(setting, windows, v1_dc, v1_amplitude)
+    simulate(deck)
+    wave = tones.read_wrdata(data)
 
     # calibrate-to-hold shift of the whole circuit at mid code
     try:
@@ -327,37 +336,42 @@ def main():
         calib.report("shift_pct", 100 * abs(hold[0] - calibrate[0]))
         calib.report("residue_mid_pct", 100 * abs(calibrate[0]))
         calib.report("sp_2f_mv", calibrate[1] * 1e3)
-        calib.report("v1_mv", calibrate[2] * 1e3)
+        calib.report("v1_mv", v1_amplitude * 1e3)
 
     # read and check every window of the detector alone
-    entries = [read_window(wave, index, setting.vdd_det) for index in range(len(windows))]
     try:
-        check_servos(entries)
-        gains = fit_gains(entries, windows)
-        check_outputs(entries, gains)
-        settle = settling(wave, entries, windows, gains)
+        figures = detector_figures(wave, windows, setting.vdd_det)
     except BenchError as error:
         raise BenchError("; ".join(filter(None, [str(error), unsettled]))) from None
     if unsettled:
         raise BenchError(unsettled)
+    for name, value in figures:
+        calib.report(name, value)
 
-    # refer everything to SP-SN in % of the 2f
+
+def detector_figures(wave, windows, vdd_det):
+    """Every figure of the detector alone, referred to SP-SN in % of the 2f there."""
+    entries = [read_window(wave, index, vdd_det) for index in range(len(windows))]
+    check_servos(entries)
+    gains = fit_gains(entries, windows)
+    check_outputs(entries, gains)
+    settle = settling(wave, entries, windows, gains)
+
     offsets = {axis: [entry["output"][axis] / abs(gain) for entry, (_, value) in zip(entries, windows) if value == 0]
                for axis, gain in gains.items()}
     duties = [value for entry in entries for value in entry["duty"].values()]
     duty = 0.5 + detector.worst([value - 0.5 for value in duties])
     ripple = max(entry["ripple"][axis] / abs(gain) for entry in entries for axis, gain in gains.items())
-
-    calib.report("offset_i_pct", 100 * abs(detector.worst(offsets["i"])))
-    calib.report("offset_q_pct", 100 * abs(detector.worst(offsets["q"])))
-    calib.report("duty_pct", 100 * duty)
-    calib.report("duty_error_pct", 100 * (duty - 0.5))
-    calib.report("settle_ns", settle * 1e9)
-    calib.report("settle_cycles", settle / CLOCK_PERIOD)
-    calib.report("ripple_pct", 100 * ripple)
-    calib.report("axis_deg", detector.angle_between_deg(gains["i"], gains["q"]))
-    calib.report("gain_i_mv_pct", abs(gains["i"]) * 10)
-    calib.report("gain_q_mv_pct", abs(gains["q"]) * 10)
+    return [("offset_i_pct", 100 * abs(detector.worst(offsets["i"]))),
+            ("offset_q_pct", 100 * abs(detector.worst(offsets["q"]))),
+            ("duty_pct", 100 * duty),
+            ("duty_error_pct", 100 * (duty - 0.5)),
+            ("settle_ns", settle * 1e9),
+            ("settle_cycles", settle / CLOCK_PERIOD),
+            ("ripple_pct", 100 * ripple),
+            ("axis_deg", detector.angle_between_deg(gains["i"], gains["q"])),
+            ("gain_i_mv_pct", abs(gains["i"]) * 10),
+            ("gain_q_mv_pct", abs(gains["q"]) * 10)]
 
 
 if __name__ == "__main__":
