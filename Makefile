@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sparam noise startup stability cal sweep powerup logic
+BENCHES := sparam noise startup stability detector cal sweep powerup logic
 
 .PHONY: all build netlists venv typ corners core cal model datasheet test pytest signoff pending
 
