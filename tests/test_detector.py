@@ -193,3 +193,45 @@ def test_bench_refers_the_output_check_through_the_gain():
     bench.check_outputs([window_entry(0, output=(0.0, 1e-3))], gains)
     with pytest.raises(bench.BenchError, match="Q axis output moved by 0.1 %"):
         bench.check_outputs([window_entry(0, output=(0.0, 1e-3))], {"i": 40.0, "q": 1.0})
+
+
+def whole_circuit(residue_at):
+    """SP-SN with a 150 mV 2f and a fundamental residue_at(t) of it, V1 a 220 mV tone, servos at rest."""
+    from benches import detector as bench
+    from measure import tones
+    time = np.arange(0, 430e-9, 10e-12)
+    omega = 2 * np.pi * bench.F_IN
+    residue = np.array([residue_at(moment) for moment in time])
+    difference = 0.15 * np.cos(2 * omega * time) + 0.15 * np.real(residue * np.exp(1j * omega * time))
+    columns = [time, 0.6 + 0.22 * np.cos(omega * time), 0.8 + difference / 2, 0.8 - difference / 2,
+               np.full_like(time, 0.55), np.full_like(time, 0.55)]
+    names = ["time", "v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(xdut.xdet.xlimi.vb)", "v(xdut.xdet.xlimq.vb)"]
+    return tones.Waveforms(names, np.column_stack(columns))
+
+
+def test_shift_of_a_known_step():
+    from benches import detector as bench
+    for before, after in ((0.01, 0.03j), (0.03j, 0.01)):
+        print(f"residue {before} in calibrate mode, {after} in hold")
+        wave = whole_circuit(lambda moment: before if moment < bench.DET_EN_FALL else after)
+        calibrate, hold = bench.shift(wave)
+        assert calibrate[0] == pytest.approx(before, abs=2e-4)
+        assert hold[0] == pytest.approx(after, abs=2e-4)
+        assert abs(hold[0] - calibrate[0]) == pytest.approx(abs(after - before), rel=1e-2)
+        # linear interpolation of 10 ps steps takes 0.2 % off a 2.45 GHz tone
+        assert calibrate[1] == pytest.approx(0.15, rel=5e-3)
+        dc, amplitude = bench.match_tone(wave)
+        assert (dc, amplitude) == (pytest.approx(0.6, abs=1e-4), pytest.approx(0.22, rel=5e-3))
+
+
+def test_shift_fails_while_the_residue_moves():
+    from benches import detector as bench
+    print("residue drifting by 1 % of the 2f every 25 ns in hold mode")
+    wave = whole_circuit(lambda moment: 0.01 if moment < bench.DET_EN_FALL
+                         else 0.012 + 0.4e6 * (moment - bench.DET_EN_FALL))
+    with pytest.raises(bench.BenchError, match="in hold mode"):
+        bench.shift(wave)
+    print("residue drifting in calibrate mode")
+    wave = whole_circuit(lambda moment: 0.4e6 * (moment - 270e-9) if moment < bench.DET_EN_FALL else 0.0)
+    with pytest.raises(bench.BenchError, match="in calibrate mode"):
+        bench.shift(wave)
