@@ -207,8 +207,13 @@ def read_window(wave, index, vdd_det):
         threshold = signal(wave, f"{GATES[axis]}.vth")
         for pin in ("gl", "glb"):
             gate = signal(wave, f"{GATES[axis]}.{pin}") - threshold
-            entry["duty"][(axis, pin)] = detector.duty(time, gate, 0.0, begin, end)
-            entry["duty_before"][(axis, pin)] = detector.duty(time, gate, 0.0, earlier, begin)
+            try:
+                entry["duty"][(axis, pin)] = detector.duty(time, gate, 0.0, begin, end)
+                entry["duty_before"][(axis, pin)] = detector.duty(time, gate, 0.0, earlier, begin)
+            except detector.DetectorError as error:
+                raise BenchError(f"the {axis.upper()} LO at {pin.upper()} does not switch around its threshold "
+                                 f"in or before window {index} ({error}); the {axis.upper()} limiter's duty servo "
+                                 f"bias is {entry['servo'][axis]:.3g} V there") from None
     return entry
 
 
