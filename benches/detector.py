@@ -24,8 +24,10 @@ TWO_F = 0.15
 RESIDUE = 0.015
 OFFSET_PHASES = [45 * step for step in range(8)]
 
-# Every window reads one clock period, so that the comparators' kickback averages out of its mean.
-START = 160e-9
+# The duty servos take about 450 ns to settle at tt after enable, far beyond the search's settle cycles, so the
+# first window starts late. Every window reads one clock period, so that the comparators' kickback averages out
+# of its mean.
+START = 420e-9
 SETTLE = 60e-9
 WINDOW = SETTLE + CLOCK_PERIOD
 READ_PERIODS = 30
