@@ -89,6 +89,7 @@ def detector_stimulus(setting, windows, v1_dc, v1_amplitude):
     sources = "\n".join(control_source(name, values) for name, values in levels.items())
     vdd, vdd_det = setting.vdd, setting.vdd_det
     return f"""{sources}
+* The mixers are AC-coupled, so the SP and SN level only biases their coupling capacitors.
 .param sp_dc={vdd - 0.45:.6g}
 Bdiff diff 0 v={{v(c2)*cos(4*pi*{F_IN:g}*time) - v(s2)*sin(4*pi*{F_IN:g}*time) + v(c1)*cos(2*pi*{F_IN:g}*time) - v(s1)*sin(2*pi*{F_IN:g}*time)}}
 Bsp sp_src 0 v={{sp_dc + 0.5*v(diff)}}
