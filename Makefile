@@ -14,7 +14,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam noise startup stability cal sweep powerup powerup_ramp logic
 
-.PHONY: all build netlists venv typ corners crossings core cal model datasheet test pytest signoff pending
+.PHONY: all build netlists venv typ corners crossings detector core cal model datasheet test pytest signoff pending
 
 all: build
 
@@ -50,10 +50,13 @@ typ: build
 corners: build
 	signoff run signoff/bohx2.toml
 
-# the short benches at corners that cross the sign-off corners, outside CI
+# design runs outside CI: the short benches at corners that cross the sign-off corners, and the detector bench
 CROSSINGS := ss_cold_low,ff_hot_low,ff_passives_wcs,ss_passives_bcs
 crossings: build
-	signoff sim signoff/crossings/crossings.toml sparam noise startup stability --corner $(CROSSINGS)
+	signoff sim signoff/design/design.toml sparam noise startup stability --corner $(CROSSINGS)
+
+detector: build
+	signoff sim signoff/design/design.toml detector --corner tt,ss_hot,ff_cold,sf_cold,fs_hot
 
 core:
 	@echo "make core: the layout of the rectifier pair, trim banks and subtractor is not drawn yet (signoff/pending)"; exit 1

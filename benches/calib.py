@@ -42,12 +42,15 @@ LEVEL_SETTLE = 30e-9
 CLOCK_EDGE = 2.05e-9
 EDGE_GUARD = 0.2e-9
 
-# settled means: the two halves of a window agree, and held windows agree in pairs; the clock ripple alone
-# leaves about 5 mV between the halves of an aligned detector window
+# settled means: the two halves of a window agree, held windows agree in pairs, and detector windows one clock
+# cycle apart agree, each axis within DETECTOR_AGREE; at tt the preamp outputs scatter by 10 to 17 mV from one
+# cycle to the next once settled, and sit 60 to 100 mV off two cycles after a fine step
 HALF_RESIDUE = 0.0025
-HALF_DETECTOR = 0.01
 AGREE_DB = 0.5
 HELD_WINDOWS = 4
+DETECTOR_AGREE = 0.02
+DETECTOR_WINDOWS = 4
+START_WINDOWS = 4
 # a code step must move the residue by this share of the 2f, toward the fitted plane's prediction
 STEP_FLOOR = 0.003
 
@@ -185,21 +188,47 @@ Crf rf_ac RFIN 50p
     def waves(self):
         return self.session.waves(SAVES)
 
-    def window(self, gain, phase, det_en, settle):
-        """Set a code, settle, read the residue and, in calibrate mode, both detector axes."""
+    def window(self, gain, phase, det_en, settle, read_detector=True):
+        """Set a code, settle, read the residue and, in calibrate mode, both detector axes unless told not to."""
         self.set_code(gain, phase, det_en)
-        start = self.run(settle, aligned=bool(det_en))
+        read_detector = bool(det_en) and read_detector
+        start = self.run(settle, aligned=read_detector)
         wave = self.waves()
-        if det_en:
+        if read_detector:
             check_edge(wave, start + MEASURE + EDGE_GUARD, self.setting.vdd_det)
         value, carrier = settled_residue(wave, start)
         entry = {"gain": gain, "phase": phase, "hold": 1 - det_en, "residue": value, "carrier_v": carrier,
                  "det_i": None, "det_q": None, "start": start}
-        if det_en:
-            entry.update(settled_detector(wave, start))
+        if read_detector:
+            entry.update(detector_reading(wave, start))
+        read = f", I {1e3 * entry['det_i']:.1f} mV, Q {1e3 * entry['det_q']:.1f} mV" if read_detector else ""
         print(f"window at {start * 1e9:.1f} ns, code ({gain}, {phase}), detector {'on' if det_en else 'off'}: "
-              f"{db(value):.2f} dB", flush=True)
+              f"{db(value):.2f} dB{read}", flush=True)
         return entry
+
+    def started(self):
+        """The first window at mid code, START_UP after time zero or as many windows later as the residue needs."""
+        settle = START_UP - self.session.now
+        for _ in range(START_WINDOWS - 1):
+            try:
+                return self.window(GAIN_MID, PHASE_MID, 1, settle, read_detector=False)
+            except BenchError as error:
+                if "has not settled" not in str(error):
+                    raise
+                print(f"start-up: {error}", flush=True)
+                settle = 0.0
+        return self.window(GAIN_MID, PHASE_MID, 1, settle, read_detector=False)
+
+    def calibrated(self, gain, phase, settle):
+        """Calibrate-mode windows one clock cycle apart until the detector agrees in two of them."""
+        readings = [self.window(gain, phase, 1, settle)]
+        while len(readings) < DETECTOR_WINDOWS:
+            readings.append(self.window(gain, phase, 1, 0.0))
+            if detector_agrees(readings[-2], readings[-1]):
+                return readings[-1]
+        found = ", ".join(f"({1e3 * entry['det_i']:.1f}, {1e3 * entry['det_q']:.1f})" for entry in readings)
+        raise BenchError(f"the detector at code ({gain}, {phase}) has not settled within {DETECTOR_WINDOWS} clock "
+                         f"cycles: {found} mV")
 
     def held(self, gain, phase, settle):
         """Hold a code with the detector off until two consecutive windows agree within AGREE_DB."""
@@ -267,15 +296,8 @@ def detector_reading(wave, start, periods=PERIODS):
     return readings
 
 
-def settled_detector(wave, start):
-    half = PERIODS // 2
-    first = detector_reading(wave, start, half)
-    second = detector_reading(wave, start + half * PERIOD, half)
-    for key in DETECTOR:
-        if abs(second[key] - first[key]) > HALF_DETECTOR:
-            raise BenchError(f"{key} at {start * 1e9:.1f} ns has not settled: it moved by "
-                             f"{1e3 * abs(second[key] - first[key]):.1f} mV within the window")
-    return detector_reading(wave, start)
+def detector_agrees(first, second):
+    return all(abs(second[key] - first[key]) <= DETECTOR_AGREE for key in DETECTOR)
 
 
 def plane(windows):
@@ -304,10 +326,12 @@ def clamp(code, top, margin=0):
 
 
 def characterise(sample):
-    """Coarse steps for the residue plane, fine steps around its zero for the detector."""
-    coarse = [sample.window(GAIN_MID, PHASE_MID, 1, START_UP - sample.session.now)]
-    coarse.append(sample.window(GAIN_MID + COARSE_GAIN_STEP, PHASE_MID, 1, TRIM_SETTLE))
-    coarse.append(sample.window(GAIN_MID, PHASE_MID + COARSE_PHASE_STEP, 1, TRIM_SETTLE))
+    """Coarse steps for the residue plane, fine steps around its zero for the detector.
+
+    The coarse windows read the residue alone, since the detector's servos may still settle behind them."""
+    coarse = [sample.started()]
+    coarse.append(sample.window(GAIN_MID + COARSE_GAIN_STEP, PHASE_MID, 1, TRIM_SETTLE, read_detector=False))
+    coarse.append(sample.window(GAIN_MID, PHASE_MID + COARSE_PHASE_STEP, 1, TRIM_SETTLE, read_detector=False))
     r0, kg, kp = plane(coarse)
     for stepped in coarse[1:]:
         check_step(coarse[0], stepped, kg, kp)
@@ -316,9 +340,9 @@ def characterise(sample):
     matrix = np.array([[kg.real, kp.real], [kg.imag, kp.imag]])
     dg, dp = np.linalg.solve(matrix, [-r0.real, -r0.imag])
     gain, phase = clamp(GAIN_MID + dg, GAIN_TOP, FINE_GAIN_STEP), clamp(PHASE_MID + dp, PHASE_TOP, FINE_PHASE_STEP)
-    fine = [sample.window(gain, phase, 1, DETECTOR_SETTLE)]
+    fine = [sample.calibrated(gain, phase, DETECTOR_SETTLE)]
     for step_gain, step_phase in ((FINE_GAIN_STEP, 0), (-FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (0, -FINE_PHASE_STEP)):
-        fine.append(sample.window(gain + step_gain, phase + step_phase, 1, DETECTOR_SETTLE))
+        fine.append(sample.calibrated(gain + step_gain, phase + step_phase, DETECTOR_SETTLE))
         check_step(fine[0], fine[-1], kg, kp)
     return coarse, fine
 
@@ -344,7 +368,7 @@ def calibrate(setting, name):
 
 def hold_found(sample, found):
     """The found code in calibrate mode, then DET_EN dropped; returns the calibrate window and the held pair."""
-    calibrate_window = sample.window(found["gain"], found["phase"], 1, DETECTOR_SETTLE)
+    calibrate_window = sample.calibrated(found["gain"], found["phase"], DETECTOR_SETTLE)
     return calibrate_window, sample.held(found["gain"], found["phase"], HOLD_SETTLE)
 
 

@@ -204,3 +204,73 @@ def test_clock_edge_where_the_schedule_expects_it(tmp_path):
 def test_clock_edge_elsewhere_fails(tmp_path, delay):
     with pytest.raises(calib.BenchError, match="does not rise"):
         calib.check_edge(clock_waves(tmp_path, delay), 52.05e-9, 1.2)
+
+
+class Stepping:
+    """Calibrate-mode windows whose detector readings are given, in place of a session."""
+
+    def __init__(self, readings):
+        self.readings = list(readings)
+        self.settles = []
+
+    def window(self, gain, phase, det_en, settle):
+        self.settles.append(settle)
+        det_i, det_q = self.readings.pop(0)
+        return {"residue": 0.01, "det_i": det_i, "det_q": det_q}
+
+
+@pytest.mark.parametrize("readings, used", [
+    ([(0.100, -0.200), (0.103, -0.197)], 2),
+    ([(0.100, -0.200), (0.140, -0.197), (0.143, -0.195)], 3),
+    ([(0.100, -0.200), (0.103, -0.240), (0.104, -0.243)], 3),
+])
+def test_detector_read_once_two_cycles_agree(readings, used):
+    sample = Stepping(readings)
+    entry = calib.Sample.calibrated(sample, 130, 60, 30e-9)
+    assert sample.settles == [30e-9] + [0.0] * (used - 1)
+    assert (entry["det_i"], entry["det_q"]) == readings[used - 1]
+
+
+@pytest.mark.parametrize("readings", [
+    [(0.10, -0.2), (0.13, -0.2), (0.16, -0.2), (0.19, -0.2)],
+    [(0.10, -0.2), (0.10, -0.17), (0.10, -0.14), (0.10, -0.11)],
+])
+def test_detector_still_moving_fails(readings):
+    with pytest.raises(calib.BenchError, match="has not settled within 4 clock cycles"):
+        calib.Sample.calibrated(Stepping(readings), 130, 60, 30e-9)
+
+
+class Starting:
+    """First windows that fail as unsettled a given number of times, in place of a session."""
+
+    def __init__(self, failures, cause="the residue at 150.0 ns has not settled"):
+        self.failures = failures
+        self.cause = cause
+        self.settles = []
+        self.session = type("Clock", (), {"now": 0.0})()
+
+    def window(self, gain, phase, det_en, settle, read_detector=True):
+        self.settles.append(settle)
+        if len(self.settles) <= self.failures:
+            raise calib.BenchError(self.cause)
+        return {"gain": gain, "phase": phase, "residue": 0.1}
+
+
+@pytest.mark.parametrize("failures", [0, 1, 3])
+def test_start_up_waits_for_a_settled_residue(failures):
+    sample = Starting(failures)
+    entry = calib.Sample.started(sample)
+    assert (entry["gain"], entry["phase"]) == (calib.GAIN_MID, calib.PHASE_MID)
+    assert sample.settles == [calib.START_UP] + [0.0] * failures
+
+
+def test_start_up_that_never_settles_fails():
+    with pytest.raises(calib.BenchError, match="has not settled"):
+        calib.Sample.started(Starting(4))
+
+
+def test_start_up_passes_other_failures_on():
+    sample = Starting(1, cause="ngspice failed on 'tran'")
+    with pytest.raises(calib.BenchError, match="ngspice failed"):
+        calib.Sample.started(sample)
+    assert len(sample.settles) == 1
