@@ -50,7 +50,7 @@ AGREE_DB = 0.5
 HELD_WINDOWS = 4
 DETECTOR_AGREE = 0.02
 DETECTOR_WINDOWS = 4
-START_WINDOWS = 4
+SETTLE_WINDOWS = 4
 # a code step must move the residue by this share of the 2f, toward the fitted plane's prediction
 STEP_FLOOR = 0.003
 
@@ -206,18 +206,17 @@ Crf rf_ac RFIN 50p
               f"{db(value):.2f} dB{read}", flush=True)
         return entry
 
-    def started(self):
-        """The first window at mid code, START_UP after time zero or as many windows later as the residue needs."""
-        settle = START_UP - self.session.now
-        for _ in range(START_WINDOWS - 1):
+    def settled(self, gain, phase, settle):
+        """A calibrate-mode window for the residue alone, repeated until its halves agree, up to SETTLE_WINDOWS."""
+        for _ in range(SETTLE_WINDOWS - 1):
             try:
-                return self.window(GAIN_MID, PHASE_MID, 1, settle, read_detector=False)
+                return self.window(gain, phase, 1, settle, read_detector=False)
             except BenchError as error:
                 if "has not settled" not in str(error):
                     raise
-                print(f"start-up: {error}", flush=True)
+                print(f"waiting: {error}", flush=True)
                 settle = 0.0
-        return self.window(GAIN_MID, PHASE_MID, 1, settle, read_detector=False)
+        return self.window(gain, phase, 1, settle, read_detector=False)
 
     def calibrated(self, gain, phase, settle):
         """Calibrate-mode windows one clock cycle apart until the detector agrees in two of them."""
@@ -329,9 +328,9 @@ def characterise(sample):
     """Coarse steps for the residue plane, fine steps around its zero for the detector.
 
     The coarse windows read the residue alone, since the detector's servos may still settle behind them."""
-    coarse = [sample.started()]
-    coarse.append(sample.window(GAIN_MID + COARSE_GAIN_STEP, PHASE_MID, 1, TRIM_SETTLE, read_detector=False))
-    coarse.append(sample.window(GAIN_MID, PHASE_MID + COARSE_PHASE_STEP, 1, TRIM_SETTLE, read_detector=False))
+    coarse = [sample.settled(GAIN_MID, PHASE_MID, START_UP - sample.session.now)]
+    coarse.append(sample.settled(GAIN_MID + COARSE_GAIN_STEP, PHASE_MID, TRIM_SETTLE))
+    coarse.append(sample.settled(GAIN_MID, PHASE_MID + COARSE_PHASE_STEP, TRIM_SETTLE))
     r0, kg, kp = plane(coarse)
     for stepped in coarse[1:]:
         check_step(coarse[0], stepped, kg, kp)

@@ -121,21 +121,21 @@ also stands in ``signoff/pending``.
        and comparator.
      - Detector bench: offset of each axis with a pure 2f at eight phases, LO duty at the switch gates, nominal at
        every corner in CI and five seeds a corner recorded.
-     - DETECTOR
+     - partly: the detector bench is built and runs outside CI; the detector changes are not
    * - R3.2
      - The mixers load SP/SN, so the residue moves by 3.1 to 3.6 % of the 2f (4 to 11 % over samples) when DET_EN
        falls, against 0.45 % in the budget, and the search zeroes the calibrate-mode residue.
      - breaks rejection
      - Isolation stage ``bohx2_iso`` between SP/SN and both mixers.
      - ``cal`` prints ``shift_pct``; the detector bench prints the shift.
-     - SHIFT
+     - partly: the figures are printed; bohx2_iso is not built
    * - R3.3
      - After a trim step the residue settles with a time constant of about 30 ns (MN gate bias behind CCN and the
        gain ladder), and the same node gives 192 ns of start-up at ss_hot.
      - breaks rejection and startup
      - MN's gate bias from a low impedance, time constant at most 5 ns at every corner.
      - ``startup`` at every corner; the cal bench fails on a window whose residue still moves.
-     - TRIM
+     - yes
    * - R3.4
      - Benches read 15 ns after a code step or a DET_EN edge, so the coarse slopes came out low and the powerup post
        read 27.5 dB where the settled hold gives 31.5 dB.

@@ -37,6 +37,28 @@ RF path
    * - Subtractor common mode took 316 ns to settle
      - The coupling capacitors' charge drained through 44 kohm.
      - 80 uA into 10.4 kohm and 10.4 kohm input-bias resistors (99 ns).
+   * - A gain step settled with a time constant of about 30 ns (192 ns of start-up at ss_hot)
+     - The 50 kohm gain ladder charged CCN and MN's gate (about 0.45 pF) directly.
+     - A PMOS-input follower drives VBN from the ladder output; a gain step now leaves 0.4 % or less at GN after
+       25 ns at every corner, and start-up is 117.9 ns at worst (ss_hot).
+   * - Follower tail in triode at ss_hot (57 uA, 146 mV)
+     - A narrow input pair and a 16 um tail, against VBN plus Vsg at 1.08 V.
+     - Four times the tail from PBIAS, and a wide pair in its own well.
+   * - Ladder output still 2 ns slow behind a 25 kohm ladder
+     - The 96u/0.5u input pair loaded it with about 160 fF.
+     - A 32u/0.25u pair.
+   * - A 25 kohm ladder gave code steps of +3.1 and -1.0 LSB
+     - The ladder's code-dependent current through the tap string.
+     - 75 kohm legs.
+   * - Gain ladder not monotonic (MSB step -8.36 LSB at sf_cold, -1.35 at ss_hot)
+     - 2 um switches with 0.55 V of gate drive against their legs.
+     - 16 um switches; the smallest step is now +0.11 LSB (sf_cold).
+   * - Residue tail after a full-scale gain step (2.3 % left after 25 ns at tt)
+     - The subtractor input XA recovering through 10.4 kohm and 0.6 pF.
+     - RXA and RXB at 5.2 kohm (1.2 % left); the rest stays open.
+   * - Mid-code phase balance moved by +28 mrad
+     - The RF ground at the foot of RBN moved with the new CVBN.
+     - CP1 at 7.2 um (-63.1 mrad at tt, against -63.9 before).
    * - Whole-circuit transients far over the CPU budget
      - One switch a unit capacitor put 127 MOS devices in the phase bank alone.
      - One multi-finger switch a bit (2^bit fingers of the unit switch), with the unit capacitors kept.
@@ -67,6 +89,10 @@ Detector
      - Unequal switch on-times from slow, skewed LO edges.
      - Wider supply header with decoupling, larger drivers, AC-coupled switch gates at a threshold replica, a pass
        gate on the LOB path and cross-coupled keepers: now 0.63 % (I) and 0.24 % (Q), still above the budget.
+   * - Detector bench read an LO that did not switch (window at 220 ns)
+     - The duty servos take about 450 ns to settle at tt and oscillate at V1 of about 157 mV (ss_hot, sf_cold).
+     - The bench's first window moved to 420 ns with a settling check, so it names the cause; the servo loop itself
+       is still open.
    * - Detector reference current starved (IDET at 0.1 V)
      - The PMOS switch that opens the IDET path sat at the diode, where its gate drive was only the diode voltage.
      - NMOS switch at the low end, gated by DET_EN.
@@ -133,7 +159,14 @@ Benches
    * - First cal window at 150 ns refused at tt in every sample: the residue moved by 1.7 to 1.8 % of the 2f
        within the window
      - MN's gate bias still settled with a time constant of about 30 ns behind the gain ladder.
-     - See the trim-node entry; the bench keeps its 150 ns start-up and fails until the node settles.
+     - MN's gate bias from a follower (see the trim entries). The first window of tt sample 1 still moved by
+       0.40 %, and a 24-code step at ss_hot left 0.77 % moving after 25 ns, so a residue-only window is repeated,
+       up to four windows, until its halves agree.
+   * - Detector windows one clock cycle apart disagree by 10 to 17 mV at tt once settled, and by about 100 mV in
+       tt sample 1, whose Q axis rings
+     - Cycle-to-cycle scatter of the preamp outputs, and a duty servo that rings.
+     - A calibrate window counts once two windows one cycle apart agree within 20 mV on both axes (up to four
+       windows); tt sample 1 still fails, which is a fault of the detector and stays open.
    * - Detector reading refused as unsettled (21.8 mV between the halves of a window at 300 ns)
      - The comparator clock leaves about 12 mV of ripple on the preamp outputs, and a window that straddles a
        clock edge splits it unevenly.
@@ -141,4 +174,36 @@ Benches
        ripple and the fit's offset term takes it; the bench checks that the clock rises where the window ends.
    * - Powerup rejection read while the hold still settled (27.5 dB at DONE + 10 ns at tt)
      - The post read one window right after DONE.
-     - Windows from DONE + 50 ns until two in a row agree within 0.5 dB: 31.1 dB at tt.
+     - Windows from DONE + 50 ns until two in a row agree within 0.5 dB: 31.1 dB at tt (30.0 dB with the follower).
+
+Open rows and their attempts
+----------------------------
+
+Rejection, function and h3 stay open. Each was attempted three times, and the figures below are from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - Fine windows with 30 ns of settling, gain steps of 8 codes, and the residue plane fitted from coarse and
+       fine windows together (the cal bench of three transients a sample).
+     - Rejection 0.1 to 21.6 dB over tt samples; four of five samples ended at a code end.
+   * - 2
+     - POR_N held released at the cold corners (bias-good fix), and every run of a sample started from the same
+       operating point.
+     - Rejection -7.9 to 28.7 dB over all corners, function 27.5 dB at tt and -2.1 dB at ss_hot (clean-clone CI
+       run of that tree).
+   * - 3
+     - One ngspice session a sample with windows read only once settled and clock-aligned, and MN's gate bias from
+       a follower.
+     - Rejection 24.0, 28.6, 28.8 and 28.3 dB in tt samples 2 to 5, sample 1 unsettled (Q axis rings); function
+       30.0 dB at tt. The duty servos oscillate at ss_hot and sf_cold, where no figure is read.
+
+The analysis behind the three attempts points at the detector, not at the search or the trims: the preamp outputs
+sit 200 to 500 mV from zero with the residue near zero, so the search on the fitted model ends 1 to 6 gain codes
+from the optimum, and the duty servos that set the LO do not settle at the slow corners. The next attempt is the
+detector of the plan (isolation stage, duty servo sensing at the switch gates, offset cancellation).

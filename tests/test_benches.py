@@ -247,7 +247,6 @@ class Starting:
         self.failures = failures
         self.cause = cause
         self.settles = []
-        self.session = type("Clock", (), {"now": 0.0})()
 
     def window(self, gain, phase, det_en, settle, read_detector=True):
         self.settles.append(settle)
@@ -257,20 +256,20 @@ class Starting:
 
 
 @pytest.mark.parametrize("failures", [0, 1, 3])
-def test_start_up_waits_for_a_settled_residue(failures):
+def test_residue_window_waits_until_settled(failures):
     sample = Starting(failures)
-    entry = calib.Sample.started(sample)
-    assert (entry["gain"], entry["phase"]) == (calib.GAIN_MID, calib.PHASE_MID)
-    assert sample.settles == [calib.START_UP] + [0.0] * failures
+    entry = calib.Sample.settled(sample, 152, 64, 25e-9)
+    assert (entry["gain"], entry["phase"]) == (152, 64)
+    assert sample.settles == [25e-9] + [0.0] * failures
 
 
-def test_start_up_that_never_settles_fails():
+def test_residue_that_never_settles_fails():
     with pytest.raises(calib.BenchError, match="has not settled"):
-        calib.Sample.started(Starting(4))
+        calib.Sample.settled(Starting(4), 128, 64, 150e-9)
 
 
-def test_start_up_passes_other_failures_on():
+def test_residue_window_passes_other_failures_on():
     sample = Starting(1, cause="ngspice failed on 'tran'")
     with pytest.raises(calib.BenchError, match="ngspice failed"):
-        calib.Sample.started(sample)
+        calib.Sample.settled(sample, 128, 64, 150e-9)
     assert len(sample.settles) == 1

@@ -24,28 +24,61 @@ bias: constant-gm reference with start-up and power-on reset
 ## Results
 
 All figures below come from the schematic (xschem netlists with estimated wire loads) in ngspice; none comes from an
-extracted layout, because no block is drawn yet. Rows that are not met, or not yet shown at every corner and
-seed, stand in `signoff/pending` with their reasons. `signoff run signoff/bohx2.toml` gives the full table at every
-corner.
+extracted layout, because no block is drawn yet. They are from `signoff sim signoff/bohx2.toml BENCH --corner C` runs
+of this tree on 2026-12-24, with no mismatch unless samples are named. Rows that are not met, or not yet shown at
+every corner and seed, stand in `signoff/pending` with their reasons, and `signoff run signoff/bohx2.toml` gives the
+full table at every corner.
 
-| row | limit | result (typical, 1.2 V, 27 C) | run that made it |
+| row | limit | typical (tt, 1.2 V, 27 C) | worst corner | bench |
+|---|---|---|---|---|
+| S11, 1.20 to 1.25 GHz, hold mode | at most -10 dB | -24.3 dB | -10.9 dB (ss_hot) | sparam |
+| Phase margin: match, bias reference, VBN follower | at least 45 deg | 147.3, no crossover, 93.9 deg | 92.3 deg, VBN follower (ff_cold) | stability |
+| Settling after EN, every bias and output within 1 % | at most 150 ns | 87.1 ns (LOP) | 117.9 ns (ss_hot) | startup |
+| Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -142.0 dBc/Hz | -134.4 dBc/Hz (ss_hot) | noise |
+| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 24.0 to 28.8 dB in tt samples 2 to 5; sample 1 stops on an unsettled detector; open | | cal |
+| Calibration time, EN to POR_N plus 33 search cycles | at most 1000 ns | 826.4 ns | | cal |
+| Conversion gain at -15 dBm | at least -12 dB | +2.4 dB | no figure at ss_hot and sf_cold (open) | sweep |
+| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 36.0 and 21.5 dB at worst | no figure at ss_hot and sf_cold (open) | sweep |
+| Supply current, code held, both supplies | at most 16 mA | 10.5 mA | | sweep |
+| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 30.0 dB, DONE 808 ns after EN | open at the slow corners | powerup |
+| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 33.4 dB (tree before the follower) | open | powerup_ramp |
+| Search logic bench | 0 failures | 0 of 10 080 cases; 0 unknown outputs after reset | | logic |
+
+The detector limits the calibration. Its duty servos take about 450 ns to settle at tt and oscillate at ss_hot and
+sf_cold, its offset is 0.6 to 0.7 % of the 2f at tt, and the residue moves by 1.3 to 2.1 % of the 2f when DET_EN
+falls. These come from the detector bench, which runs outside CI (see below), and from the cal bench.
+
+## Simulation cost
+
+One run of each bench at tt on this tree, on one thread a run. The cal and sweep benches run each sample as one
+ngspice session through libngspice, with one start-up of 150 ns, and change the codes with `alter` between windows.
+
+| bench | CPU-minutes a run at tt | budget of the plan | rows |
 |---|---|---|---|
-| S11, 1.20 to 1.25 GHz | at most -10 dB | -24.1 dB, hold mode (-10.8 dB at ss_hot, the worst corner) | `signoff run`, sparam bench |
-| Phase margin, match loop | at least 45 deg | 146.6 deg (crossover 450 MHz); 130.1 deg at ff_cold, the worst corner | `signoff run`, stability bench |
-| Phase margin, bias reference | at least 45 deg | loop gain -5.8 dB at DC, no crossover at any corner | `signoff run`, stability bench |
-| Settling after EN | at most 150 ns | 148.3 ns (slowest node LON); 192.0 ns at ss_hot and 150.7 ns at sf_cold, open | `signoff run`, startup bench |
-| Calibration time, POR_N plus 33 search cycles | at most 1000 ns | 826.4 ns (POR_N 1.4 ns after EN) | `signoff run`, cal bench |
-| Fundamental rejection, code found by the search on the fitted model and held on transistors | at least 30 dB | 34.0 dB at -15 dBm with no mismatch; 0.1 to 21.6 dB over five mismatch samples (-7.9 to 28.7 dB over all corners), open | `signoff run`, sweep and cal benches |
-| Rejection at mid code, detector off | printed | 16.7 to 34.5 dB over five mismatch samples | `signoff run`, cal bench |
-| Conversion gain at -15 dBm | at least -12 dB | +2.2 dB (-8.3 dB at ss_hot) | `signoff run`, sweep bench |
-| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 35.7 and 21.5 dB at worst; H3 is open at ss_hot, fs_hot and sf_cold | `signoff run`, sweep bench |
-| Supply current, code held, both supplies | at most 16 mA | 10.4 mA | `signoff run`, sweep bench |
-| Power-up calibration on transistors with the search RTL in d_cosim, then rejection with the detector off | at least 20 dB (function) | 27.5 dB, DONE 808 ns after EN; 18.4 dB at ff_cold, 12.5 dB at fs_hot, 2.7 dB at sf_cold and -2.1 dB at ss_hot, open | `signoff run`, powerup bench |
-| Additive output noise at 2.45 GHz (.noise estimate at the held bias point, no folding) | at most -120 dBc/Hz | -141.8 dBc/Hz (4.2 nV/sqrt(Hz) against a 72 mV carrier); -134.1 dBc/Hz at ss_hot | `signoff run`, noise bench |
-| Search logic bench | 0 failures | 0 of 10 080 cases; 0 unknown outputs after reset | `signoff run`, logic bench |
+| sparam | 0.1 | 2 | s11 |
+| noise | 0.5 | 2 | noise |
+| stability | 0.2 | 2 | stability |
+| startup | 4.8 | 2 | startup |
+| logic | 0.5 | 1 | logic_bench, logic_reset |
+| cal | 14.4 a sample (71.8 for the five tt samples, one of which stopped early) | 8 a sample | rejection, cal_time, rejection_mid, model_rejection |
+| sweep | 13.1 | 10 | h3, h4, gain, idd |
+| powerup | 28.5 | 18 | function_typ, function, powerup_rejection, powerup_time |
+| powerup_ramp | 28.7 (tree before the follower) | 21 | function_ramp |
+| detector (outside CI) | 23.3 | 3 | design figures only |
 
-The figures come from the clean-clone CI run (`.ci/run`, that is `signoff run signoff/bohx2.toml`) of this tree on
-2026-12-24, all from the schematic.
+A sample of cal or sweep that stops on an unsettled window costs less, which is the case at the slow corners today.
+A CI run holds about 800 CPU-minutes at most by this table (25 cal samples, five corners of each other bench), so it
+needs about 100 minutes on 8 cores, over the plan's 75 minutes and far over the specification's aim of 30 minutes.
+The cal and powerup benches take most of it.
+
+## Design runs outside CI
+
+`make detector` runs the detector bench at the five corners, and `make crossings` runs the short benches at four
+corners that cross the sign-off corners (slow and cold, fast and hot at low supply, and the passives against the
+transistors); both use `signoff/design/design.toml`, which includes the sign-off configuration. The crossings table
+is in `doc/crossings.rst`. The detector bench runs the detector alone (with the bias block) from an ideal SP-SN
+source through the subtractor's load resistor and an ideal V1 tone, whose amplitude and DC come from a
+whole-circuit run at the same corner that also gives the calibrate-to-hold shift.
 
 ## Set-up and use
 
@@ -62,8 +95,8 @@ signoff/bohx2.toml` ends with a verdict line, and only SIGNOFF PASS is signed of
 failing item is listed in `signoff/pending`, which CI prints.
 
 Other targets are `make corners` (the whole sign-off), `make cal` (power-up calibration on transistors at typical,
-written to `runs/`), and `make core`, `make model` and `make datasheet`, which are not built yet and fail with a
-message that says so.
+written to `runs/`), `make detector` and `make crossings` (see Design runs outside CI), and `make core`, `make model`
+and `make datasheet`, which are not built yet and fail with a message that says so.
 
 ## Layout of the tree
 
@@ -90,5 +123,6 @@ blocks are transistors, that a cell was extracted, or that a script's figure com
   layout; the rows that ask for the extracted core stay in `signoff/pending`;
 - the cal and sweep benches fit the model from their own transient of the whole circuit, run the search RTL on it,
   and hold the found code on the transistors, so their rejection figures come from the transistors and
-  `model_rejection_db` from the model;
+  `model_rejection_db` from the model; a window is read only once its halves agree, a detector window only once
+  two windows one clock cycle apart agree, and a held rejection only once two windows agree within 0.5 dB;
 - `powerup` runs the search RTL in d_cosim (Verilator) with standard-cell buffers between the logic and the analog.
