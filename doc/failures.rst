@@ -200,8 +200,9 @@ Rejection, function and h3 stay open. Each was attempted three times, and the fi
    * - 3
      - One ngspice session a sample with windows read only once settled and clock-aligned, and MN's gate bias from
        a follower.
-     - Rejection 24.0, 28.6, 28.8 and 28.3 dB in tt samples 2 to 5, sample 1 unsettled (Q axis rings); function
-       30.0 dB at tt. The duty servos oscillate at ss_hot and sf_cold, where no figure is read.
+     - Rejection 24.0, 28.6, 28.8 and 28.3 dB in tt samples 2 to 5, sample 1 unsettled (Q axis rings), 15.4 to
+       35.4 dB over ff_cold samples; function 30.0 dB at tt and 0.1 to 16.2 dB elsewhere (clean-clone CI run). The
+       duty servos oscillate at ss_hot and sf_cold, where no rejection is read.
 
 The analysis behind the three attempts points at the detector, not at the search or the trims: the preamp outputs
 sit 200 to 500 mV from zero with the residue near zero, so the search on the fitted model ends 1 to 6 gain codes

@@ -25,7 +25,8 @@ bias: constant-gm reference with start-up and power-on reset
 
 All figures below come from the schematic (xschem netlists with estimated wire loads) in ngspice; none comes from an
 extracted layout, because no block is drawn yet. They are from `signoff sim signoff/bohx2.toml BENCH --corner C` runs
-of this tree on 2026-12-24, with no mismatch unless samples are named. Rows that are not met, or not yet shown at
+of this tree on 2026-12-24, with no mismatch unless samples are named; the worst-corner column and the ramp figures
+come from the clean-clone CI run of the same tree. Rows that are not met, or not yet shown at
 every corner and seed, stand in `signoff/pending` with their reasons, and `signoff run signoff/bohx2.toml` gives the
 full table at every corner.
 
@@ -35,13 +36,13 @@ full table at every corner.
 | Phase margin: match, bias reference, VBN follower | at least 45 deg | 147.3, no crossover, 93.9 deg | 92.3 deg, VBN follower (ff_cold) | stability |
 | Settling after EN, every bias and output within 1 % | at most 150 ns | 87.1 ns (LOP) | 117.9 ns (ss_hot) | startup |
 | Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -142.0 dBc/Hz | -134.4 dBc/Hz (ss_hot) | noise |
-| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 24.0 to 28.8 dB in tt samples 2 to 5; sample 1 stops on an unsettled detector; open | | cal |
-| Calibration time, EN to POR_N plus 33 search cycles | at most 1000 ns | 826.4 ns | | cal |
-| Conversion gain at -15 dBm | at least -12 dB | +2.4 dB | no figure at ss_hot and sf_cold (open) | sweep |
-| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 36.0 and 21.5 dB at worst | no figure at ss_hot and sf_cold (open) | sweep |
+| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 24.0 to 28.8 dB in tt samples 2 to 5; sample 1 stops on an unsettled detector; open | 15.4 to 35.4 dB over ff_cold samples; no figure at ss_hot, sf_cold and fs_hot | cal |
+| Calibration time, EN to POR_N plus 33 search cycles | at most 1000 ns | 826.4 ns | no figure where the cal bench stops (open) | cal |
+| Conversion gain at -15 dBm | at least -12 dB | +2.4 dB | +6.7 dB at ff_cold; no figure at ss_hot, sf_cold and fs_hot (open) | sweep |
+| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 36.0 and 21.5 dB at worst | 23.2 and 18.6 dB at ff_cold; no figure at ss_hot, sf_cold and fs_hot (open) | sweep |
 | Supply current, code held, both supplies | at most 16 mA | 10.5 mA | | sweep |
-| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 30.0 dB, DONE 808 ns after EN | open at the slow corners | powerup |
-| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 33.4 dB (tree before the follower) | open | powerup_ramp |
+| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 30.0 dB, DONE 808 ns after EN | 0.1 dB (ss_hot), 2.8 dB (sf_cold), 14.7 dB (ff_cold), 16.2 dB (fs_hot); open | powerup |
+| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 34.5 dB | 3.3 dB (sf_cold), 7.0 dB (ss_hot), 14.7 dB (ff_cold); open | powerup_ramp |
 | Search logic bench | 0 failures | 0 of 10 080 cases; 0 unknown outputs after reset | | logic |
 
 The detector limits the calibration. Its duty servos take about 450 ns to settle at tt and oscillate at ss_hot and
@@ -63,13 +64,13 @@ ngspice session through libngspice, with one start-up of 150 ns, and change the 
 | cal | 14.4 a sample (71.8 for the five tt samples, one of which stopped early) | 8 a sample | rejection, cal_time, rejection_mid, model_rejection |
 | sweep | 13.1 | 10 | h3, h4, gain, idd |
 | powerup | 28.5 | 18 | function_typ, function, powerup_rejection, powerup_time |
-| powerup_ramp | 28.7 (tree before the follower) | 21 | function_ramp |
+| powerup_ramp | 28.7 (on the tree before the follower) | 21 | function_ramp |
 | detector (outside CI) | 23.3 | 3 | design figures only |
 
 A sample of cal or sweep that stops on an unsettled window costs less, which is the case at the slow corners today.
-A CI run holds about 800 CPU-minutes at most by this table (25 cal samples, five corners of each other bench), so it
-needs about 100 minutes on 8 cores, over the plan's 75 minutes and far over the specification's aim of 30 minutes.
-The cal and powerup benches take most of it.
+The clean-clone CI run of this tree took 88 minutes on 8 cores, over the plan's 75 minutes and far over the
+specification's aim of 30 minutes. The cal and powerup benches take most of it, and the cal and sweep samples at
+ss_hot, sf_cold and fs_hot stop early today, so a detector that settles will make the run longer.
 
 ## Design runs outside CI
 
