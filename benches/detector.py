@@ -28,6 +28,8 @@ OFFSET_PHASES = [45 * step for step in range(8)]
 # first window starts late. Every window reads one clock period, so that the comparators' kickback averages out
 # of its mean.
 START = 420e-9
+# edge of every stepped control source
+EDGE = 100e-12
 SETTLE = 60e-9
 WINDOW = SETTLE + CLOCK_PERIOD
 READ_PERIODS = 30
@@ -76,7 +78,7 @@ def control_source(name, values):
     points, last = [(0.0, values[0])], values[0]
     for index, value in enumerate(values[1:], start=1):
         if value != last:
-            points += [(window_begin(index), last), (window_begin(index) + calib.EDGE, value)]
+            points += [(window_begin(index), last), (window_begin(index) + EDGE, value)]
         last = value
     return f"V{name} {name} 0 pwl({' '.join(f'{time:.6g} {level:.6g}' for time, level in points)})"
 
@@ -109,7 +111,7 @@ Rvddd vddd_pkg vddd_bond 0.1
 Lvddd vddd_bond VDDD 0.3n
 Rvssd 0 vssd_bond 0.1
 Lvssd vssd_bond VSSD 0.3n
-Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + calib.EDGE:.6g} {vdd:.6g})
+Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + EDGE:.6g} {vdd:.6g})
 Renable en_src EN 100
 xbias VDD VSS VDDD VSSD EN POR_N NBIAS PBIAS IDET bohx2_bias
 Vdet det_en_in 0 {vdd_det:.6g}
@@ -126,17 +128,12 @@ DETECTOR_SAVES = (["v(v1)", "v(sp)", "v(sn)", "v(xdet.clkg)"]
                   + [f"v({node})" for node in SERVOS.values()])
 
 
-def detector_deck(setting, windows, v1_dc, v1_amplitude):
-    deck = setting.folder / "detector.sp"
-    data = setting.folder / "detector.txt"
-    stop = window_begin(len(windows))
-    nodes = " ".join(DETECTOR_SAVES)
-    deck.write_text(f"""bohx2 detector alone
-.include "{setting.header}"
-.include "{setting.netlist}"
-.include "{ROOT}/spice/bohx2_det.spice"
-.include "{ROOT}/benches/include/clock.sp"
-{detector_stimulus(setting, windows, v1_dc, v1_amplitude)}
+def batch_deck(setting, name, netlist, stop, saves):
+    """A deck that runs one transient and writes the saved nodes."""
+    deck = setting.folder / f"{name}.sp"
+    data = setting.folder / f"{name}.txt"
+    nodes = " ".join(saves)
+    deck.write_text(f"""{netlist}
 .save {nodes}
 .control
 set wr_singlescale
@@ -149,15 +146,39 @@ wrdata {data} {nodes}
     return deck, data
 
 
+def detector_deck(setting, windows, v1_dc, v1_amplitude):
+    return batch_deck(setting, "detector", f"""bohx2 detector alone
+.include "{setting.header}"
+.include "{setting.netlist}"
+.include "{ROOT}/spice/bohx2_det.spice"
+.include "{ROOT}/benches/include/clock.sp"
+{detector_stimulus(setting, windows, v1_dc, v1_amplitude)}""", window_begin(len(windows)), DETECTOR_SAVES)
+
+
 SHIFT_SAVES = ["v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(xdut.xdet.xlimi.vb)", "v(xdut.xdet.xlimq.vb)"]
 
 
 def shift_deck(setting):
-    schedule_codes = [(0.0, calib.GAIN_MID, calib.PHASE_MID, 1), (DET_EN_FALL, calib.GAIN_MID, calib.PHASE_MID, 0)]
-    stimulus = (calib.enable_source(setting) + calib.tone_source()
-                + calib.code_sources(schedule_codes, setting.vdd_det))
+    """The whole circuit at mid code, DET_EN falling at DET_EN_FALL."""
     stop = SHIFT_READS[-1] + SHIFT_PERIODS * RF_PERIOD + 1e-9
-    return calib.write_deck(setting, "shift", "bohx2 calibrate to hold", stimulus, stop, SHIFT_SAVES)
+
+    # mid code held by DC sources, DET_EN stepping down
+    levels = calib.code_levels(calib.GAIN_MID, calib.PHASE_MID, 1, setting.vdd_det)
+    det_en = levels.pop("det_en")
+    codes = "\n".join(f"V{name} {name}_in 0 {level:.6g}" for name, level in levels.items())
+    return batch_deck(setting, "shift", f"""bohx2 calibrate to hold
+.include "{setting.header}"
+.include "{setting.netlist}"
+.include "{ROOT}/spice/bohx2.spice"
+.include "{ROOT}/spice/bohx2_det.spice"
+.include "{ROOT}/benches/include/fixture.sp"
+.include "{ROOT}/benches/include/clock.sp"
+.include "{ROOT}/benches/include/rf_source.sp"
+.param vdd={setting.vdd} vdd_det={setting.vdd_det}
+Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + EDGE:.6g} {setting.vdd})
+Renable en_src EN 100
+{codes}
+Vdet_en det_en_in 0 pwl(0 {det_en:.6g} {DET_EN_FALL:.6g} {det_en:.6g} {DET_EN_FALL + EDGE:.6g} 0)""", stop, SHIFT_SAVES)
 
 
 def simulate(deck):
