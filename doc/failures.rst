@@ -175,6 +175,17 @@ Benches
    * - Powerup rejection read while the hold still settled (27.5 dB at DONE + 10 ns at tt)
      - The post read one window right after DONE.
      - Windows from DONE + 50 ns until two in a row agree within 0.5 dB: 31.1 dB at tt (30.0 dB with the follower).
+   * - No operating point for the whole circuit at slow and cold (ss, 1.08 V, -40 C), and in tt sample 5 of the
+       cal bench once the relative tolerance was relaxed to 1e-3: every node voltage became NaN
+     - With the detector powered down, its gated nodes have no DC path but junction leakage, which is too small at
+       -40 C for the DC matrix. The whole circuit on ideal supplies still converged, so the circuit has an
+       operating point there.
+     - Every run adds 1 Tohm from each node to ground (``rshunt=1e12``, 1 pA at 1 V). Both cases converge; S11,
+       noise and phase margin at the five sign-off corners did not move.
+   * - A whole-circuit transient cost 17 CPU-minutes a simulated microsecond at tt
+     - ``reltol=1e-4`` forced steps far below what the residue needs.
+     - ``reltol=1e-3``: a cal sample takes 0.66 of the time, and the cal figures of tt samples 2 to 4 moved by at most
+       0.09 dB (rejection and untrimmed rejection).
 
 Open rows and their attempts
 ----------------------------
