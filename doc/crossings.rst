@@ -20,10 +20,10 @@ come from the schematic with no mismatch, from one run of the tree that adds the
      - worst phase margin (deg)
    * - slow and cold
      - ss, 1.08 V, -40 C, typical passives
-     - no operating point
-     - no operating point
-     - no operating point
-     - no operating point
+     - -6.6
+     - -125.5
+     - 99.5
+     - 101.9 (VBN follower)
    * - fast and hot at low supply
      - ff, 1.08 V, 105 C, typical passives
      - -26.4
@@ -43,8 +43,9 @@ come from the schematic with no mismatch, from one run of the tree that adds the
      - 91.1
      - 97.3 (VBN follower)
 
-Every limit holds at three of the four crossings. At slow and cold, ngspice finds no operating point for the whole
-circuit in any bench: gmin and source stepping fail and the transient operating point stops with "timestep too
-small". Whether the circuit has no bias point there or only the solver fails has not been found yet, so the case is
-listed in ``signoff/pending`` and is not mended. The limiter duty servos are not in the stability bench yet, so their
-margins are not in this table.
+Every limit holds at three of the four crossings. At slow and cold the match misses S11 (-6.6 dB against -10 dB),
+and the 2f at the output is only 4.9 mV pk (the noise bench's carrier) against the plan's 28 mV floor. The cause has
+not been analysed yet, so the case is listed in ``signoff/pending`` and is not mended. The figures of that row come from a later
+run of the same tree, once every run got a 1 Tohm shunt on each node: before it, ngspice found no operating point
+there, because the powered-down detector's nodes had no DC path at -40 C. The limiter duty servos are not in the
+stability bench yet, so their margins are not in this table.
