@@ -44,8 +44,10 @@ come from the schematic with no mismatch, from one run of the tree that adds the
      - 97.3 (VBN follower)
 
 Every limit holds at three of the four crossings. At slow and cold the match misses S11 (-6.6 dB against -10 dB),
-and the 2f at the output is only 4.9 mV pk (the noise bench's carrier) against the plan's 28 mV floor. The cause has
-not been analysed yet, so the case is listed in ``signoff/pending`` and is not mended. The figures of that row come from a later
+and the 2f at the output is only 4.9 mV pk (the noise bench's carrier) against the plan's 28 mV floor. The match is the
+cause: its output V1 is 82 mV pk there (a transient of the noise bench's deck, 158 mV at ss_hot), so the 2f, which
+goes as V1 squared, collapses, and the match's input impedance moves with its gain. The self-biased inverter is not
+mended yet, so the case is listed in ``signoff/pending``. The figures of that row come from a later
 run of the same tree, once every run got a 1 Tohm shunt on each node: before it, ngspice found no operating point
 there, because the powered-down detector's nodes had no DC path at -40 C. The limiter duty servos are not in the
 stability bench yet, so their margins are not in this table.
