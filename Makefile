@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bohx2_bias bohx2_match bohx2_core bohx2_drv bohx2_quad bohx2_lim bohx2_mixer bohx2_preamp bohx2_strongarm
+LEAVES := bohx2_bias bohx2_match bohx2_core bohx2_drv bohx2_quad bohx2_lim bohx2_iso bohx2_mixer bohx2_preamp bohx2_strongarm
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

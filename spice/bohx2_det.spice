@@ -13,9 +13,12 @@ xquad VDDD VSSD V1 DET_EN DET_ENB IDET LI LQ PB bohx2_quad
 xlimi VDDD VSSD PB DET_ENB LI LOI LOIB bohx2_lim
 xlimq VDDD VSSD PB DET_ENB LQ LOQ LOQB bohx2_lim
 
+* isolation stage
+xiso VDDD VSSD PB DET_ENB SP SN MIXP MIXN bohx2_iso
+
 * mixers
-xmixi VDDD VSSD PB SP SN LOI LOIB BIP BIN bohx2_mixer
-xmixq VDDD VSSD PB SP SN LOQ LOQB BQP BQN bohx2_mixer
+xmixi VDDD VSSD PB MIXP MIXN LOI LOIB BIP BIN bohx2_mixer
+xmixq VDDD VSSD PB MIXP MIXN LOQ LOQB BQP BQN bohx2_mixer
 
 * preamps
 xprei VDDD VSSD PB BIP BIN AIP AIN bohx2_preamp
