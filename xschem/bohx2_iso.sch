@@ -12,17 +12,23 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=INP}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=INN}
 C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
+T {Isolation stage for the mixers} -400 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GP}
-T {96 fF coupling; bottom plate on the gate side, where CCP divides its parasitic down} 60 -60 0 0 0.2 0.2 {}
+T {96 fF coupling. The bottom plate faces
+the gate, so SP sees its parasitic only
+through CCP.} 60 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CCN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=GN}
 C {sg13g2_pr/rhigh.sym} 840 0 0 0 {name=RGP w=0.5u l=18u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=VDDD}
-T {gate bias at VDDD, where SP would leave the sink no headroom; about 50 kohm} 900 -60 0 0 0.2 0.2 {}
+T {About 50 kohm to VDDD, 5 ns with CCP. SP
+itself sits at 0.57 to 0.93 V over the
+corners, which would leave the sink no
+headroom.} 900 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 0 0 0 {name=RGN w=0.5u l=18u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=VDDD}
@@ -31,7 +37,12 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l9 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1660 0 0 0 {name=l10 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1700 30 0 0 {name=l11 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1700 0 0 0 {name=l12 sig_type=std_logic lab=VSSD}
-T {follower; small, so that bootstrapping keeps the load on SP near 6 fF} 1740 -60 0 0 0.2 0.2 {}
+T {Followers, because the source follows
+the gate and hides most of Cgs. A pair
+would load SP with its whole Cgs and
+Miller Cgd. A wider device buys little
+gain, since body effect and the mixers'
+550 ohm load cap it, while Cgs grows.} 1740 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MFN l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=9.36e-06 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=GN}
@@ -65,11 +76,16 @@ C {lab_pin.sym} 1700 270 0 0 {name=l33 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1660 300 0 0 {name=l34 sig_type=std_logic lab=DET_ENB}
 C {lab_pin.sym} 1700 330 0 0 {name=l35 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 1700 300 0 0 {name=l36 sig_type=std_logic lab=VSSD}
-T {sinks off in hold} 1740 240 0 0 0.2 0.2 {}
+T {Turns the sinks off in hold, when PB
+goes to VDDD. The load on SP then rises
+by only 0.5 fF a side, equal on both,
+while a stage left on would draw 1 mA
+against 10 uA for the detector off.} 1740 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 300 0 0 {name=CWGP model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 0 {name=l37 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2100 330 0 0 {name=l38 sig_type=std_logic lab=VSSD}
-T {bottom plate of CCP, which the MIM model leaves out} 2160 240 0 0 0.2 0.2 {}
+T {bottom plate of CCP, which the MIM model
+leaves out} 2160 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWGN model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=VSSD}
