@@ -25,7 +25,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=GN}
 C {sg13g2_pr/rhigh.sym} 840 0 0 0 {name=RGP w=0.5u l=18u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=VDDD}
-T {About 50 kohm to VDDD, 5 ns with CCP. SP
+T {About 60 kohm to VDDD, 6 ns with CCP. SP
 itself sits at 0.57 to 0.93 V over the
 corners, which would leave the sink no
 headroom.} 900 -120 0 0 0.2 0.2 {}
