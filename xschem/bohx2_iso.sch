@@ -42,7 +42,9 @@ the gate and hides most of Cgs. A pair
 would load SP with its whole Cgs and
 Miller Cgd. A wider device buys little
 gain, since body effect and the mixers'
-550 ohm load cap it, while Cgs grows.} 1740 -160 0 0 0.2 0.2 {}
+550 ohm load cap it, while Cgs grows. At
+6 um the load on SP is about 7 fF a side
+and the gain 0.52 to 0.57 at 2.45 GHz.} 1740 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MFN l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=9.36e-06 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=GN}
@@ -78,9 +80,10 @@ C {lab_pin.sym} 1700 330 0 0 {name=l35 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 1700 300 0 0 {name=l36 sig_type=std_logic lab=VSSD}
 T {Turns the sinks off in hold, when PB
 goes to VDDD. The load on SP then rises
-by only 0.5 fF a side, equal on both,
-while a stage left on would draw 1 mA
-against 10 uA for the detector off.} 1740 160 0 0 0.2 0.2 {}
+by only 0.4 to 0.7 fF a side, equal on
+both, while a stage left on would draw
+about 1 mA against 10 uA for the
+detector off.} 1740 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 300 0 0 {name=CWGP model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 0 {name=l37 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2100 330 0 0 {name=l38 sig_type=std_logic lab=VSSD}
