@@ -28,6 +28,8 @@ EN_TIME = 10e-9
 
 # window timing: start-up, then a settle and whole periods of the tone after every change
 START_UP = 150e-9
+# the preamps auto-zero until the start-up ends, long before the first detector window
+AZ_END = EN_TIME + START_UP
 PERIODS = 12
 MEASURE = PERIODS * PERIOD
 # five time constants of the trim node (tau at most 5 ns), and of the baseband after a code step
@@ -144,6 +146,7 @@ Brf rf_src 0 v={{v(rf_envelope)*sin(2*pi*f_in*time)}}
 Rrf rf_src rf_ac 50
 Crf rf_ac RFIN 50p
 {code_sources(*self.code, setting.vdd_det)}
+Vaz az_in 0 pwl(0 {setting.vdd_det:.6g} {AZ_END:.6g} {setting.vdd_det:.6g} {AZ_END + 100e-12:.6g} 0)
 .save {" ".join(SAVES)}
 .end
 """)

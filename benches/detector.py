@@ -32,6 +32,8 @@ START = 420e-9
 EDGE = 100e-12
 SETTLE = 60e-9
 WINDOW = SETTLE + CLOCK_PERIOD
+# the preamps auto-zero until one settle before the first window
+AZ_END = START - SETTLE
 READ_PERIODS = 30
 
 # settled: two consecutive clock periods agree within these
@@ -116,7 +118,9 @@ Renable en_src EN 100
 xbias VDD VSS VDDD VSSD EN POR_N NBIAS PBIAS IDET bohx2_bias
 Vdet det_en_in 0 {vdd_det:.6g}
 xbdet DET_EN det_en_in VDDD VSSD sg13g2_buf_1
-xdet VDDD VSSD V1 SP SN CLK DET_EN IDET CMPI CMPQ bohx2_det
+Vaz az_in 0 pwl(0 {vdd_det:.6g} {AZ_END:.6g} {vdd_det:.6g} {AZ_END + EDGE:.6g} 0)
+xbaz AZ az_in VDDD VSSD sg13g2_buf_1
+xdet VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ bohx2_det
 xlci cmpi_logic CMPI VDDD VSSD sg13g2_buf_1
 xlcq cmpq_logic CMPQ VDDD VSSD sg13g2_buf_1
 """
@@ -178,7 +182,8 @@ def shift_deck(setting):
 Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + EDGE:.6g} {setting.vdd})
 Renable en_src EN 100
 {codes}
-Vdet_en det_en_in 0 pwl(0 {det_en:.6g} {DET_EN_FALL:.6g} {det_en:.6g} {DET_EN_FALL + EDGE:.6g} 0)""", stop, SHIFT_SAVES)
+Vdet_en det_en_in 0 pwl(0 {det_en:.6g} {DET_EN_FALL:.6g} {det_en:.6g} {DET_EN_FALL + EDGE:.6g} 0)
+Vaz az_in 0 pwl(0 {det_en:.6g} {calib.AZ_END:.6g} {det_en:.6g} {calib.AZ_END + EDGE:.6g} 0)""", stop, SHIFT_SAVES)
 
 
 def simulate(deck):

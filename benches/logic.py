@@ -18,7 +18,7 @@ from model.doubler import GAIN_TOP, PHASE_TOP, Doubler  # noqa: E402
 from model.search import BUILD_DIR, TOPLEVEL, SearchError, build, run_searches  # noqa: E402
 
 MIN_REJECTION_DB = 30.0
-CYCLE_LIMIT = 34
+CYCLE_LIMIT = 38
 SEED = 1
 
 # Residue per code near threshold: 0.35 % gain and 4 mrad phase, times 1.09

@@ -17,8 +17,8 @@ Renable en_src EN 100
 set wr_singlescale
 set wr_vecnames
 
-* DONE near 830 ns, then the hold transition and its windows
-tran 5p 0.95u 0 10p
+* DONE near 930 ns, then the hold transition and its windows
+tran 5p 1.05u 0 10p
 wrdata enable.txt v(lop) v(lon) v(rf_src) v(done) v(en) v(por_n) v(det_en)
 
 .endc

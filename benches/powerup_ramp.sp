@@ -17,8 +17,8 @@ Renable en_src EN 100
 set wr_singlescale
 set wr_vecnames
 
-* DONE near 1 us, then the hold transition and its windows
-tran 5p 1.1u 0 10p
+* DONE near 1.03 us, then the hold transition and its windows
+tran 5p 1.2u 0 10p
 wrdata enable.txt v(lop) v(lon) v(rf_src) v(done) v(en) v(por_n) v(det_en)
 
 .endc

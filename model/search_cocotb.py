@@ -14,12 +14,16 @@ CLOCK_NS = 25
 COMPARATOR_DELAY_NS = 2
 
 
-async def comparators(dut, model, snapshot):
+async def comparators(dut, model, snapshot, rng):
     # Fire on each rising edge with the code that was settled before it
     while True:
         await RisingEdge(dut.clk)
         if snapshot["det_en"]:
-            cmp_i, cmp_q = model.decisions(snapshot["gain"], snapshot["phase"])
+            # The preamps are parked while they auto-zero, so a decision then carries no information.
+            if snapshot["az"]:
+                cmp_i, cmp_q = rng.randint(0, 1), rng.randint(0, 1)
+            else:
+                cmp_i, cmp_q = model.decisions(snapshot["gain"], snapshot["phase"])
             await Timer(COMPARATOR_DELAY_NS, unit="ns")
             dut.cmp_i.value = int(cmp_i)
             dut.cmp_q.value = int(cmp_q)
@@ -39,8 +43,8 @@ async def run_case(dut, model, rng, first, cycle_limit):
         raise AssertionError("codes not at mid during the clear")
 
     # Release the clear and let the model answer the comparators
-    snapshot = {"det_en": 0, "gain": 128, "phase": 64}
-    task = cocotb.start_soon(comparators(dut, model, snapshot))
+    snapshot = {"det_en": 0, "az": 0, "gain": 128, "phase": 64}
+    task = cocotb.start_soon(comparators(dut, model, snapshot, rng))
     dut.por_n.value = 1
     cycles = 0
     done = False
@@ -48,6 +52,7 @@ async def run_case(dut, model, rng, first, cycle_limit):
         await FallingEdge(dut.clk)
         cycles += 1
         snapshot["det_en"] = int(dut.det_en.value)
+        snapshot["az"] = int(dut.az.value)
         snapshot["gain"] = int(dut.gain.value)
         snapshot["phase"] = int(dut.phase.value)
         if int(dut.done.value):

@@ -9,12 +9,13 @@ module bohx2_cal (
     output logic [7:0] gain,
     output logic [6:0] phase,
     output logic       det_en,
+    output logic       az,
     output logic       done
 );
 
     localparam logic [7:0] GAIN_MID = 8'd128;
     localparam logic [6:0] PHASE_MID = 7'd64;
-    localparam int SETTLE_CYCLES = 3;
+    localparam int SETTLE_CYCLES = 6;
     localparam int LAST_STEP = 13;
 
     typedef enum logic [1:0] {
@@ -95,31 +96,37 @@ module bohx2_cal (
     state_t state;
     logic [7:0] gain_offset;
     logic [6:0] phase_offset;
-    logic [1:0] settle_count;
+    logic [2:0] settle_count;
     logic [3:0] step_index;
     logic decide;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
             state <= START;
-            settle_count <= 2'd0;
+            settle_count <= 3'd0;
             step_index <= 4'd0;
             decide <= 1'b0;
             gain_offset <= 8'd0;
             phase_offset <= 7'd0;
             det_en <= 1'b0;
+            az <= 1'b0;
             done <= 1'b0;
         end else begin
             case (state)
+                // The preamps auto-zero from the detector's enable until
+                // the search starts, and the baseband then gets one cycle
+                // to settle before the first decision that counts.
                 START: begin
                     det_en <= 1'b1;
-                    settle_count <= 2'd0;
+                    az <= 1'b1;
+                    settle_count <= 3'd0;
                     state <= SETTLE;
                 end
 
                 SETTLE: begin
-                    settle_count <= settle_count + 2'd1;
-                    if (settle_count == 2'(SETTLE_CYCLES - 2)) begin
+                    settle_count <= settle_count + 3'd1;
+                    if (settle_count == 3'(SETTLE_CYCLES - 2)) begin
+                        az <= 1'b0;
                         decide <= 1'b0;
                         step_index <= 4'd0;
                         state <= SEARCH;
@@ -146,6 +153,7 @@ module bohx2_cal (
 
                 default: begin
                     det_en <= 1'b0;
+                    az <= 1'b0;
                     done <= 1'b1;
                 end
             endcase

@@ -3,15 +3,16 @@
 // The ngspice Verilator shim lists vector bits MSB first, so the d_cosim
 // instance names its digital nodes in this order:
 //   inputs  [cmp_q cmp_i por_n en clk]
-//   outputs [done det_en phase6 .. phase0 gain7 .. gain0]
+//   outputs [az done det_en phase6 .. phase0 gain7 .. gain0]
 module bohx2_cal_cosim (
     input  logic [4:0]  din,
-    output logic [16:0] dout
+    output logic [17:0] dout
 );
 
     logic [7:0] gain;
     logic [6:0] phase;
     logic det_en;
+    logic az;
     logic done;
 
     bohx2_cal search (
@@ -23,9 +24,10 @@ module bohx2_cal_cosim (
         .gain  (gain),
         .phase (phase),
         .det_en(det_en),
+        .az    (az),
         .done  (done)
     );
 
-    assign dout = {done, det_en, phase, gain};
+    assign dout = {az, done, det_en, phase, gain};
 
 endmodule

@@ -1,6 +1,6 @@
 * bohx2 residue detector
 
-.subckt bohx2_det VDDD VSSD V1 SP SN CLK DET_EN IDET CMPI CMPQ
+.subckt bohx2_det VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ
 
 * enable and comparator clock
 xenb DET_ENB DET_EN VDDD VSSD sg13g2_inv_1
@@ -17,9 +17,9 @@ xlimq VDDD VSSD PB DET_ENB LQ LOQ LOQB bohx2_lim
 xmixi VDDD VSSD PB SP SN LOI LOIB BIP BIN bohx2_mixer
 xmixq VDDD VSSD PB SP SN LOQ LOQB BQP BQN bohx2_mixer
 
-* preamps
-xprei VDDD VSSD PB BIP BIN AIP AIN bohx2_preamp
-xpreq VDDD VSSD PB BQP BQN AQP AQN bohx2_preamp
+* preamps, auto-zeroed while AZ is high
+xprei VDDD VSSD PB BIP BIN AZ AIP AIN bohx2_preamp
+xpreq VDDD VSSD PB BQP BQN AZ AQP AQN bohx2_preamp
 
 * comparators
 * The I inputs are swapped, so that each decision has the sign that the search steps against.

@@ -5,7 +5,8 @@
 module tb_reset;
 
     localparam real HALF_NS = 12.5;
-    localparam int DONE_LIMIT = 34;
+    localparam int DONE_LIMIT = 36;
+    localparam int AZ_CYCLES = 5;
 
     logic clk = 1'b0;
     logic clock_on = 1'b0;
@@ -16,6 +17,7 @@ module tb_reset;
     logic [7:0] gain;
     logic [6:0] phase;
     logic det_en;
+    logic az;
     logic done;
 
     int unknowns = 0;
@@ -41,16 +43,16 @@ module tb_reset;
         cmp_q <= int'(phase) > target_phase;
     end
 
-    function automatic int count_unknown(input logic [16:0] value);
+    function automatic int count_unknown(input logic [17:0] value);
         count_unknown = 0;
-        for (int bit_index = 0; bit_index < 17; bit_index++)
+        for (int bit_index = 0; bit_index < 18; bit_index++)
             if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1)
                 count_unknown++;
     endfunction
 
     task automatic check_unknown(input string where);
         int found;
-        found = count_unknown({done, det_en, phase, gain});
+        found = count_unknown({az, done, det_en, phase, gain});
         if (found > 0) begin
             $display("unknown: %0d output bits at %s (t = %0t)", found, where, $time);
             unknowns += found;
@@ -59,9 +61,9 @@ module tb_reset;
 
     task automatic expect_cleared(input string where);
         check_unknown(where);
-        if (gain !== 8'd128 || phase !== 7'd64 || det_en !== 1'b0 || done !== 1'b0) begin
-            $display("error: %s: gain %0d phase %0d det_en %b done %b, expected mid code and idle",
-                     where, gain, phase, det_en, done);
+        if (gain !== 8'd128 || phase !== 7'd64 || det_en !== 1'b0 || az !== 1'b0 || done !== 1'b0) begin
+            $display("error: %s: gain %0d phase %0d det_en %b az %b done %b, expected mid code and idle",
+                     where, gain, phase, det_en, az, done);
             errors++;
         end
     endtask
@@ -69,13 +71,31 @@ module tb_reset;
     // Run one calibration from the release of the clear, sampling every falling edge
     task automatic calibrate(input string where);
         int cycles;
+        int az_cycles;
         cycles = 0;
+        az_cycles = 0;
         while (cycles < 3 * DONE_LIMIT && done !== 1'b1) begin
             @(negedge clk);
             cycles++;
             check_unknown(where);
+            if (az === 1'b1) begin
+                az_cycles++;
+                if (det_en !== 1'b1) begin
+                    $display("error: %s: az high with the detector off", where);
+                    errors++;
+                end
+                if (gain !== 8'd128 || phase !== 7'd64) begin
+                    $display("error: %s: code moved during the auto-zero", where);
+                    errors++;
+                end
+            end
         end
-        $display("%s: done after %0d cycles, gain %0d phase %0d", where, cycles, gain, phase);
+        $display("%s: done after %0d cycles, auto-zero %0d cycles, gain %0d phase %0d",
+                 where, cycles, az_cycles, gain, phase);
+        if (az_cycles != AZ_CYCLES) begin
+            $display("error: %s: auto-zero lasted %0d cycles, expected %0d", where, az_cycles, AZ_CYCLES);
+            errors++;
+        end
         if (done !== 1'b1 || cycles > DONE_LIMIT) begin
             $display("error: %s: done not within %0d cycles", where, DONE_LIMIT);
             errors++;
@@ -90,8 +110,8 @@ module tb_reset;
         repeat (10) begin
             @(negedge clk);
             check_unknown({where, " hold"});
-            if (done !== 1'b1 || det_en !== 1'b0) begin
-                $display("error: %s: hold lost (done %b det_en %b)", where, done, det_en);
+            if (done !== 1'b1 || det_en !== 1'b0 || az !== 1'b0) begin
+                $display("error: %s: hold lost (done %b det_en %b az %b)", where, done, det_en, az);
                 errors++;
             end
         end
