@@ -13,7 +13,7 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=AZ}
 C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
 T {bohx2 residue preamp} -400 -200 0 0 0.4 0.4 {}
-T {Auto-zero: while AZ is high, MZI and MZG park the inputs and CSP and CSN store the offset of the first two stages against VREF. Auto-zero was chosen over LO chopping because it fits in the settle cycles of the search and needs nothing at the limiters, while chopping costs a settle cycle for each LO polarity. Neither cancels the mixers' 2f-to-DC term, which the duty servos must hold. The 2f x LO ripple is filtered ahead of the input pair, so that little of it is rectified there.} -400 -150 0 0 0.2 0.2 {}
+T {While AZ is high, MZIN, MZIP, MZGN and MZGP park the inputs and CSP and CSN store the offset of the first two stages against VREF. Auto-zero was chosen over LO chopping because it fits in the settle cycles of the search and needs nothing at the limiters, while chopping costs a settle cycle for each LO polarity. Neither cancels the mixers' 2f-to-DC term, which the duty servos must hold. The 2f x LO ripple is filtered ahead of the input pair, so that little of it is rectified there.} -400 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VSSD}
@@ -21,200 +21,220 @@ T {1000 fF: first baseband pole with the mixer output, about 2.5 ns} 60 -60 0 0 
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CINN model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RSP w=1u l=38.46u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 840 0 0 0 {name=RSP w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=GP}
-T {10 kohm: isolates the second short while AZ is high} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RSN w=1u l=38.46u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+T {100 kohm: isolates the second short while AZ is high, and sets the gate common mode} 900 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 0 0 0 {name=RSN w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=GN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MBP l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MBPN l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 -30 0 0 {name=l9 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1660 0 0 0 {name=l10 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 1700 30 0 0 {name=l11 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1700 0 0 0 {name=l12 sig_type=std_logic lab=VSSD}
-T {16u: bypasses RSP outside the auto-zero, so RSP adds no noise} 1740 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MBN l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 2120 30 0 0 {name=l15 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CGP model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=VSSD}
-T {250 fF: keeps the 2f x LO ripple off the input pair} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 300 0 0 {name=CGN model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l19 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 420 330 0 0 {name=l20 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MZI l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 270 0 0 {name=l21 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 820 300 0 0 {name=l22 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 860 330 0 0 {name=l23 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 860 300 0 0 {name=l24 sig_type=std_logic lab=VSSD}
-T {32u: parks the mixer output while AZ is high} 900 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 300 0 0 {name=MZG l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 270 0 0 {name=l25 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1240 300 0 0 {name=l26 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1280 330 0 0 {name=l27 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1280 300 0 0 {name=l28 sig_type=std_logic lab=VSSD}
-T {16u: second short behind RSP and RSN, so that little of a mid-code residue is stored with the offset} 1320 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 300 0 0 {name=MT1 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 270 0 0 {name=l29 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 1660 300 0 0 {name=l30 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1700 330 0 0 {name=l31 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1700 300 0 0 {name=l32 sig_type=std_logic lab=VDDD}
-T {tail 80 uA, 10 uA a finger} 1740 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=M1P l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5e-12 ad=6.8e-12 ps=5.34e-05 pd=4.272e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 270 0 0 {name=l33 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 2080 300 0 0 {name=l34 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 2120 330 0 0 {name=l35 sig_type=std_logic lab=D1N}
-C {lab_pin.sym} 2120 300 0 0 {name=l36 sig_type=std_logic lab=S1}
-T {40u/0.2u near weak inversion for gain with a light Miller load; its offset is auto-zeroed} 2160 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M1N l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5e-12 ad=6.8e-12 ps=5.34e-05 pd=4.272e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 570 0 0 {name=l37 sig_type=std_logic lab=S1}
-C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 20 630 0 0 {name=l39 sig_type=std_logic lab=D1P}
-C {lab_pin.sym} 20 600 0 0 {name=l40 sig_type=std_logic lab=S1}
-C {sg13g2_pr/rppd.sym} 420 600 0 0 {name=RL1P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 570 0 0 {name=l41 sig_type=std_logic lab=D1P}
-C {lab_pin.sym} 420 630 0 0 {name=l42 sig_type=std_logic lab=VSSD}
-T {15000 ohm: 0.6 V drop at 40 uA, stage gain about 7} 480 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 600 0 0 {name=RL1N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 570 0 0 {name=l43 sig_type=std_logic lab=D1N}
-C {lab_pin.sym} 840 630 0 0 {name=l44 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=MT2 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 570 0 0 {name=l45 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 1240 600 0 0 {name=l46 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1280 630 0 0 {name=l47 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1280 600 0 0 {name=l48 sig_type=std_logic lab=VDDD}
-T {tail 80 uA} 1320 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 600 0 0 {name=M2P l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 570 0 0 {name=l49 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1660 600 0 0 {name=l50 sig_type=std_logic lab=D1P}
-C {lab_pin.sym} 1700 630 0 0 {name=l51 sig_type=std_logic lab=D2N}
-C {lab_pin.sym} 1700 600 0 0 {name=l52 sig_type=std_logic lab=S2}
-T {20u/0.13u: small, so that the Miller load on D1 stays low} 1740 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=M2N l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 570 0 0 {name=l53 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 2080 600 0 0 {name=l54 sig_type=std_logic lab=D1N}
-C {lab_pin.sym} 2120 630 0 0 {name=l55 sig_type=std_logic lab=D2P}
-C {lab_pin.sym} 2120 600 0 0 {name=l56 sig_type=std_logic lab=S2}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RL2P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 870 0 0 {name=l57 sig_type=std_logic lab=D2P}
-C {lab_pin.sym} 0 930 0 0 {name=l58 sig_type=std_logic lab=VSSD}
-T {15000 ohm: 0.6 V common mode for stage 3} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 900 0 0 {name=RL2N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 870 0 0 {name=l59 sig_type=std_logic lab=D2N}
-C {lab_pin.sym} 420 930 0 0 {name=l60 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cmim.sym} 840 900 0 0 {name=CSP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 870 0 0 {name=l61 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 840 930 0 0 {name=l62 sig_type=std_logic lab=D2P}
-T {1000 fF offset storage, far above the stage 3 input; bottom plate on the driven side} 900 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 900 0 0 {name=CSN model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 870 0 0 {name=l63 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1260 930 0 0 {name=l64 sig_type=std_logic lab=D2N}
-C {sg13g2_pr/rhigh.sym} 1680 900 0 0 {name=RMP w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 870 0 0 {name=l65 sig_type=std_logic lab=D2P}
-C {lab_pin.sym} 1680 930 0 0 {name=l66 sig_type=std_logic lab=VREF}
-T {100 kohm: VREF at the stage 2 common mode, 13 % gain loss} 1740 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2100 900 0 0 {name=RMN w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 870 0 0 {name=l67 sig_type=std_logic lab=D2N}
-C {lab_pin.sym} 2100 930 0 0 {name=l68 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CREF model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l69 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 0 1230 0 0 {name=l70 sig_type=std_logic lab=VSSD}
-T {200 fF: holds VREF while the storage nodes are reset} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=MRPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 1170 0 0 {name=l71 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 400 1200 0 0 {name=l72 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 440 1230 0 0 {name=l73 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 440 1200 0 0 {name=l74 sig_type=std_logic lab=VSSD}
-T {minimum transmission gate, so the charge that each half injects at release mostly cancels} 480 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=MRPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1170 0 0 {name=l75 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 820 1200 0 0 {name=l76 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 860 1230 0 0 {name=l77 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 860 1200 0 0 {name=l78 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1200 0 0 {name=MRNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 1170 0 0 {name=l79 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1240 1200 0 0 {name=l80 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1280 1230 0 0 {name=l81 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1280 1200 0 0 {name=l82 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=MRNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1170 0 0 {name=l83 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1660 1200 0 0 {name=l84 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 1700 1230 0 0 {name=l85 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1700 1200 0 0 {name=l86 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MIVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1170 0 0 {name=l87 sig_type=std_logic lab=AZB}
+T {32u: bypasses RSP outside the auto-zero, so that RSP adds no noise and no pole} 1740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MBPP l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 2120 30 0 0 {name=l15 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MBNN l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 270 0 0 {name=l17 sig_type=std_logic lab=INN}
+C {lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 20 300 0 0 {name=l20 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 300 0 0 {name=MBNP l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 270 0 0 {name=l21 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 400 300 0 0 {name=l22 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 440 330 0 0 {name=l23 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 440 300 0 0 {name=l24 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/cap_cmim.sym} 840 300 0 0 {name=CGP model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 270 0 0 {name=l25 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 840 330 0 0 {name=l26 sig_type=std_logic lab=VSSD}
+T {250 fF: keeps the 2f x LO ripple off the input pair} 900 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 300 0 0 {name=CGN model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 270 0 0 {name=l27 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1260 330 0 0 {name=l28 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 300 0 0 {name=MZIN l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 270 0 0 {name=l29 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1660 300 0 0 {name=l30 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1700 330 0 0 {name=l31 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1700 300 0 0 {name=l32 sig_type=std_logic lab=VSSD}
+T {32u: parks the mixer output while AZ is high. Complementary, because at 0.4 V neither half conducts well at every corner} 1740 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MZIP l=0.13u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 270 0 0 {name=l33 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 2080 300 0 0 {name=l34 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 2120 330 0 0 {name=l35 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 2120 300 0 0 {name=l36 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MZGN l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 570 0 0 {name=l37 sig_type=std_logic lab=GP}
+C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 20 630 0 0 {name=l39 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 20 600 0 0 {name=l40 sig_type=std_logic lab=VSSD}
+T {16u: second short behind RSP and RSN, so that little of a mid-code residue is stored with the offset} 60 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MZGP l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 570 0 0 {name=l41 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 400 600 0 0 {name=l42 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 440 630 0 0 {name=l43 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 440 600 0 0 {name=l44 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MT1 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 570 0 0 {name=l45 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 820 600 0 0 {name=l46 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 860 630 0 0 {name=l47 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 860 600 0 0 {name=l48 sig_type=std_logic lab=VDDD}
+T {tail 80 uA, 10 uA a finger} 900 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=M1P l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5e-12 ad=6.8e-12 ps=5.34e-05 pd=4.272e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 570 0 0 {name=l49 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1240 600 0 0 {name=l50 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1280 630 0 0 {name=l51 sig_type=std_logic lab=D1N}
+C {lab_pin.sym} 1280 600 0 0 {name=l52 sig_type=std_logic lab=S1}
+T {40u/0.2u near weak inversion for gain with a light Miller load. Its offset is auto-zeroed} 1320 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 600 0 0 {name=M1N l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5e-12 ad=6.8e-12 ps=5.34e-05 pd=4.272e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 570 0 0 {name=l53 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1660 600 0 0 {name=l54 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1700 630 0 0 {name=l55 sig_type=std_logic lab=D1P}
+C {lab_pin.sym} 1700 600 0 0 {name=l56 sig_type=std_logic lab=S1}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RL1P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 570 0 0 {name=l57 sig_type=std_logic lab=D1P}
+C {lab_pin.sym} 2100 630 0 0 {name=l58 sig_type=std_logic lab=VSSD}
+T {15000 ohm: 0.6 V drop at 40 uA, stage gain about 7} 2160 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RL1N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 870 0 0 {name=l59 sig_type=std_logic lab=D1N}
+C {lab_pin.sym} 0 930 0 0 {name=l60 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 900 0 0 {name=MT2 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 870 0 0 {name=l61 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 400 900 0 0 {name=l62 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 440 930 0 0 {name=l63 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 440 900 0 0 {name=l64 sig_type=std_logic lab=VDDD}
+T {tail 80 uA} 480 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=M2P l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 870 0 0 {name=l65 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 820 900 0 0 {name=l66 sig_type=std_logic lab=D1P}
+C {lab_pin.sym} 860 930 0 0 {name=l67 sig_type=std_logic lab=D2N}
+C {lab_pin.sym} 860 900 0 0 {name=l68 sig_type=std_logic lab=S2}
+T {20u/0.13u: small, so that the Miller load on D1 stays low} 900 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 900 0 0 {name=M2N l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 870 0 0 {name=l69 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1240 900 0 0 {name=l70 sig_type=std_logic lab=D1N}
+C {lab_pin.sym} 1280 930 0 0 {name=l71 sig_type=std_logic lab=D2P}
+C {lab_pin.sym} 1280 900 0 0 {name=l72 sig_type=std_logic lab=S2}
+C {sg13g2_pr/rppd.sym} 1680 900 0 0 {name=RL2P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 870 0 0 {name=l73 sig_type=std_logic lab=D2P}
+C {lab_pin.sym} 1680 930 0 0 {name=l74 sig_type=std_logic lab=VSSD}
+T {15000 ohm: 0.6 V common mode for stage 3} 1740 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 900 0 0 {name=RL2N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 870 0 0 {name=l75 sig_type=std_logic lab=D2N}
+C {lab_pin.sym} 2100 930 0 0 {name=l76 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l77 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 0 1230 0 0 {name=l78 sig_type=std_logic lab=D2P}
+T {1000 fF offset storage, far above the stage 3 input. Bottom plate on the driven side} 60 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CSN model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l79 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 420 1230 0 0 {name=l80 sig_type=std_logic lab=D2N}
+C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RMP w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1170 0 0 {name=l81 sig_type=std_logic lab=D2P}
+C {lab_pin.sym} 840 1230 0 0 {name=l82 sig_type=std_logic lab=VREF}
+T {100 kohm: VREF at the stage 2 common mode, 13 % gain loss} 900 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RMN w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1170 0 0 {name=l83 sig_type=std_logic lab=D2N}
+C {lab_pin.sym} 1260 1230 0 0 {name=l84 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/cap_cmim.sym} 1680 1200 0 0 {name=CREF model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 1170 0 0 {name=l85 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1680 1230 0 0 {name=l86 sig_type=std_logic lab=VSSD}
+T {200 fF: holds VREF while the storage nodes are reset} 1740 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MRPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1170 0 0 {name=l87 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 2080 1200 0 0 {name=l88 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 2120 1230 0 0 {name=l89 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 2120 1230 0 0 {name=l89 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2120 1200 0 0 {name=l90 sig_type=std_logic lab=VSSD}
-T {AZ inverter for the bypass and the PMOS halves} 2160 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MIVP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1470 0 0 {name=l91 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} -20 1500 0 0 {name=l92 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 20 1530 0 0 {name=l93 sig_type=std_logic lab=AZB}
+T {transmission gate, so that the charge each half injects at release mostly cancels. Wide enough to settle 1 pF well within the auto-zero at the slow low-supply corners} 2160 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MRPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1470 0 0 {name=l91 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} -20 1500 0 0 {name=l92 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 20 1530 0 0 {name=l93 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 20 1500 0 0 {name=l94 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1500 0 0 {name=MT3 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 1470 0 0 {name=l95 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 400 1500 0 0 {name=l96 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 440 1530 0 0 {name=l97 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 440 1500 0 0 {name=l98 sig_type=std_logic lab=VDDD}
-T {tail 80 uA} 480 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1500 0 0 {name=M3P l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1470 0 0 {name=l99 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 820 1500 0 0 {name=l100 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 860 1530 0 0 {name=l101 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 860 1500 0 0 {name=l102 sig_type=std_logic lab=S3}
-T {16u/0.5u: gain about 4.5, so the comparator offset is negligible and the outputs stay linear over the fine trim steps; its offset is divided by the first two stages} 900 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1500 0 0 {name=M3N l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 1470 0 0 {name=l103 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 1240 1500 0 0 {name=l104 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1280 1530 0 0 {name=l105 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1280 1500 0 0 {name=l106 sig_type=std_logic lab=S3}
-C {sg13g2_pr/rppd.sym} 1680 1500 0 0 {name=RL3P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 1470 0 0 {name=l107 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1680 1530 0 0 {name=l108 sig_type=std_logic lab=VSSD}
-T {15000 ohm: output common mode 0.6 V for a PMOS comparator} 1740 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1500 0 0 {name=RL3N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1470 0 0 {name=l109 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2100 1530 0 0 {name=l110 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l111 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1830 0 0 {name=l112 sig_type=std_logic lab=VSSD}
-T {54 fF: last baseband pole, also takes the comparator kickback} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1800 0 0 {name=CLN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 0 {name=l113 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 420 1830 0 0 {name=l114 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 840 1800 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 1770 0 0 {name=l115 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 840 1830 0 0 {name=l116 sig_type=std_logic lab=VSSD}
-T {wire load} 900 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1800 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 1770 0 0 {name=l117 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1260 1830 0 0 {name=l118 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1680 1800 0 0 {name=CWD1P model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 1770 0 0 {name=l119 sig_type=std_logic lab=D1P}
-C {lab_pin.sym} 1680 1830 0 0 {name=l120 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 2100 1800 0 0 {name=CWD1N model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 1770 0 0 {name=l121 sig_type=std_logic lab=D1N}
-C {lab_pin.sym} 2100 1830 0 0 {name=l122 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=CWD2P model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l123 sig_type=std_logic lab=D2P}
-C {lab_pin.sym} 0 2130 0 0 {name=l124 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 420 2100 0 0 {name=CWD2N model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 0 {name=l125 sig_type=std_logic lab=D2N}
-C {lab_pin.sym} 420 2130 0 0 {name=l126 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 840 2100 0 0 {name=CWOUTP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 2070 0 0 {name=l127 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 840 2130 0 0 {name=l128 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1260 2100 0 0 {name=CWOUTN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 2070 0 0 {name=l129 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1260 2130 0 0 {name=l130 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1680 2100 0 0 {name=CWCP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 2070 0 0 {name=l131 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1680 2130 0 0 {name=l132 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CWCN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 2070 0 0 {name=l133 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 2100 2130 0 0 {name=l134 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1500 0 0 {name=MRNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1470 0 0 {name=l95 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 400 1500 0 0 {name=l96 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 440 1530 0 0 {name=l97 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 440 1500 0 0 {name=l98 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1500 0 0 {name=MRNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1470 0 0 {name=l99 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 820 1500 0 0 {name=l100 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 860 1530 0 0 {name=l101 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 860 1500 0 0 {name=l102 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1500 0 0 {name=MIVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 1470 0 0 {name=l103 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1240 1500 0 0 {name=l104 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1280 1530 0 0 {name=l105 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 1280 1500 0 0 {name=l106 sig_type=std_logic lab=VSSD}
+T {AZ inverter, sized for about 100 fF of switch gates} 1320 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1500 0 0 {name=MIVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 1470 0 0 {name=l107 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1660 1500 0 0 {name=l108 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1700 1530 0 0 {name=l109 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1700 1500 0 0 {name=l110 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MT3 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1470 0 0 {name=l111 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2080 1500 0 0 {name=l112 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2120 1530 0 0 {name=l113 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 2120 1500 0 0 {name=l114 sig_type=std_logic lab=VDDD}
+T {tail 80 uA} 2160 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M3P l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1770 0 0 {name=l115 sig_type=std_logic lab=S3}
+C {lab_pin.sym} -20 1800 0 0 {name=l116 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 20 1830 0 0 {name=l117 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 20 1800 0 0 {name=l118 sig_type=std_logic lab=S3}
+T {16u/0.5u: gain about 4.5, so the comparator offset is negligible and the outputs stay linear over the fine trim steps. Its offset is divided by the first two stages} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M3N l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1770 0 0 {name=l119 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 400 1800 0 0 {name=l120 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 440 1830 0 0 {name=l121 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 440 1800 0 0 {name=l122 sig_type=std_logic lab=S3}
+C {sg13g2_pr/rppd.sym} 840 1800 0 0 {name=RL3P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1770 0 0 {name=l123 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 840 1830 0 0 {name=l124 sig_type=std_logic lab=VSSD}
+T {15000 ohm: output common mode 0.6 V for a PMOS comparator} 900 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1800 0 0 {name=RL3N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1770 0 0 {name=l125 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1260 1830 0 0 {name=l126 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CLP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 1770 0 0 {name=l127 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1680 1830 0 0 {name=l128 sig_type=std_logic lab=VSSD}
+T {54 fF: last baseband pole, also takes the comparator kickback} 1740 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1800 0 0 {name=CLN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1770 0 0 {name=l129 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2100 1830 0 0 {name=l130 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l131 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 0 2130 0 0 {name=l132 sig_type=std_logic lab=VSSD}
+T {wire load} 60 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2100 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l133 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 420 2130 0 0 {name=l134 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 840 2100 0 0 {name=CWD1P model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 840 2070 0 0 {name=l135 sig_type=std_logic lab=D1P}
+C {lab_pin.sym} 840 2130 0 0 {name=l136 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 1260 2100 0 0 {name=CWD1N model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1260 2070 0 0 {name=l137 sig_type=std_logic lab=D1N}
+C {lab_pin.sym} 1260 2130 0 0 {name=l138 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 1680 2100 0 0 {name=CWD2P model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1680 2070 0 0 {name=l139 sig_type=std_logic lab=D2P}
+C {lab_pin.sym} 1680 2130 0 0 {name=l140 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CWD2N model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 2070 0 0 {name=l141 sig_type=std_logic lab=D2N}
+C {lab_pin.sym} 2100 2130 0 0 {name=l142 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CWOUTP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l143 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 2430 0 0 {name=l144 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CWOUTN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l145 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 420 2430 0 0 {name=l146 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 840 2400 0 0 {name=CWCP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 2370 0 0 {name=l147 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 840 2430 0 0 {name=l148 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 1260 2400 0 0 {name=CWCN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 2370 0 0 {name=l149 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 1260 2430 0 0 {name=l150 sig_type=std_logic lab=VSSD}
