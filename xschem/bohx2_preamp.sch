@@ -136,105 +136,109 @@ C {lab_pin.sym} 420 1230 0 0 {name=l80 sig_type=std_logic lab=D2N}
 C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RMP w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1170 0 0 {name=l81 sig_type=std_logic lab=D2P}
 C {lab_pin.sym} 840 1230 0 0 {name=l82 sig_type=std_logic lab=VREF}
-T {100 kohm: VREF at the stage 2 common mode, 13 % gain loss} 900 1140 0 0 0.2 0.2 {}
+T {100 kohm: 13 % gain loss} 900 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RMN w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 0 {name=l83 sig_type=std_logic lab=D2N}
 C {lab_pin.sym} 1260 1230 0 0 {name=l84 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/cap_cmim.sym} 1680 1200 0 0 {name=CREF model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1680 1200 0 0 {name=RMD w=0.5u l=23.7u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1170 0 0 {name=l85 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1680 1230 0 0 {name=l86 sig_type=std_logic lab=VSSD}
-T {200 fF: holds VREF while the storage nodes are reset} 1740 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MRPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1170 0 0 {name=l87 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 2080 1200 0 0 {name=l88 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 2120 1230 0 0 {name=l89 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2120 1200 0 0 {name=l90 sig_type=std_logic lab=VSSD}
-T {transmission gate, so that the charge each half injects at release mostly cancels. Wide enough to settle 1 pF well within the auto-zero at the slow low-supply corners} 2160 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MRPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1470 0 0 {name=l91 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} -20 1500 0 0 {name=l92 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 20 1530 0 0 {name=l93 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 20 1500 0 0 {name=l94 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1500 0 0 {name=MRNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 1470 0 0 {name=l95 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 400 1500 0 0 {name=l96 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 440 1530 0 0 {name=l97 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 440 1500 0 0 {name=l98 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1500 0 0 {name=MRNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1470 0 0 {name=l99 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 820 1500 0 0 {name=l100 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 860 1530 0 0 {name=l101 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 860 1500 0 0 {name=l102 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1500 0 0 {name=MIVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 1470 0 0 {name=l103 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 1240 1500 0 0 {name=l104 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1280 1530 0 0 {name=l105 sig_type=std_logic lab=VSSD}
-C {lab_pin.sym} 1280 1500 0 0 {name=l106 sig_type=std_logic lab=VSSD}
-T {AZ inverter, sized for about 100 fF of switch gates} 1320 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1500 0 0 {name=MIVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1470 0 0 {name=l107 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 1660 1500 0 0 {name=l108 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1700 1530 0 0 {name=l109 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 1700 1500 0 0 {name=l110 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MT3 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1470 0 0 {name=l111 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 2080 1500 0 0 {name=l112 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 2120 1530 0 0 {name=l113 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 2120 1500 0 0 {name=l114 sig_type=std_logic lab=VDDD}
-T {tail 80 uA} 2160 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M3P l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1770 0 0 {name=l115 sig_type=std_logic lab=S3}
-C {lab_pin.sym} -20 1800 0 0 {name=l116 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 20 1830 0 0 {name=l117 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 20 1800 0 0 {name=l118 sig_type=std_logic lab=S3}
-T {16u/0.5u: gain about 4.5, so the comparator offset is negligible and the outputs stay linear over the fine trim steps. Its offset is divided by the first two stages} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M3N l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 1770 0 0 {name=l119 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 400 1800 0 0 {name=l120 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 440 1830 0 0 {name=l121 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 440 1800 0 0 {name=l122 sig_type=std_logic lab=S3}
-C {sg13g2_pr/rppd.sym} 840 1800 0 0 {name=RL3P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1770 0 0 {name=l123 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 840 1830 0 0 {name=l124 sig_type=std_logic lab=VSSD}
-T {15000 ohm: output common mode 0.6 V for a PMOS comparator} 900 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1800 0 0 {name=RL3N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 1770 0 0 {name=l125 sig_type=std_logic lab=OUTN}
+T {70 kohm: VREF at 0.6 of the stage 2 common mode, so that the stage 3 tail keeps its headroom at 1.08 V} 1740 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1200 0 0 {name=CREF model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l87 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2100 1230 0 0 {name=l88 sig_type=std_logic lab=VSSD}
+T {200 fF: holds VREF while the storage nodes are reset} 2160 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MRPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1470 0 0 {name=l89 sig_type=std_logic lab=CP}
+C {lab_pin.sym} -20 1500 0 0 {name=l90 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 20 1530 0 0 {name=l91 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 20 1500 0 0 {name=l92 sig_type=std_logic lab=VSSD}
+T {transmission gate, so that the charge each half injects at release mostly cancels. Wide enough to settle 1 pF well within the auto-zero at the slow low-supply corners} 60 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1500 0 0 {name=MRPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1470 0 0 {name=l93 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 400 1500 0 0 {name=l94 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 440 1530 0 0 {name=l95 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 440 1500 0 0 {name=l96 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1500 0 0 {name=MRNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1470 0 0 {name=l97 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 820 1500 0 0 {name=l98 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 860 1530 0 0 {name=l99 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 860 1500 0 0 {name=l100 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1500 0 0 {name=MRNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 1470 0 0 {name=l101 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1240 1500 0 0 {name=l102 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1280 1530 0 0 {name=l103 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 1280 1500 0 0 {name=l104 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1500 0 0 {name=MIVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 1470 0 0 {name=l105 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1660 1500 0 0 {name=l106 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1700 1530 0 0 {name=l107 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 1700 1500 0 0 {name=l108 sig_type=std_logic lab=VSSD}
+T {AZ inverter, sized for about 100 fF of switch gates} 1740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MIVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1470 0 0 {name=l109 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2080 1500 0 0 {name=l110 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 2120 1530 0 0 {name=l111 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 2120 1500 0 0 {name=l112 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MT3 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1770 0 0 {name=l113 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} -20 1800 0 0 {name=l114 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 1830 0 0 {name=l115 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 20 1800 0 0 {name=l116 sig_type=std_logic lab=VDDD}
+T {tail 80 uA} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M3P l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1770 0 0 {name=l117 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 400 1800 0 0 {name=l118 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 440 1830 0 0 {name=l119 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 440 1800 0 0 {name=l120 sig_type=std_logic lab=S3}
+T {16u/0.5u: gain about 4.5, so the comparator offset is negligible and the outputs stay linear over the fine trim steps. Its offset is divided by the first two stages} 480 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=M3N l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1770 0 0 {name=l121 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 820 1800 0 0 {name=l122 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 860 1830 0 0 {name=l123 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 860 1800 0 0 {name=l124 sig_type=std_logic lab=S3}
+C {sg13g2_pr/rppd.sym} 1260 1800 0 0 {name=RL3P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1770 0 0 {name=l125 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1260 1830 0 0 {name=l126 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CLP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1770 0 0 {name=l127 sig_type=std_logic lab=OUTP}
+T {15000 ohm: output common mode near 0.6 V at tt} 1320 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 1800 0 0 {name=RL3N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 1770 0 0 {name=l127 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1680 1830 0 0 {name=l128 sig_type=std_logic lab=VSSD}
-T {54 fF: last baseband pole, also takes the comparator kickback} 1740 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1800 0 0 {name=CLN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1770 0 0 {name=l129 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 2100 1800 0 0 {name=CLP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1770 0 0 {name=l129 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2100 1830 0 0 {name=l130 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l131 sig_type=std_logic lab=GP}
+T {54 fF: last baseband pole, also takes the comparator kickback} 2160 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CLN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l131 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 0 2130 0 0 {name=l132 sig_type=std_logic lab=VSSD}
-T {wire load} 60 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2100 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 0 {name=l133 sig_type=std_logic lab=GN}
+C {sg13g2_pr/cap_cpara.sym} 420 2100 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l133 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 420 2130 0 0 {name=l134 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 840 2100 0 0 {name=CWD1P model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 2070 0 0 {name=l135 sig_type=std_logic lab=D1P}
+T {wire load} 480 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2100 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 840 2070 0 0 {name=l135 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 840 2130 0 0 {name=l136 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1260 2100 0 0 {name=CWD1N model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 2070 0 0 {name=l137 sig_type=std_logic lab=D1N}
+C {sg13g2_pr/cap_cpara.sym} 1260 2100 0 0 {name=CWD1P model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1260 2070 0 0 {name=l137 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 1260 2130 0 0 {name=l138 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1680 2100 0 0 {name=CWD2P model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 2070 0 0 {name=l139 sig_type=std_logic lab=D2P}
+C {sg13g2_pr/cap_cpara.sym} 1680 2100 0 0 {name=CWD1N model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1680 2070 0 0 {name=l139 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 1680 2130 0 0 {name=l140 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CWD2N model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 2070 0 0 {name=l141 sig_type=std_logic lab=D2N}
+C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CWD2P model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 2070 0 0 {name=l141 sig_type=std_logic lab=D2P}
 C {lab_pin.sym} 2100 2130 0 0 {name=l142 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CWOUTP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 0 {name=l143 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CWD2N model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l143 sig_type=std_logic lab=D2N}
 C {lab_pin.sym} 0 2430 0 0 {name=l144 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CWOUTN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=l145 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CWOUTP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l145 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 420 2430 0 0 {name=l146 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 840 2400 0 0 {name=CWCP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 2370 0 0 {name=l147 sig_type=std_logic lab=CP}
+C {sg13g2_pr/cap_cpara.sym} 840 2400 0 0 {name=CWOUTN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 840 2370 0 0 {name=l147 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 840 2430 0 0 {name=l148 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1260 2400 0 0 {name=CWCN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 2370 0 0 {name=l149 sig_type=std_logic lab=CN}
+C {sg13g2_pr/cap_cpara.sym} 1260 2400 0 0 {name=CWCP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 2370 0 0 {name=l149 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1260 2430 0 0 {name=l150 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 1680 2400 0 0 {name=CWCN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1680 2370 0 0 {name=l151 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 1680 2430 0 0 {name=l152 sig_type=std_logic lab=VSSD}
