@@ -21,11 +21,11 @@ T {1000 fF: first baseband pole with the mixer output, about 2.5 ns} 60 -60 0 0 
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CINN model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/rhigh.sym} 840 0 0 0 {name=RSP w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RSP w=1u l=38.46u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=GP}
-T {100 kohm: isolates the second short while AZ is high, and sets the gate common mode} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 0 0 0 {name=RSN w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
+T {10 kohm: isolates the second short while AZ is high, and keeps the gate common mode within a few ns of the mixer's} 900 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RSN w=1u l=38.46u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=GN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MBPN l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.088e-11 ad=5.44e-12 ps=6.536e-05 pd=3.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
