@@ -1,6 +1,6 @@
 * bohx2 residue detector
 
-.subckt bohx2_det VDDD VSSD V1 SP SN CLK DET_EN IDET CMPI CMPQ
+.subckt bohx2_det VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ
 
 * enable and comparator clock
 xenb DET_ENB DET_EN VDDD VSSD sg13g2_inv_1
@@ -20,9 +20,9 @@ xiso VDDD VSSD PB DET_ENB SP SN MIXP MIXN bohx2_iso
 xmixi VDDD VSSD PB MIXP MIXN LOI LOIB BIP BIN bohx2_mixer
 xmixq VDDD VSSD PB MIXP MIXN LOQ LOQB BQP BQN bohx2_mixer
 
-* preamps
-xprei VDDD VSSD PB BIP BIN AIP AIN bohx2_preamp
-xpreq VDDD VSSD PB BQP BQN AQP AQN bohx2_preamp
+* preamps, auto-zeroed while AZ is high
+xprei VDDD VSSD PB BIP BIN AZ AIP AIN bohx2_preamp
+xpreq VDDD VSSD PB BQP BQN AZ AQP AQN bohx2_preamp
 
 * comparators
 * The I inputs are swapped, so that each decision has the sign that the search steps against.
