@@ -96,6 +96,23 @@ Detector
    * - Detector reference current starved (IDET at 0.1 V)
      - The PMOS switch that opens the IDET path sat at the diode, where its gate drive was only the diode voltage.
      - NMOS switch at the low end, gated by DET_EN.
+   * - Calibrate-to-hold shift of 1.3 % of the 2f at tt and 1.6 % at ff_cold, at mid code
+     - Both mixers hung on SP/SN through 300 fF and 0.94 kohm. Their LO-switched load (17 to 20 fF with 1.5 mS,
+       unequal on SP and SN) put 1.4 mV of LO into SP-SN and changed when DET_EN fell.
+     - AC-coupled source followers in ``bohx2_iso`` drive the mixers and load SP/SN with about 7 fF a side (3.5 to
+       4.5 % of the node). The shift is now 0.30 % at tt and 0.34 % at ff_cold, of which the stage's own share is
+       about 0.02 %. The rest comes from the rest of the detector turning off.
+   * - Auto-zero storage reset too weak at sf_cold
+     - A 1 um storage reset and NMOS-only input shorts at the mixers' 0.4 V common mode barely conducted, so about
+       0.13 % of the 2f was stored as offset with no mismatch.
+     - Transmission gates for the shorts and a 2u/4u reset.
+   * - Preamp third stage starved at 1.08 V
+     - Fed from a fixed 0.6 V reference, its tail had no headroom (outputs at 0.1 to 0.4 V at sf_cold and ss_hot).
+     - The reference is 0.6 of the second stage's common mode.
+   * - Wrong decisions on a -0.5 % residue at ss_hot after auto-zero
+     - Behind 100 kohm of isolation, the preamp gate common mode lagged the mixer's during auto-zero, and the
+       second stage turned the jump at release into 0.5 % of the 2f of offset.
+     - 10 kohm isolation, bypassed by a transmission gate outside auto-zero.
 
 Whole circuit
 -------------
