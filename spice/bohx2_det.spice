@@ -9,13 +9,13 @@ xclk CLKG CLK DET_EN VDDD VSSD sg13g2_and2_1
 * quadrature split and bias
 xquad VDDD VSSD V1 DET_EN DET_ENB IDET LI LQ PB bohx2_quad
 
-* limiters
-xlimi VDDD VSSD PB DET_ENB LI LOI LOIB bohx2_lim
-xlimq VDDD VSSD PB DET_ENB LQ LOQ LOQB bohx2_lim
+* limiters, each servoed by the duty that its own mixer's switch gates see
+xlimi VDDD VSSD PB DET_ENB LI DSI DSIB LOI LOIB bohx2_lim
+xlimq VDDD VSSD PB DET_ENB LQ DSQ DSQB LOQ LOQB bohx2_lim
 
 * mixers
-xmixi VDDD VSSD PB SP SN LOI LOIB BIP BIN bohx2_mixer
-xmixq VDDD VSSD PB SP SN LOQ LOQB BQP BQN bohx2_mixer
+xmixi VDDD VSSD PB SP SN LOI LOIB BIP BIN DSI DSIB bohx2_mixer
+xmixq VDDD VSSD PB SP SN LOQ LOQB BQP BQN DSQ DSQB bohx2_mixer
 
 * preamps
 xprei VDDD VSSD PB BIP BIN AIP AIN bohx2_preamp

@@ -13,6 +13,8 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=LO}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=LOB}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTP}
 C {opin.sym} -400 320 0 0 {name=p9 lab=OUTN}
+C {opin.sym} -400 360 0 0 {name=p10 lab=DS}
+C {opin.sym} -400 400 0 0 {name=p11 lab=DSB}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CACP model=cap_cmim w=14.142u l=14.142u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=INP}
@@ -27,11 +29,11 @@ T {1000 ohm keeps the load on SP light} 900 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RSN w=1u l=3.598u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=XN}
-C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RBP w=0.5u l=38.651u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RBP w=0.5u l=38.650u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -30 0 0 {name=l9 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1680 30 0 0 {name=l10 sig_type=std_logic lab=VCM}
 T {DC path for the switch side} 1740 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RBN w=0.5u l=38.651u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RBN w=0.5u l=38.650u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l11 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 2100 30 0 0 {name=l12 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RBBP w=0.5u l=19.189u model=rppd body=VSSD spiceprefix=X b=0 m=1}
@@ -42,9 +44,9 @@ C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=RBBN w=0.5u l=19.189u model=rppd body=V
 C {lab_pin.sym} 420 270 0 0 {name=l15 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 420 330 0 0 {name=l16 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 300 0 0 {name=MCM l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 330 0 0 {name=l17 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 860 270 0 0 {name=l17 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 820 300 0 0 {name=l18 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 860 270 0 0 {name=l19 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 860 330 0 0 {name=l19 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 860 300 0 0 {name=l20 sig_type=std_logic lab=VDDD}
 T {40 uA into the VCM diode} 900 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 300 0 0 {name=MCMD l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -52,7 +54,7 @@ C {lab_pin.sym} 1280 270 0 0 {name=l21 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1240 300 0 0 {name=l22 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1280 330 0 0 {name=l23 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 1280 300 0 0 {name=l24 sig_type=std_logic lab=VSSD}
-T {VCM about 0.4 V at 1.5 kohm} 1320 240 0 0 0.2 0.2 {}
+T {VCM diode, mirrored by the sense tails} 1320 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 300 0 0 {name=CCM model=cap_cmim w=25.820u l=25.820u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l25 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1680 330 0 0 {name=l26 sig_type=std_logic lab=VSSD}
@@ -64,26 +66,26 @@ T {LO AC-coupled to the switch gates, so each switch turns on where LO crosses i
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CGLB model=cap_cmim w=11.547u l=11.547u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l29 sig_type=std_logic lab=GLB}
 C {lab_pin.sym} 0 630 0 0 {name=l30 sig_type=std_logic lab=LOB}
-C {sg13g2_pr/rppd.sym} 420 600 0 0 {name=RGL w=0.5u l=97.035u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 600 0 0 {name=RGL w=0.5u l=38.650u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 570 0 0 {name=l31 sig_type=std_logic lab=GL}
 C {lab_pin.sym} 420 630 0 0 {name=l32 sig_type=std_logic lab=VTH}
-T {gate bias from the threshold replica} 480 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 600 0 0 {name=RGLB w=0.5u l=97.035u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+T {20 kohm: the gate bias follows VTH within 4 ns after enable} 480 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 600 0 0 {name=RGLB w=0.5u l=38.650u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 570 0 0 {name=l33 sig_type=std_logic lab=GLB}
 C {lab_pin.sym} 840 630 0 0 {name=l34 sig_type=std_logic lab=VTH}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=MVTP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 630 0 0 {name=l35 sig_type=std_logic lab=VTH}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=MVTP l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 570 0 0 {name=l35 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1240 600 0 0 {name=l36 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1280 570 0 0 {name=l37 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1280 630 0 0 {name=l37 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 1280 600 0 0 {name=l38 sig_type=std_logic lab=VDDD}
-T {10 uA into the replica} 1320 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MVTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {40 uA into the replica, so VTH is up within 50 ns of enable} 1320 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MVTN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 570 0 0 {name=l39 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 1660 600 0 0 {name=l40 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 1700 630 0 0 {name=l41 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1700 600 0 0 {name=l42 sig_type=std_logic lab=VSSD}
-T {threshold replica of the switches, source at VCM like theirs} 1740 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CVTH model=cap_cmim w=18.257u l=18.257u m=1 spiceprefix=X}
+T {threshold replica of the switches at their current density, source at VCM like theirs} 1740 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CVTH model=cap_cmim w=11.547u l=11.547u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l43 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 2100 630 0 0 {name=l44 sig_type=std_logic lab=VSSD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -107,22 +109,55 @@ C {lab_pin.sym} 1280 870 0 0 {name=l57 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1240 900 0 0 {name=l58 sig_type=std_logic lab=GLB}
 C {lab_pin.sym} 1280 930 0 0 {name=l59 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1280 900 0 0 {name=l60 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1680 900 0 0 {name=CWGL model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 870 0 0 {name=l61 sig_type=std_logic lab=GL}
-C {lab_pin.sym} 1680 930 0 0 {name=l62 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 2100 900 0 0 {name=CWGLB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 870 0 0 {name=l63 sig_type=std_logic lab=GLB}
-C {lab_pin.sym} 2100 930 0 0 {name=l64 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWXP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l65 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 0 1230 0 0 {name=l66 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 420 1200 0 0 {name=CWXN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l67 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 420 1230 0 0 {name=l68 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 1170 0 0 {name=l69 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 840 1230 0 0 {name=l70 sig_type=std_logic lab=VSSD}
-T {route to the preamp} 900 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1200 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 0 {name=l71 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1260 1230 0 0 {name=l72 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=MDA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 870 0 0 {name=l61 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 1660 900 0 0 {name=l62 sig_type=std_logic lab=GL}
+C {lab_pin.sym} 1700 930 0 0 {name=l63 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 1700 900 0 0 {name=l64 sig_type=std_logic lab=VSSD}
+T {duty sense: steers 10 uA to DS while GL is above VTH, as the switches turn on} 1740 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MDA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 870 0 0 {name=l65 sig_type=std_logic lab=DSB}
+C {lab_pin.sym} 2080 900 0 0 {name=l66 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 2120 930 0 0 {name=l67 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 2120 900 0 0 {name=l68 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MDB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1170 0 0 {name=l69 sig_type=std_logic lab=DSB}
+C {lab_pin.sym} -20 1200 0 0 {name=l70 sig_type=std_logic lab=GLB}
+C {lab_pin.sym} 20 1230 0 0 {name=l71 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 20 1200 0 0 {name=l72 sig_type=std_logic lab=VSSD}
+T {the same for GLB, crossed, so DS minus DSB follows the GL duty minus the GLB duty} 60 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=MDB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1170 0 0 {name=l73 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 400 1200 0 0 {name=l74 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 440 1230 0 0 {name=l75 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 440 1200 0 0 {name=l76 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1200 0 0 {name=MDTA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1170 0 0 {name=l77 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 820 1200 0 0 {name=l78 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 860 1230 0 0 {name=l79 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 860 1200 0 0 {name=l80 sig_type=std_logic lab=VSSD}
+T {10 uA tails, a quarter of the VCM diode} 900 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1200 0 0 {name=MDTB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 1170 0 0 {name=l81 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 1240 1200 0 0 {name=l82 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1280 1230 0 0 {name=l83 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 1280 1200 0 0 {name=l84 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 1680 1200 0 0 {name=CWGL model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1680 1170 0 0 {name=l85 sig_type=std_logic lab=GL}
+C {lab_pin.sym} 1680 1230 0 0 {name=l86 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=CWGLB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l87 sig_type=std_logic lab=GLB}
+C {lab_pin.sym} 2100 1230 0 0 {name=l88 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CWXP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l89 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 0 1530 0 0 {name=l90 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 420 1500 0 0 {name=CWXN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l91 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 420 1530 0 0 {name=l92 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 840 1500 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 840 1470 0 0 {name=l93 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 840 1530 0 0 {name=l94 sig_type=std_logic lab=VSSD}
+T {route to the preamp} 900 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1500 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1260 1470 0 0 {name=l95 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1260 1530 0 0 {name=l96 sig_type=std_logic lab=VSSD}
