@@ -36,7 +36,8 @@ LO_PERIOD = 1 / 1.225e9
 SERVO_V1 = 0.15
 DET_EN_TIME = 20e-9
 CLOSED_STOP = 220e-9
-SETTLE_PERIODS = 10
+# windows of 31 LO periods, about one clock period, so that every window sees the comparators fire once
+SETTLE_PERIODS = 31
 DUTY_TOLERANCE = 0.15e-2
 FORCE_STEP = 50e-3
 FORCE_FLIP = 140e-9
@@ -44,6 +45,9 @@ FORCE_STOP = 180e-9
 READ_PERIODS = 30
 # the two halves of each forced read agree within this, or the response had not settled
 SENSE_TOLERANCE = 0.5e-3
+# the forced step must move the averaged sense by at least this (about 0.25 % of duty difference), or the loop gain
+# is below what the two reads can resolve
+SENSE_MINIMUM = 2e-3
 
 
 class BenchError(RuntimeError):
@@ -235,7 +239,13 @@ def servo_loops(folder, header, cells, cells_text):
     low, high = (FORCE_FLIP - 2e-9 - span, FORCE_FLIP - 2e-9), (FORCE_STOP - span, FORCE_STOP)
     for loop in SERVOS:
         sense = waves.signal(tuple(f"v(xdet.{node})" for node in loop["sense"]))
-        results[loop["name"]]["gain"] = servo.static_gain(waves.time, sense, low, high, FORCE_STEP, SENSE_TOLERANCE)
+        gain = servo.static_gain(waves.time, sense, low, high, FORCE_STEP, SENSE_TOLERANCE)
+        if gain < 0:
+            raise BenchError(f"{loop['name']}: the sense moves against VB ({gain:.3g} V/V), so the loop has positive feedback")
+        if 2 * FORCE_STEP * gain < SENSE_MINIMUM:
+            raise BenchError(f"{loop['name']}: a {2 * FORCE_STEP * 1e3:.3g} mV step of VB moved the averaged sense by "
+                             f"{2 * FORCE_STEP * gain * 1e3:.3g} mV only, too little to read a loop gain")
+        results[loop["name"]]["gain"] = gain
 
     # AC with the limiter path cut: RB ends on a node that is G at DC and ground at AC, and VB is held at its
     # closed-loop level through an inductor, so the amplifier keeps its operating point

@@ -34,7 +34,7 @@ T {self-bias of the first inverter at its own trip point} 1320 -60 0 0 0.2 0.2 {
 C {sg13g2_pr/rhigh.sym} 1680 0 0 0 {name=RB w=0.5u l=147.059u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -30 0 0 {name=l11 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1680 30 0 0 {name=l12 sig_type=std_logic lab=G}
-T {servo injection, 400 kohm: the servo moves G by a few mV, about 1 % duty per 40 mV of VB at tt} 1740 -60 0 0 0.2 0.2 {}
+T {servo injection, about 480 kohm of rhigh: VB moves G by a few mV only} 1740 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=X1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=G}
