@@ -223,33 +223,45 @@ T {Miller capacitor, the dominant pole of the servo} 1320 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CVB model=cap_cmim w=18.257u l=18.257u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1770 0 0 {name=l145 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1680 1830 0 0 {name=l146 sig_type=std_logic lab=VSSD}
-T {equal to CM, so VB starts near mid supply when O1 rises at enable} 1740 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MRO l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1770 0 0 {name=l147 sig_type=std_logic lab=O1}
+T {equal to CM: halves the kick on VB when O1 falls at enable} 1740 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MENN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1770 0 0 {name=l147 sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 2080 1800 0 0 {name=l148 sig_type=std_logic lab=DET_ENB}
 C {lab_pin.sym} 2120 1830 0 0 {name=l149 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 2120 1800 0 0 {name=l150 sig_type=std_logic lab=VSSD}
-T {hold O1 and VB at VSSD, which draws no current in hold and sets the start} 2160 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MRV l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2070 0 0 {name=l151 sig_type=std_logic lab=VB}
+T {local enable, low in hold} 2160 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MENP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2070 0 0 {name=l151 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} -20 2100 0 0 {name=l152 sig_type=std_logic lab=DET_ENB}
-C {lab_pin.sym} 20 2130 0 0 {name=l153 sig_type=std_logic lab=VSSD}
-C {lab_pin.sym} 20 2100 0 0 {name=l154 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 420 2100 0 0 {name=CWLO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 0 {name=l155 sig_type=std_logic lab=LO}
-C {lab_pin.sym} 420 2130 0 0 {name=l156 sig_type=std_logic lab=VSSD}
-T {route to the mixer} 480 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2100 0 0 {name=CWLOB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 2070 0 0 {name=l157 sig_type=std_logic lab=LOB}
-C {lab_pin.sym} 840 2130 0 0 {name=l158 sig_type=std_logic lab=VSSD}
-T {route to the mixer} 900 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2100 0 0 {name=CWG model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1260 2070 0 0 {name=l159 sig_type=std_logic lab=G}
-C {lab_pin.sym} 1260 2130 0 0 {name=l160 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cpara.sym} 1680 2100 0 0 {name=CWDS model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 2070 0 0 {name=l161 sig_type=std_logic lab=DS}
-C {lab_pin.sym} 1680 2130 0 0 {name=l162 sig_type=std_logic lab=VSSD}
-T {sense route from the mixer} 1740 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CWDSB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 2070 0 0 {name=l163 sig_type=std_logic lab=DSB}
-C {lab_pin.sym} 2100 2130 0 0 {name=l164 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 20 2130 0 0 {name=l153 sig_type=std_logic lab=ENL}
+C {lab_pin.sym} 20 2100 0 0 {name=l154 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2100 0 0 {name=MRO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 2070 0 0 {name=l155 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 400 2100 0 0 {name=l156 sig_type=std_logic lab=ENL}
+C {lab_pin.sym} 440 2130 0 0 {name=l157 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 440 2100 0 0 {name=l158 sig_type=std_logic lab=VDDD}
+T {hold O1 at VDDD, so MCS is off in hold} 480 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2100 0 0 {name=MRV l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 2070 0 0 {name=l159 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 820 2100 0 0 {name=l160 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 860 2130 0 0 {name=l161 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 860 2100 0 0 {name=l162 sig_type=std_logic lab=VSSD}
+T {hold VB at VSSD, so RB carries no current in hold; VB slews up within 20 ns of enable} 900 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2100 0 0 {name=CWLO model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 2070 0 0 {name=l163 sig_type=std_logic lab=LO}
+C {lab_pin.sym} 1260 2130 0 0 {name=l164 sig_type=std_logic lab=VSSD}
+T {route to the mixer} 1320 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2100 0 0 {name=CWLOB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1680 2070 0 0 {name=l165 sig_type=std_logic lab=LOB}
+C {lab_pin.sym} 1680 2130 0 0 {name=l166 sig_type=std_logic lab=VSSD}
+T {route to the mixer} 1740 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CWG model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 2070 0 0 {name=l167 sig_type=std_logic lab=G}
+C {lab_pin.sym} 2100 2130 0 0 {name=l168 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CWDS model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l169 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 0 2430 0 0 {name=l170 sig_type=std_logic lab=VSSD}
+T {sense route from the mixer} 60 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CWDSB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l171 sig_type=std_logic lab=DSB}
+C {lab_pin.sym} 420 2430 0 0 {name=l172 sig_type=std_logic lab=VSSD}
