@@ -121,3 +121,37 @@ def test_loop_refuses_garbled_input():
         servo.servo_loop(frequency, np.full(11, np.nan), np.ones(11), 0.2, PERIOD)
     with pytest.raises(servo.ServoError, match="transimpedance"):
         servo.servo_loop(frequency, np.ones(11), np.zeros(11), 0.2, PERIOD)
+
+
+SMALL_LIMITER = """.subckt bohx2_lim VDDD VSSD PB DET_ENB IN DS DSB LO LOB
+XRB VB G VSSD rhigh w=0.5u l=100u m=1 b=0
+XMCS VB O1 VDDD VDDD sg13_lv_pmos w=16u l=1u
+.ends
+"""
+
+
+def test_limiter_copy_rewires_the_servo_resistor():
+    from benches import stability
+    print("forced copy of a small limiter")
+    copy = stability.limiter_copy(SMALL_LIMITER, "forced", "VBF", lambda words: [words[0], "VBF"] + words[2:], ["* added"])
+    lines = copy.splitlines()
+    assert lines[0].split()[1] == "bohx2_lim_forced" and lines[0].split()[-1] == "VBF"
+    assert lines[1] == "* added"
+    assert "XRB VBF G VSSD" in copy and "XMCS VB O1" in copy
+
+
+def test_limiter_copy_refuses_a_changed_resistor():
+    from benches import stability
+    turned = SMALL_LIMITER.replace("XRB VB G", "XRB G VB")
+    with pytest.raises(stability.BenchError, match="not from VB to G"):
+        stability.limiter_copy(turned, "forced", "VBF", lambda words: words, [])
+    with pytest.raises(stability.BenchError, match="no .subckt"):
+        stability.limiter_copy("* empty\n", "forced", "VBF", lambda words: words, [])
+
+
+def test_servo_levels_swap_both_limiters():
+    from benches import stability
+    levels = stability.servo_levels("", {"xlimi": ("bohx2_lim_ac", "hold_i"), "xlimq": ("bohx2_lim_acdrive", "hold_q")})
+    assert "LOIB hold_i bohx2_lim_ac" in levels and "LOQB hold_q bohx2_lim_acdrive" in levels
+    with pytest.raises(stability.BenchError, match="0 limiters"):
+        stability.servo_levels("", {"xlimx": ("bohx2_lim_ac", "hold_x")})
