@@ -33,8 +33,8 @@ C {lab_pin.sym} 1260 30 0 0 {name=l10 sig_type=std_logic lab=G}
 T {self-bias of the first inverter at its own trip point} 1320 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1680 0 0 0 {name=RB w=0.5u l=147.059u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -30 0 0 {name=l11 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1680 30 0 0 {name=l12 sig_type=std_logic lab=G}
-T {servo injection, about 480 kohm of rhigh: VB moves G by a few mV only} 1740 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 30 0 0 {name=l12 sig_type=std_logic lab=G4}
+T {servo injection at the trip point of X6, about 480 kohm of rhigh: VB moves G4 by a few mV only} 1740 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=X1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=G}
@@ -48,34 +48,34 @@ C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 300 0 0 {name=l20 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=X2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 270 0 0 {name=l21 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 400 300 0 0 {name=l22 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 400 300 0 0 {name=l22 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 440 330 0 0 {name=l23 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 440 300 0 0 {name=l24 sig_type=std_logic lab=VSSD}
-T {six inverters before the drivers: each gains only 2 to 3 at 1.2 GHz in the slow corners} 480 240 0 0 0.2 0.2 {}
+T {six inverters before the drivers: each gains only 1.5 to 3 at 1.2 GHz in the slow corners} 480 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 300 0 0 {name=X2P l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 270 0 0 {name=l25 sig_type=std_logic lab=VL}
-C {lab_pin.sym} 820 300 0 0 {name=l26 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 820 300 0 0 {name=l26 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 860 330 0 0 {name=l27 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 860 300 0 0 {name=l28 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 300 0 0 {name=X5N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 270 0 0 {name=l29 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 1240 300 0 0 {name=l30 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1240 300 0 0 {name=l30 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1280 330 0 0 {name=l31 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 1280 300 0 0 {name=l32 sig_type=std_logic lab=VSSD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 300 0 0 {name=X5P l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 270 0 0 {name=l33 sig_type=std_logic lab=VL}
-C {lab_pin.sym} 1660 300 0 0 {name=l34 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1660 300 0 0 {name=l34 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1700 330 0 0 {name=l35 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 1700 300 0 0 {name=l36 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=X6N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 270 0 0 {name=l37 sig_type=std_logic lab=N6}
-C {lab_pin.sym} 2080 300 0 0 {name=l38 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 2080 300 0 0 {name=l38 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 2120 330 0 0 {name=l39 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 2120 300 0 0 {name=l40 sig_type=std_logic lab=VSSD}
 T {taper 1.5 toward the drivers} 2160 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=X6P l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.55e-12 ad=2.55e-12 ps=1.568e-05 pd=1.568e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=VL}
-C {lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=N5}
+C {lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 20 630 0 0 {name=l43 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 20 600 0 0 {name=l44 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=X3N l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -180,13 +180,13 @@ C {lab_pin.sym} 440 1500 0 0 {name=l116 sig_type=std_logic lab=VSSD}
 T {20 uA tail} 480 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1500 0 0 {name=MIA l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72e-12 ad=1.36e-12 ps=1.736e-05 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 1470 0 0 {name=l117 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 820 1500 0 0 {name=l118 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 820 1500 0 0 {name=l118 sig_type=std_logic lab=DSB}
 C {lab_pin.sym} 860 1530 0 0 {name=l119 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 860 1500 0 0 {name=l120 sig_type=std_logic lab=VSSD}
-T {8u/1u input pair: 0.5 mV offset sigma, 0.06 % duty} 900 1440 0 0 0.2 0.2 {}
+T {8u/1u input pair: 0.5 mV offset sigma, 0.06 % duty. DSB drives MIA because G4 to LO does not invert} 900 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1500 0 0 {name=MIB l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72e-12 ad=1.36e-12 ps=1.736e-05 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 1470 0 0 {name=l121 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 1240 1500 0 0 {name=l122 sig_type=std_logic lab=DSB}
+C {lab_pin.sym} 1240 1500 0 0 {name=l122 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 1280 1530 0 0 {name=l123 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 1280 1500 0 0 {name=l124 sig_type=std_logic lab=VSSD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1500 0 0 {name=MLA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -265,3 +265,27 @@ T {sense route from the mixer} 60 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CWDSB model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l171 sig_type=std_logic lab=DSB}
 C {lab_pin.sym} 420 2430 0 0 {name=l172 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/cap_cmim.sym} 840 2400 0 0 {name=CC2 model=cap_cmim w=8.165u l=8.165u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 2370 0 0 {name=l173 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 840 2430 0 0 {name=l174 sig_type=std_logic lab=N1}
+T {100 fF stage coupling, so no DC offset builds up along the chain} 900 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2400 0 0 {name=RFB2 w=0.5u l=96.15u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 2370 0 0 {name=l175 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1260 2430 0 0 {name=l176 sig_type=std_logic lab=G2}
+T {50 kohm self-bias of X2 at its own trip point} 1320 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2400 0 0 {name=CC3 model=cap_cmim w=8.165u l=8.165u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2370 0 0 {name=l177 sig_type=std_logic lab=G3}
+C {lab_pin.sym} 1680 2430 0 0 {name=l178 sig_type=std_logic lab=N2}
+T {same as CC2} 1740 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 2400 0 0 {name=RFB3 w=0.5u l=96.15u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 2370 0 0 {name=l179 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 2100 2430 0 0 {name=l180 sig_type=std_logic lab=G3}
+T {same as RFB2} 2160 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=CC4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2670 0 0 {name=l181 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 0 2730 0 0 {name=l182 sig_type=std_logic lab=N5}
+T {150 fF, X6 is 1.5 times wider} 60 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2700 0 0 {name=RFB4 w=0.5u l=96.15u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2670 0 0 {name=l183 sig_type=std_logic lab=N6}
+C {lab_pin.sym} 420 2730 0 0 {name=l184 sig_type=std_logic lab=G4}
+T {same as RFB2} 480 2640 0 0 0.2 0.2 {}
