@@ -147,20 +147,31 @@ xlcq cmpq_logic CMPQ VDDD VSSD sg13g2_buf_1
 """
 
 
-def limiter_copy(cells_text, suffix, port, rewire, added):
-    """A copy of bohx2_lim with one more port, RB rewired and some elements added."""
+def limiter_lines(cells_text):
     match = re.search(r"(?ims)^\.subckt\s+bohx2_lim\s.*?^\.ends\b[^\n]*", cells_text)
     if not match:
         raise BenchError("no .subckt bohx2_lim in the netlist")
     lines = match[0].replace("\n+", " ").split("\n")
-    lines[0] = lines[0].replace("bohx2_lim", f"bohx2_lim_{suffix}", 1) + f" {port}"
     found = [index for index, line in enumerate(lines) if line.split() and line.split()[0].upper() == "XRB"]
     if len(found) != 1:
         raise BenchError(f"bohx2_lim has {len(found)} resistors XRB")
     words = lines[found[0]].split()
-    if words[1].upper() != "VB" or words[2].upper() != "G":
-        raise BenchError(f"XRB runs from {words[1]} to {words[2]}, not from VB to G")
-    lines[found[0]] = " ".join(rewire(words))
+    if words[1].upper() != "VB" or words[2].upper() in ("VB", "VSSD", "VDDD", "VL"):
+        raise BenchError(f"XRB runs from {words[1]} to {words[2]}, not from VB into the chain")
+    return lines, found[0]
+
+
+def injection_node(cells_text):
+    """The chain node that the servo resistor RB pulls on."""
+    lines, index = limiter_lines(cells_text)
+    return lines[index].split()[2]
+
+
+def limiter_copy(cells_text, suffix, port, rewire, added):
+    """A copy of bohx2_lim with one more port, RB rewired and some elements added."""
+    lines, index = limiter_lines(cells_text)
+    lines[0] = lines[0].replace("bohx2_lim", f"bohx2_lim_{suffix}", 1) + f" {port}"
+    lines[index] = " ".join(rewire(lines[index].split()))
     return "\n".join(lines[:1] + added + lines[1:]) + "\n"
 
 
@@ -247,9 +258,9 @@ def servo_loops(folder, header, cells, cells_text):
                              f"{2 * FORCE_STEP * gain * 1e3:.3g} mV only, too little to read a loop gain")
         results[loop["name"]]["gain"] = gain
 
-    # AC with the limiter path cut: RB ends on a node that is G at DC and ground at AC, and VB is held at its
-    # closed-loop level through an inductor, so the amplifier keeps its operating point
-    cut = ["LCUT GCUT G 1e9", "CCUT GCUT VSSD 1", "LHOLD VB VBHOLD 1e9"]
+    # AC with the limiter path cut: RB ends on a node that follows the injection node at DC and is ground at
+    # AC, and VB is held at its closed-loop level through an inductor, so the amplifier keeps its operating point
+    cut = [f"LCUT GCUT {injection_node(cells_text)} 1e9", "CCUT GCUT VSSD 1", "LHOLD VB VBHOLD 1e9"]
     plain = limiter_copy(cells_text, "ac", "VBHOLD", lambda words: words[:2] + ["GCUT"] + words[3:], cut)
     driven = limiter_copy(cells_text, "acdrive", "VBHOLD", lambda words: words[:2] + ["GCUT"] + words[3:],
                           cut + ["IDRIVEA DS VSSD dc 0 ac 0.5", "IDRIVEB DSB VSSD dc 0 ac -0.5"])

@@ -140,11 +140,23 @@ def test_limiter_copy_rewires_the_servo_resistor():
     assert "XRB VBF G VSSD" in copy and "XMCS VB O1" in copy
 
 
+def test_injection_node_is_the_far_end_of_rb():
+    from benches import stability
+    print("injection node of a small limiter")
+    assert stability.injection_node(SMALL_LIMITER) == "G"
+    assert stability.injection_node(SMALL_LIMITER.replace("XRB VB G", "XRB VB G4")) == "G4"
+    with pytest.raises(stability.BenchError, match="resistors XRB"):
+        stability.injection_node(SMALL_LIMITER.replace("XRB VB G", "XRA VB G"))
+
+
 def test_limiter_copy_refuses_a_changed_resistor():
     from benches import stability
     turned = SMALL_LIMITER.replace("XRB VB G", "XRB G VB")
-    with pytest.raises(stability.BenchError, match="not from VB to G"):
+    with pytest.raises(stability.BenchError, match="not from VB into the chain"):
         stability.limiter_copy(turned, "forced", "VBF", lambda words: words, [])
+    shorted = SMALL_LIMITER.replace("XRB VB G", "XRB VB VSSD")
+    with pytest.raises(stability.BenchError, match="not from VB into the chain"):
+        stability.limiter_copy(shorted, "forced", "VBF", lambda words: words, [])
     with pytest.raises(stability.BenchError, match="no .subckt"):
         stability.limiter_copy("* empty\n", "forced", "VBF", lambda words: words, [])
 
