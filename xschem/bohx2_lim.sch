@@ -80,13 +80,13 @@ C {lab_pin.sym} 20 630 0 0 {name=l43 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 20 600 0 0 {name=l44 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=X3N l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 570 0 0 {name=l45 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 400 600 0 0 {name=l46 sig_type=std_logic lab=N6}
+C {lab_pin.sym} 400 600 0 0 {name=l46 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 440 630 0 0 {name=l47 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 440 600 0 0 {name=l48 sig_type=std_logic lab=VSSD}
 T {drives X4 and the pass gate} 480 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=X3P l=0.13u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1e-12 ad=5.1e-12 ps=3.068e-05 pd=3.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 570 0 0 {name=l49 sig_type=std_logic lab=VL}
-C {lab_pin.sym} 820 600 0 0 {name=l50 sig_type=std_logic lab=N6}
+C {lab_pin.sym} 820 600 0 0 {name=l50 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 860 630 0 0 {name=l51 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 860 600 0 0 {name=l52 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 600 0 0 {name=X4N l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -132,23 +132,23 @@ C {lab_pin.sym} 1700 870 0 0 {name=l81 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 1660 900 0 0 {name=l82 sig_type=std_logic lab=N3D}
 C {lab_pin.sym} 1700 930 0 0 {name=l83 sig_type=std_logic lab=LOB}
 C {lab_pin.sym} 1700 900 0 0 {name=l84 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=XKAN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=XKAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 870 0 0 {name=l85 sig_type=std_logic lab=LOB}
 C {lab_pin.sym} 2080 900 0 0 {name=l86 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 2120 930 0 0 {name=l87 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 2120 900 0 0 {name=l88 sig_type=std_logic lab=VSSD}
-T {cross-coupled pair at half the driver size pulls the LO and LOB edges together} 2160 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=XKAP l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cross-coupled pair at a quarter of the driver size pulls the LO and LOB edges together. At half size it held LO through weak cycles at ss_hot and skipped them} 2160 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=XKAP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1170 0 0 {name=l89 sig_type=std_logic lab=VL}
 C {lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 20 1230 0 0 {name=l91 sig_type=std_logic lab=LOB}
 C {lab_pin.sym} 20 1200 0 0 {name=l92 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=XKBN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=XKBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1170 0 0 {name=l93 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 400 1200 0 0 {name=l94 sig_type=std_logic lab=LOB}
 C {lab_pin.sym} 440 1230 0 0 {name=l95 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 440 1200 0 0 {name=l96 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=XKBP l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=XKBP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 1170 0 0 {name=l97 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 820 1200 0 0 {name=l98 sig_type=std_logic lab=LOB}
 C {lab_pin.sym} 860 1230 0 0 {name=l99 sig_type=std_logic lab=LO}
@@ -289,3 +289,11 @@ C {sg13g2_pr/rppd.sym} 420 2700 0 0 {name=RFB4 w=0.5u l=96.15u model=rppd body=V
 C {lab_pin.sym} 420 2670 0 0 {name=l183 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 420 2730 0 0 {name=l184 sig_type=std_logic lab=G4}
 T {same as RFB2} 480 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 2700 0 0 {name=CC5 model=cap_cmim w=14.14u l=14.14u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 2670 0 0 {name=l185 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 840 2730 0 0 {name=l186 sig_type=std_logic lab=N6}
+T {300 fF into the X3 gates, so X3 slices N6 at its own trip point} 900 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2700 0 0 {name=RFB5 w=0.5u l=96.15u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 2670 0 0 {name=l187 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1260 2730 0 0 {name=l188 sig_type=std_logic lab=G5}
+T {same as RFB2} 1320 2640 0 0 0.2 0.2 {}
