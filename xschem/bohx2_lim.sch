@@ -31,10 +31,10 @@ C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RFB w=0.5u l=97.035u model=rppd body=VSS
 C {lab_pin.sym} 1260 -30 0 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1260 30 0 0 {name=l10 sig_type=std_logic lab=G}
 T {self-bias of the first inverter at its own trip point} 1320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1680 0 0 0 {name=RB w=0.5u l=147.059u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1680 0 0 0 {name=RB w=0.5u l=30.64u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -30 0 0 {name=l11 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1680 30 0 0 {name=l12 sig_type=std_logic lab=G4}
-T {servo injection at the trip point of X6, about 480 kohm of rhigh: VB moves G4 by a few mV only} 1740 -60 0 0 0.2 0.2 {}
+T {servo injection at the trip point of X6, about 100 kohm of rhigh. G4 is sinusoidal at every corner, so a shift there moves the duty that X3 slices} 1740 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=X1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=G}
@@ -216,11 +216,11 @@ C {sg13g2_pr/rppd.sym} 840 1800 0 0 {name=RZ w=0.5u l=19.189u model=rppd body=VS
 C {lab_pin.sym} 840 1770 0 0 {name=l141 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 840 1830 0 0 {name=l142 sig_type=std_logic lab=CZ}
 T {moves the Miller zero to the left half plane} 900 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1800 0 0 {name=CM model=cap_cmim w=18.257u l=18.257u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1800 0 0 {name=CM model=cap_cmim w=9.129u l=9.129u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1770 0 0 {name=l143 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 1260 1830 0 0 {name=l144 sig_type=std_logic lab=O1}
-T {Miller capacitor, the dominant pole of the servo} 1320 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CVB model=cap_cmim w=18.257u l=18.257u m=1 spiceprefix=X}
+T {125 fF Miller capacitor, the dominant pole of the servo. Larger values left VB slewing 100 ns after enable} 1320 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CVB model=cap_cmim w=9.129u l=9.129u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1770 0 0 {name=l145 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1680 1830 0 0 {name=l146 sig_type=std_logic lab=VSSD}
 T {equal to CM: halves the kick on VB when O1 falls at enable} 1740 1740 0 0 0.2 0.2 {}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 860 2070 0 0 {name=l159 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 820 2100 0 0 {name=l160 sig_type=std_logic lab=DET_ENB}
 C {lab_pin.sym} 860 2130 0 0 {name=l161 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 860 2100 0 0 {name=l162 sig_type=std_logic lab=VSSD}
-T {hold VB at VSSD, so RB carries no current in hold; VB slews up within 20 ns of enable} 900 2040 0 0 0.2 0.2 {}
+T {hold VB at VSSD, so RB carries no current in hold; VB rises with the loop after enable} 900 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 2100 0 0 {name=CWLO model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1260 2070 0 0 {name=l163 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 1260 2130 0 0 {name=l164 sig_type=std_logic lab=VSSD}
