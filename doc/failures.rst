@@ -113,6 +113,20 @@ Detector
      - Behind 100 kohm of isolation, the preamp gate common mode lagged the mixer's during auto-zero, and the
        second stage turned the jump at release into 0.5 % of the 2f of offset.
      - 10 kohm isolation, bypassed by a transmission gate outside auto-zero.
+   * - Q limiter skipped LO cycles at ss_hot and sf_cold with V1 of 150 mV pk, once the servo sensed the switch gates
+     - An inverter gains only 1.5 to 2 at 1.2 GHz there, while the DC-coupled chain multiplied any offset or servo
+       shift at its input far more, so the later stages left their trip points; the cross-coupled pair also held LO
+       through weak cycles.
+     - Stages X2, X3, X5 and X6 AC-coupled and self-biased, the servo injected at G4, the cross-coupled pair at a
+       quarter of the drivers. Every LO cycle is kept from 30 ns after DET_EN at the five corners.
+   * - 0.94 mA from VDDD in hold
+     - Holding the servo's first-stage output and VB at VSSD turned the output device on into VB.
+     - That output is held at VDDD through a local enable (10.6 nA in hold).
+   * - Servo loop gain read as 0.002 V/V, a false 180 deg margin
+     - The stability bench's AC deck took EN and DET_EN from PWL sources that are 0 at t = 0, so its operating point
+       had the detector off.
+     - DC sources in the AC decks, and a loop fails when a forced step of VB moves the sense by less than 2 mV or
+       the wrong way.
 
 Whole circuit
 -------------
