@@ -49,5 +49,6 @@ cause: its output V1 is 82 mV pk there (a transient of the noise bench's deck, 1
 goes as V1 squared, collapses, and the match's input impedance moves with its gain. The self-biased inverter is not
 mended yet, so the case is listed in ``signoff/pending``. The figures of that row come from a later
 run of the same tree, once every run got a 1 Tohm shunt on each node: before it, ngspice found no operating point
-there, because the powered-down detector's nodes had no DC path at -40 C. The limiter duty servos are not in the
-stability bench yet, so their margins are not in this table.
+there, because the powered-down detector's nodes had no DC path at -40 C. The table was run on the tree before the
+isolation stage, the auto-zeroed preamps and the duty servo at the switch gates, and not again since, so the servo
+loops, now in the stability bench, are not in it.

@@ -121,14 +121,16 @@ also stands in ``signoff/pending``.
        and comparator.
      - Detector bench: offset of each axis with a pure 2f at eight phases, LO duty at the switch gates, nominal at
        every corner in CI and five seeds a corner recorded.
-     - partly: the detector bench is built and runs outside CI; the detector changes are not
+     - partly: the detector bench is built and runs outside CI, and was not rerun on the new detector. The servo
+       senses the switch gates (``bohx2_mixer``'s duty sensor) and the preamps are auto-zeroed; the gate duties
+       are 49.6 to 49.8 % at tt 100 ns after DET_EN, outside 50 +/- 0.15 %
    * - R3.2
      - The mixers load SP/SN, so the residue moves by 3.1 to 3.6 % of the 2f (4 to 11 % over samples) when DET_EN
        falls, against 0.45 % in the budget, and the search zeroes the calibrate-mode residue.
      - breaks rejection
      - Isolation stage ``bohx2_iso`` between SP/SN and both mixers.
      - ``cal`` prints ``shift_pct``; the detector bench prints the shift.
-     - partly: the figures are printed; bohx2_iso is not built
+     - yes: ``bohx2_iso`` is built; the shift at mid code is 0.01 to 0.34 % over the five corners
    * - R3.3
      - After a trim step the residue settles with a time constant of about 30 ns (MN gate bias behind CCN and the
        gain ladder), and the same node gives 192 ns of start-up at ss_hot.
@@ -156,15 +158,15 @@ also stands in ``signoff/pending``.
        limit; auto-zero with parked inputs leaves the rectified ripple.
      - breaks cal_time
      - At most 38 cycles from EN to DONE, with chopping only on the last unit steps.
-     - ``cal_time_ns`` at every corner and seed; the logic bench with the chopped steps.
-     - no
+     - ``cal_time_ns`` at every corner and seed; the logic bench, which counts at most 38 cycles.
+     - yes: auto-zero in the settle cycles was chosen (36 cycles), so no chopping is used
    * - R3.7
      - Swapping LO and LOB after the limiter reverses the sense of a servo that senses at the switch gates, so one
        polarity is positive feedback.
      - breaks rejection and stability
      - Swap the servo's sense inputs on the same edge, or invert the limiter's input instead.
      - Stability bench with both servo loops in each polarity; the detector bench's duty in each polarity.
-     - no
+     - not needed while no chopping is used; both servo loops are in the stability bench, which gives no margin yet
    * - R3.8
      - The revised CPU table undercounted the powerup hold, a 1 us ramp case and the detector bench.
      - eats the CI budget
