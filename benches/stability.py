@@ -133,12 +133,14 @@ Renable en_src EN 100
 xbias VDD VSS VDDD VSSD EN POR_N NBIAS PBIAS IDET bohx2_bias
 Vdet det_en_in 0 {detector}
 xbdet DET_EN det_en_in VDDD VSSD sg13g2_buf_1
+Vaz az_in 0 0
+xbaz AZ az_in VDDD VSSD sg13g2_buf_1
 Vv1 v1_src 0 dc {vdd / 2:.6g} sin({vdd / 2:.6g} {SERVO_V1} {1 / LO_PERIOD:.6g})
 Rv1 v1_src V1 50
 Vsp sp_src 0 {vdd - 0.45:.6g}
 xrsp sp_src SP VSS rppd w=1u l=1u m=1 b=0
 xrsn sp_src SN VSS rppd w=1u l=1u m=1 b=0
-xdet VDDD VSSD V1 SP SN CLK DET_EN IDET CMPI CMPQ bohx2_det
+xdet VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ bohx2_det
 xlci cmpi_logic CMPI VDDD VSSD sg13g2_buf_1
 xlcq cmpq_logic CMPQ VDDD VSSD sg13g2_buf_1
 {extra}
