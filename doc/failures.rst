@@ -221,7 +221,7 @@ Benches
 Open rows and their attempts
 ----------------------------
 
-Rejection, function and h3 stay open. Each was attempted three times, and the figures below are from the runs named.
+Rejection, function and h3 stay open. Each was attempted four times, and the figures below are from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +245,17 @@ Rejection, function and h3 stay open. Each was attempted three times, and the fi
      - Rejection 24.0, 28.6, 28.8 and 28.3 dB in tt samples 2 to 5, sample 1 unsettled (Q axis rings), 15.4 to
        35.4 dB over ff_cold samples; function 30.0 dB at tt and 0.1 to 16.2 dB elsewhere (clean-clone CI run). The
        duty servos oscillate at ss_hot and sf_cold, where no rejection is read.
+   * - 4
+     - The detector of the plan: an isolation stage between SP/SN and the mixers, a duty servo that senses the
+       switch gates with AC-coupled limiter stages, preamps auto-zeroed in the search's settle cycles (36 cycles).
+     - Rejection 27.4 to 51.4 dB over the tt samples, 19.9 to 25.6 dB at fs_hot, 9.8 to 17.1 dB at sf_cold, 10.2
+       to 11.6 dB at ff_cold, 2.4 to 3.5 dB at ss_hot; function 37.5 dB at tt, 22.5 dB at fs_hot, 17.9 dB at sf_cold, 9.3 dB at ff_cold and 3.5 dB at ss_hot; h3 34.8 dB at tt and
+       11.9 dB at sf_cold (clean-clone CI run of commit 5041749).
 
-The analysis behind the three attempts points at the detector, not at the search or the trims: the preamp outputs
-sit 200 to 500 mV from zero with the residue near zero, so the search on the fitted model ends 1 to 6 gain codes
-from the optimum, and the duty servos that set the LO do not settle at the slow corners. The next attempt is the
-detector of the plan (isolation stage, duty servo sensing at the switch gates, offset cancellation).
+The analysis behind the first three attempts pointed at the detector, and the fourth bears it out at tt. At the
+other corners two faults of the new detector remain. At ss_hot the LO duty error at the switch gates (about 0.5 to
+0.8 % of a period 100 ns after DET_EN) turns the 2f into 120 to 160 mV of offset at the preamp outputs after the
+auto-zero, against about 2 mV for each % of residue, so the search follows the offset. At ff_cold the preamps leave
+their linear range within about 3 % of the 2f, so the plane that the cal bench fits is wrong. The next attempt is a
+servo that holds the duty within 0.15 % by the first decision, and a detector gain set per corner so that the
+residue near the optimum stays inside the preamps' linear range.

@@ -6,17 +6,18 @@ filter. The fundamental is removed by active cancellation (*Frequency Doubler Em
 Cancellation in CMOS*, section II). An NMOS and a PMOS common-source device, each biased at its threshold, rectify
 opposite half-cycles of the input. A subtractor takes the difference of their drains, so the even harmonics add and
 the fundamental, which is common-mode at its input, cancels. At power-up a search trims the two gate paths (a 7-bit
-MIM bank for phase, an 8-bit rppd ladder for gain) until an I/Q residue detector reads zero. The code is then held and
-the detector is switched off.
+MIM bank for phase, an 8-bit rppd ladder for gain) until an I/Q residue detector reads zero. The detector reads SP-SN through an isolation stage, its
+limiters' duty servos sense the LO at the mixer switch gates, and its preamps are auto-zeroed in the search's settle
+cycles. The code is then held and the detector is switched off.
 
 ```
 RFIN --> match --V1--+--> N gate path + phase bank --> MN (threshold replica + gain ladder) --dN--+ MIM
  (50 ohm,            |                                                                        +--> subtractor --SP,SN--+--> driver --> LOP, LON
   AC-coupled)        +--> P gate path (fixed) ------> MP (VDD - threshold replica) ---------dP--+ MIM                  |
-                     +--> RC/CR split --> limiter I + duty servo --> mixer I <-------------------------------------------+
-                                      +-> limiter Q + duty servo --> mixer Q <-------------------------------------------+
-                                          preamp I --> StrongARM I --> CMPI --+
-                                          preamp Q --> StrongARM Q --> CMPQ --+--> bohx2_cal (search) --> GAIN[7:0], PHASE[6:0], DET_EN, DONE
+                     +--> RC/CR split --> limiter I + duty servo --> mixer I <--+                                      |
+                                      +-> limiter Q + duty servo --> mixer Q <--+------ isolation stage <--------------+
+                                          preamp I (auto-zero) --> StrongARM I --> CMPI --+
+                                          preamp Q (auto-zero) --> StrongARM Q --> CMPQ --+--> bohx2_cal (search) --> GAIN[7:0], PHASE[6:0], DET_EN, AZ, DONE
 CLK 40 MHz, EN, POR_N ----------------------------------------------------------+
 bias: constant-gm reference with start-up and power-on reset
 ```
@@ -24,53 +25,62 @@ bias: constant-gm reference with start-up and power-on reset
 ## Results
 
 All figures below come from the schematic (xschem netlists with estimated wire loads) in ngspice; none comes from an
-extracted layout, because no block is drawn yet. They are from `signoff sim signoff/bohx2.toml BENCH --corner C` runs
-of this tree on 2026-12-24, with no mismatch unless samples are named; the worst-corner column and the ramp figures
-come from the clean-clone CI run of the same tree. Rows that are not met, or not yet shown at
-every corner and seed, stand in `signoff/pending` with their reasons, and `signoff run signoff/bohx2.toml` gives the
-full table at every corner.
+extracted layout, because no block is drawn yet. They are from the clean-clone CI run of commit 5041749 on 2026-12-24
+(`signoff run signoff/bohx2.toml` inside `.ci/run`), with no mismatch unless samples are named. That run ended
+SIGNOFF FAIL only because the calibration-time row was missing from the pending list while two sf_cold samples gave
+no figure; the row is listed again, and the run has not been repeated. Rows that are not met,
+or not yet shown at every corner and seed, stand in `signoff/pending` with their reasons.
 
 | row | limit | typical (tt, 1.2 V, 27 C) | worst corner | bench |
 |---|---|---|---|---|
-| S11, 1.20 to 1.25 GHz, hold mode | at most -10 dB | -24.3 dB | -10.9 dB (ss_hot) | sparam |
+| S11, 1.20 to 1.25 GHz, hold mode | at most -10 dB | -24.2 dB | -11.0 dB (ss_hot) | sparam |
 | Phase margin: match, bias reference, VBN follower | at least 45 deg | 147.3, no crossover, 93.9 deg | 92.3 deg, VBN follower (ff_cold) | stability |
-| Settling after EN, every bias and output within 1 % | at most 150 ns | 87.1 ns (LOP) | 117.9 ns (ss_hot) | startup |
-| Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -142.0 dBc/Hz | -134.4 dBc/Hz (ss_hot) | noise |
-| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 24.0 to 28.8 dB in tt samples 2 to 5; sample 1 stops on an unsettled detector; open | 15.4 to 35.4 dB over ff_cold samples; no figure at ss_hot, sf_cold and fs_hot | cal |
-| Calibration time, EN to POR_N plus 33 search cycles | at most 1000 ns | 826.4 ns | no figure where the cal bench stops (open) | cal |
-| Conversion gain at -15 dBm | at least -12 dB | +2.4 dB | +6.7 dB at ff_cold; no figure at ss_hot, sf_cold and fs_hot (open) | sweep |
-| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 36.0 and 21.5 dB at worst | 23.2 and 18.6 dB at ff_cold; no figure at ss_hot, sf_cold and fs_hot (open) | sweep |
+| Phase margin: the two duty-servo loops | at least 45 deg | no figure: the gate duties still move when the bench reads them (open) | no figure at any corner (open) | stability |
+| Settling after EN, every bias and output within 1 % | at most 150 ns | 87.8 ns (LOP) | 124.2 ns (ss_hot, detector bias) | startup |
+| Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -142.1 dBc/Hz | -134.5 dBc/Hz (ss_hot) | noise |
+| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 51.4, 27.4, 39.2, 43.8 and 30.0 dB over the five samples (open) | 2.4 to 3.5 dB at ss_hot, 10.2 to 11.6 dB at ff_cold, 9.8 to 17.1 dB at sf_cold (two samples stop), 19.9 to 25.6 dB at fs_hot | cal |
+| Calibration time, EN to POR_N plus 36 search cycles | at most 1000 ns | 901.4 ns | 902.2 ns (ss_hot); no figure in sf_cold samples 2 and 5 (open) | cal |
+| Conversion gain at -15 dBm | at least -12 dB | +2.8 dB | -9.6 dB (ss_hot) | sweep |
+| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 34.8 and 21.7 dB at worst | H3 11.9 dB (sf_cold, open), H4 18.1 dB (ff_cold) | sweep |
 | Supply current, code held, both supplies | at most 16 mA | 10.5 mA | | sweep |
-| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 30.0 dB, DONE 808 ns after EN | 0.1 dB (ss_hot), 2.8 dB (sf_cold), 14.7 dB (ff_cold), 16.2 dB (fs_hot); open | powerup |
-| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 34.5 dB | 3.3 dB (sf_cold), 7.0 dB (ss_hot), 14.7 dB (ff_cold); open | powerup_ramp |
-| Search logic bench | 0 failures | 0 of 10 080 cases; 0 unknown outputs after reset | | logic |
+| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 37.5 dB, DONE 883 ns after EN | 3.5 dB (ss_hot), 17.9 dB (sf_cold), 22.5 dB (fs_hot), 9.3 dB (ff_cold); open | powerup |
+| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 37.0 dB, DONE 928 ns after EN crosses half the supply | 3.5 dB (ss_hot), 9.3 dB (ff_cold), 17.9 dB (sf_cold), 22.5 dB (fs_hot); open | powerup_ramp |
+| Search logic bench | 0 failures | 0 of 10 080 cases, at most 36 cycles; 0 unknown outputs after reset | | logic |
 
-The detector limits the calibration. Its duty servos take about 450 ns to settle at tt and oscillate at ss_hot and
-sf_cold, its offset is 0.6 to 0.7 % of the 2f at tt, and the residue moves by 1.3 to 2.1 % of the 2f when DET_EN
-falls. These come from the detector bench, which runs outside CI (see below), and from the cal bench.
+The detector now has an isolation stage between SP/SN and the mixers, a duty servo in each limiter that senses the LO
+at the mixer switch gates, and auto-zeroed preamps. At tt the found code holds 27 to 51 dB over the samples, against
+24 to 29 dB before. The slow and fast corners still fail. At ss_hot the detector's outputs move by only about 2 mV for
+each % of residue, against 120 to 160 mV of offset left after the auto-zero, because the LO duty error at the switch
+gates turns the 2f into DC. At ff_cold the preamp outputs leave their linear range within about 3 % of the 2f, so the
+plane that the cal bench fits is wrong. The calibrate-to-hold shift at the found codes is 0.17 to 0.20 % of the 2f at
+tt, 0.13 to 0.30 % at fs_hot and ff_cold and 0.37 to 0.41 % at ss_hot, within the 0.45 % of the budget, but 0.40 to
+0.51 % at sf_cold.
 
 ## Simulation cost
 
-One run of each bench at tt on this tree, on one thread a run. The cal and sweep benches run each sample as one
-ngspice session through libngspice, with one start-up of 150 ns, and change the codes with `alter` between windows.
+One run of each bench at tt, on one thread a run, from the clean-clone CI run of commit 5041749 (wall time of each run
+with all eight cores busy, which is its CPU time). Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on
+each node; the relative tolerance of 1e-4 used before cost half as much again for the same figures. The cal and sweep
+benches run each sample as one ngspice session through libngspice, with one start-up of 150 ns, and change the codes
+with `alter` between windows.
 
 | bench | CPU-minutes a run at tt | budget of the plan | rows |
 |---|---|---|---|
 | sparam | 0.1 | 2 | s11 |
 | noise | 0.5 | 2 | noise |
-| stability | 0.2 | 2 | stability |
-| startup | 4.8 | 2 | startup |
-| logic | 0.5 | 1 | logic_bench, logic_reset |
-| cal | 14.4 a sample (71.8 for the five tt samples, one of which stopped early) | 8 a sample | rejection, cal_time, rejection_mid, model_rejection |
-| sweep | 13.1 | 10 | h3, h4, gain, idd |
-| powerup | 28.5 | 18 | function_typ, function, powerup_rejection, powerup_time |
-| powerup_ramp | 28.7 (on the tree before the follower) | 21 | function_ramp |
-| detector (outside CI) | 23.3 | 3 | design figures only |
+| stability | 2.5 (it stops at the duty-servo loops, see the results) | 2 | stability |
+| startup | 7.8 | 2 | startup |
+| logic | 0.6 | 1 | logic_bench, logic_reset |
+| cal | 12.0 a sample (60.2 for the five tt samples) | 8 a sample | rejection, cal_time, rejection_mid, model_rejection |
+| sweep | 11.6 | 10 | h3, h4, gain, idd |
+| powerup | 26.1 | 18 | function_typ, function, powerup_rejection, powerup_time |
+| powerup_ramp | 28.7 | 21 | function_ramp |
+| detector (outside CI) | 23.3 on the detector before the isolation stage | 3 | design figures only |
 
-A sample of cal or sweep that stops on an unsettled window costs less, which is the case at the slow corners today.
-The clean-clone CI run of this tree took 88 minutes on 8 cores, over the plan's 75 minutes and far over the
-specification's aim of 30 minutes. The cal and powerup benches take most of it, and the cal and sweep samples at
-ss_hot, sf_cold and fs_hot stop early today, so a detector that settles will make the run longer.
+The new detector (AC-coupled limiter stages, duty sensors, isolation stage, three-stage preamps) costs more a
+simulated microsecond than the old one, and the search now takes 36 cycles, so the powerup benches run longer. The
+clean-clone CI run took 102 minutes on 8 cores, within the 120 that a run may take but over the plan's 75 minutes and far over the specification's aim
+of 30 minutes.
 
 ## Design runs outside CI
 
