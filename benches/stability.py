@@ -301,17 +301,9 @@ def main():
         levels, driving = probed_netlist(cells_text, loop, probe)
         levels_path = folder / f"levels_{loop['name']}.spice"
         levels_path.write_text(levels)
-        deck = folder / f"loop_{loop['name']}.sp"
-        deck.write_text(deck_text(header, cells, levels_path, loop, probe, driving))
 
         # run both injections
-        print(f"running loop {loop['name']}", flush=True)
-        log = deck.with_suffix(".log")
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode or re.search(r"(?m)^\s*Error", text):
-            raise BenchError(f"ngspice failed on loop {loop['name']}; see {log}")
+        run_deck(folder, f"loop_{loop['name']}", deck_text(header, cells, levels_path, loop, probe, driving))
 
         # margin at the crossover
         frequency, (v1, i1, v2, i2) = loopgain.read_ac(folder / f"loop_{loop['name']}.txt",
