@@ -40,8 +40,8 @@ CLOSED_STOP = 220e-9
 SETTLE_PERIODS = 31
 DUTY_TOLERANCE = 0.15e-2
 FORCE_STEP = 50e-3
-FORCE_FLIP = 140e-9
-FORCE_STOP = 180e-9
+FORCE_FLIP = 220e-9
+FORCE_STOP = 270e-9
 READ_PERIODS = 30
 # the two halves of each forced read agree within this, or the response had not settled
 SENSE_TOLERANCE = 0.5e-3
@@ -253,11 +253,12 @@ def servo_loops(folder, header, cells, cells_text):
     for loop in SERVOS:
         sense = waves.signal(tuple(f"v(xdet.{node})" for node in loop["sense"]))
         gain = servo.static_gain(waves.time, sense, low, high, FORCE_STEP, SENSE_TOLERANCE)
-        if gain < 0:
-            raise BenchError(f"{loop['name']}: the sense moves against VB ({gain:.3g} V/V), so the loop has positive feedback")
-        if 2 * FORCE_STEP * gain < SENSE_MINIMUM:
+
+        # The sense falls as VB rises, because the amplifier raises VB when the sense rises. The sign of the
+        # whole loop is checked where the amplifier's response is known.
+        if 2 * FORCE_STEP * abs(gain) < SENSE_MINIMUM:
             raise BenchError(f"{loop['name']}: a {2 * FORCE_STEP * 1e3:.3g} mV step of VB moved the averaged sense by "
-                             f"{2 * FORCE_STEP * gain * 1e3:.3g} mV only, too little to read a loop gain")
+                             f"{2 * FORCE_STEP * abs(gain) * 1e3:.3g} mV only, too little to read a loop gain")
         results[loop["name"]]["gain"] = gain
 
     # AC with the limiter path cut: RB ends on a node that follows the injection node at DC and is ground at

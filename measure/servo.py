@@ -91,6 +91,7 @@ def servo_loop(frequency, output, sense, gain, delay):
     output and sense are the AC responses of the servo output and of the differential sense node to a unit current
     drawn from the sense node; gain is the static change of the averaged sense voltage per volt of servo output; the
     switching path adds delay (seconds). The sense node's DC transimpedance turns gain into a transconductance.
+    The sign of gain is not fixed: it must oppose that of the amplifier, output over sense, for negative feedback.
     """
     frequency = np.asarray(frequency, dtype=float)
     output = np.asarray(output, dtype=complex)
@@ -101,4 +102,9 @@ def servo_loop(frequency, output, sense, gain, delay):
         raise ServoError("a response holds a value that is not finite")
     if abs(sense[0]) == 0:
         raise ServoError("the sense node has no DC transimpedance")
-    return -gain * output / sense[0].real * np.exp(-2j * np.pi * frequency * delay)
+    loop = -gain * output / sense[0].real * np.exp(-2j * np.pi * frequency * delay)
+
+    # refuse positive feedback here, since a loop gain below 1 would otherwise read as a margin of 180 degrees
+    if not loop[0].real > 0:
+        raise ServoError(f"the loop has positive feedback at {frequency[0]:.3g} Hz (static gain {gain:.3g} V/V)")
+    return loop

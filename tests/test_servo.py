@@ -105,12 +105,29 @@ def test_loop_of_integrator_and_sense_pole():
 
 
 def test_loop_sign_follows_the_static_gain():
+    print("both signs of amplifier and static gain")
     frequency = np.logspace(3, 9, 601)
     s = 2j * np.pi * frequency
     sense = np.full_like(s, -20e3)
     output = 20e3 * 0.3e-3 / (s * 0.5e-12 + 0.3e-6)
-    with pytest.raises(loopgain.LoopError, match="positive feedback"):
-        loopgain.phase_margin(frequency, servo.servo_loop(frequency, output, sense, -0.2, PERIOD))
+    with pytest.raises(servo.ServoError, match="positive feedback"):
+        servo.servo_loop(frequency, output, sense, -0.2, PERIOD)
+    with pytest.raises(servo.ServoError, match="positive feedback"):
+        servo.servo_loop(frequency, -output, sense, 0.2, PERIOD)
+
+    # an amplifier that raises its output with the sense needs a sense that falls with the output
+    rising = servo.servo_loop(frequency, -output, sense, -0.2, PERIOD)
+    falling = servo.servo_loop(frequency, output, sense, 0.2, PERIOD)
+    assert np.allclose(rising, falling)
+    assert loopgain.phase_margin(frequency, rising)[0] > 60
+
+
+def test_loop_below_one_with_positive_feedback_fails():
+    frequency = np.logspace(3, 9, 601)
+    sense = np.full(frequency.shape, -20e3, dtype=complex)
+    output = np.full(frequency.shape, 1e3, dtype=complex)
+    with pytest.raises(servo.ServoError, match="positive feedback"):
+        servo.servo_loop(frequency, output, sense, -0.2, PERIOD)
 
 
 def test_loop_refuses_garbled_input():
