@@ -125,7 +125,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l69 sig_type=std_logic lab=DSB}
 C {lab_pin.sym} -20 1200 0 0 {name=l70 sig_type=std_logic lab=GLB}
 C {lab_pin.sym} 20 1230 0 0 {name=l71 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 20 1200 0 0 {name=l72 sig_type=std_logic lab=VSSD}
-T {the same for GLB, crossed, so DS minus DSB follows the GL duty minus the GLB duty. The servo balances that difference because it is what mixes the 2f tone to DC in the double-balanced mixer} 60 1140 0 0 0.2 0.2 {}
+T {the same for GLB, crossed, so DS minus DSB follows the GL duty minus the GLB duty, both read at VTH. The servo balances that difference because it is what mixes the 2f tone to DC in the double-balanced mixer. The sum of the two duties is out of the servo's reach and is set by the limiter's output drivers} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=MDB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1170 0 0 {name=l73 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 400 1200 0 0 {name=l74 sig_type=std_logic lab=VTH}
