@@ -156,7 +156,7 @@ C {lab_pin.sym} 860 1200 0 0 {name=l100 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/rppd.sym} 1260 1200 0 0 {name=RLA w=0.5u l=77.572u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 0 {name=l101 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1260 1230 0 0 {name=l102 sig_type=std_logic lab=DS}
-T {sense loads, 40 kohm: 20 uA of sense current gives 8 mV per 1 % of duty difference} 1320 1140 0 0 0.2 0.2 {}
+T {sense loads, 40 kohm. DS sits near 0.6 V, below VTH less a threshold, so while GL is high the sense tail follows DS, MDA2 stays partly on and DS minus DSB answers only below balance. 20 kohm steers fully but settles with the GL duty 0.8 % below the GLB duty} 1320 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 1200 0 0 {name=RLB w=0.5u l=77.572u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1170 0 0 {name=l103 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1680 1230 0 0 {name=l104 sig_type=std_logic lab=DSB}
