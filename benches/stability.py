@@ -235,6 +235,13 @@ def servo_loops(folder, header, cells, cells_text):
         results[loop["name"]] = {"settle": max(value[0] for value in figures.values()), "vb": level,
                                  "gl": figures["gl"][1], "glb": figures["glb"][1]}
 
+        # report the closed loop now, so that a later failure still leaves the duties in the log
+        found = results[loop["name"]]
+        print(f"{loop['name']}_vb_v = {found['vb']:.4g}", flush=True)
+        print(f"{loop['name']}_settle_ns = {found['settle'] * 1e9:.4g}", flush=True)
+        print(f"{loop['name']}_gl_duty_pct = {found['gl'] * 100:.4g}", flush=True)
+        print(f"{loop['name']}_glb_duty_pct = {found['glb'] * 100:.4g}", flush=True)
+
     # VB forced below and above its closed-loop level: static gain to the averaged sense voltage
     forced = limiter_copy(cells_text, "forced", "VBF", lambda words: [words[0], "VBF"] + words[2:], [])
     levels_path = folder / "levels_servo_forced.spice"
@@ -328,10 +335,6 @@ def main():
         if crossing is not None:
             print(f"{name}_crossover_mhz = {crossing / 1e6:.4g}", flush=True)
         print(f"{name}_static_gain = {found['gain']:.4g}", flush=True)
-        print(f"{name}_vb_v = {found['vb']:.4g}", flush=True)
-        print(f"{name}_settle_ns = {found['settle'] * 1e9:.4g}", flush=True)
-        print(f"{name}_gl_duty_pct = {found['gl'] * 100:.4g}", flush=True)
-        print(f"{name}_glb_duty_pct = {found['glb'] * 100:.4g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -31,10 +31,10 @@ C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RFB w=0.5u l=97.035u model=rppd body=VSS
 C {lab_pin.sym} 1260 -30 0 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1260 30 0 0 {name=l10 sig_type=std_logic lab=G}
 T {self-bias of the first inverter at its own trip point} 1320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1680 0 0 0 {name=RB w=0.5u l=15.32u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1680 0 0 0 {name=RB w=0.5u l=30.64u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -30 0 0 {name=l11 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1680 30 0 0 {name=l12 sig_type=std_logic lab=G4}
-T {servo injection at the trip point of X6, about 50 kohm of rhigh, about 1.2 % of LO duty per 100 mV of VB. G4 is sinusoidal at every corner, so a shift there moves the duty that X3 slices} 1740 -60 0 0 0.2 0.2 {}
+T {servo injection at the trip point of X6, about 100 kohm of rhigh. G4 is sinusoidal at every corner, so a shift there moves the duty that X3 slices} 1740 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=X1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=G}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 1700 570 0 0 {name=l57 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 1660 600 0 0 {name=l58 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1700 630 0 0 {name=l59 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1700 600 0 0 {name=l60 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=XLON l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.21e-12 ad=2.21e-12 ps=1.368e-05 pd=1.368e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=XLON l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 570 0 0 {name=l61 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 2080 600 0 0 {name=l62 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 2120 630 0 0 {name=l63 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 2120 600 0 0 {name=l64 sig_type=std_logic lab=VSSD}
-T {6.5u/20u: edges near 30 ps into two mixer gates. The NMOS is weaker than the PMOS so that the falls are no faster than the rises, which keeps the GL and GLB duties summing to 100 %. The servo cannot correct that sum} 2160 540 0 0 0.2 0.2 {}
+T {8u/20u: edges near 25 ps into two mixer gates} 2160 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=XLOP l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 870 0 0 {name=l65 sig_type=std_logic lab=VL}
 C {lab_pin.sym} -20 900 0 0 {name=l66 sig_type=std_logic lab=N4}
@@ -121,12 +121,12 @@ C {lab_pin.sym} 860 870 0 0 {name=l73 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 820 900 0 0 {name=l74 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 860 930 0 0 {name=l75 sig_type=std_logic lab=N3D}
 C {lab_pin.sym} 860 900 0 0 {name=l76 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 900 0 0 {name=XLOBN l=0.13u w=7.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.465e-12 ad=2.465e-12 ps=1.518e-05 pd=1.518e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 900 0 0 {name=XLOBN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 870 0 0 {name=l77 sig_type=std_logic lab=LOB}
 C {lab_pin.sym} 1240 900 0 0 {name=l78 sig_type=std_logic lab=N3D}
 C {lab_pin.sym} 1280 930 0 0 {name=l79 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 1280 900 0 0 {name=l80 sig_type=std_logic lab=VSSD}
-T {7.25u/20u: as XLO, with a little more NMOS because the pass gate already slows the edges at N3D} 1320 840 0 0 0.2 0.2 {}
+T {same as XLO} 1320 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 900 0 0 {name=XLOBP l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 870 0 0 {name=l81 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 1660 900 0 0 {name=l82 sig_type=std_logic lab=N3D}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 860 1200 0 0 {name=l100 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/rppd.sym} 1260 1200 0 0 {name=RLA w=0.5u l=77.572u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 0 {name=l101 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1260 1230 0 0 {name=l102 sig_type=std_logic lab=DS}
-T {sense loads, 40 kohm. DS sits near 0.6 V, below VTH less a threshold, so while GL is high the sense tail follows DS, MDA2 stays partly on and DS minus DSB answers only below balance. 20 kohm steers fully but settles with the GL duty 0.8 % below the GLB duty} 1320 1140 0 0 0.2 0.2 {}
+T {sense loads, 40 kohm. DS sits near 0.6 V, below VTH less a threshold, so while GL is high the sense tail follows DS, the mixer's MDA2 stays partly on and DS minus DSB answers only below balance. 20 kohm steers fully but settles with the GL duty 0.8 % below the GLB duty} 1320 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 1200 0 0 {name=RLB w=0.5u l=77.572u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1170 0 0 {name=l103 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1680 1230 0 0 {name=l104 sig_type=std_logic lab=DSB}
@@ -216,14 +216,14 @@ C {sg13g2_pr/rppd.sym} 840 1800 0 0 {name=RZ w=0.5u l=19.189u model=rppd body=VS
 C {lab_pin.sym} 840 1770 0 0 {name=l141 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 840 1830 0 0 {name=l142 sig_type=std_logic lab=CZ}
 T {moves the Miller zero to the left half plane} 900 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1800 0 0 {name=CM model=cap_cmim w=6.455u l=6.455u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1800 0 0 {name=CM model=cap_cmim w=9.129u l=9.129u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1770 0 0 {name=l143 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 1260 1830 0 0 {name=l144 sig_type=std_logic lab=O1}
-T {62 fF Miller capacitor, the dominant pole of the servo. 125 fF left the duties moving 200 ns after enable} 1320 1740 0 0 0.2 0.2 {}
+T {125 fF Miller capacitor, the dominant pole of the servo. Larger values left VB slewing 100 ns after enable} 1320 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CVB model=cap_cmim w=9.129u l=9.129u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1770 0 0 {name=l145 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1680 1830 0 0 {name=l146 sig_type=std_logic lab=VSSD}
-T {twice CM: a third of the step of O1 at enable reaches VB} 1740 1740 0 0 0.2 0.2 {}
+T {equal to CM: halves the kick on VB when O1 falls at enable} 1740 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MENN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 1770 0 0 {name=l147 sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 2080 1800 0 0 {name=l148 sig_type=std_logic lab=DET_ENB}
