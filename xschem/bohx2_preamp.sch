@@ -13,7 +13,7 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=AZ}
 C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
 T {bohx2 residue preamp} -400 -200 0 0 0.4 0.4 {}
-T {While AZ is high, MZIN, MZIP, MZGN and MZGP park the inputs and CSP and CSN store the offset of the first two stages against VREF. Auto-zero was chosen over LO chopping because it fits in the settle cycles of the search and needs nothing at the limiters, while chopping costs a settle cycle for each LO polarity. Neither cancels the mixers' 2f-to-DC term, which the duty servos must hold. The 2f x LO ripple is filtered ahead of the input pair, so that little of it is rectified there.} -400 -150 0 0 0.2 0.2 {}
+T {While AZ is high, MZIN, MZIP, MZGN and MZGP park the inputs and CSP and CSN store the offset of the first two stages against VREF. Auto-zero was chosen over LO chopping because it fits in the settle cycles of the search and needs nothing at the limiters, while chopping costs a settle cycle for each LO polarity. Neither cancels the mixers' 2f-to-DC term, which the duty servos must hold. The 2f x LO ripple is filtered ahead of the input pair, so that little of it is rectified there. Stages 2 and 3 are source-degenerated, so that their gain follows a ratio of rppd resistors over the corners and the outputs stay linear beyond +/-10 % of residue.} -400 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VSSD}
@@ -102,23 +102,23 @@ T {15000 ohm: 0.6 V drop at 40 uA, stage gain about 7} 2160 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RL1N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 870 0 0 {name=l59 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 0 930 0 0 {name=l60 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 900 0 0 {name=MT2 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 870 0 0 {name=l61 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 400 900 0 0 {name=l62 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 440 930 0 0 {name=l63 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 440 900 0 0 {name=l64 sig_type=std_logic lab=VDDD}
-T {tail 80 uA} 480 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 900 0 0 {name=MT2P l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 870 0 0 {name=l153 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 400 900 0 0 {name=l154 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 440 930 0 0 {name=l155 sig_type=std_logic lab=S2P}
+C {lab_pin.sym} 440 900 0 0 {name=l156 sig_type=std_logic lab=VDDD}
+T {tails 40 uA a side, split so that RS2 sets the gain without a DC drop} 480 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=M2P l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 870 0 0 {name=l65 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 860 870 0 0 {name=l65 sig_type=std_logic lab=S2P}
 C {lab_pin.sym} 820 900 0 0 {name=l66 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 860 930 0 0 {name=l67 sig_type=std_logic lab=D2N}
-C {lab_pin.sym} 860 900 0 0 {name=l68 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 860 900 0 0 {name=l68 sig_type=std_logic lab=S2P}
 T {20u/0.13u: small, so that the Miller load on D1 stays low} 900 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 900 0 0 {name=M2N l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 870 0 0 {name=l69 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1280 870 0 0 {name=l69 sig_type=std_logic lab=S2N}
 C {lab_pin.sym} 1240 900 0 0 {name=l70 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 1280 930 0 0 {name=l71 sig_type=std_logic lab=D2P}
-C {lab_pin.sym} 1280 900 0 0 {name=l72 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1280 900 0 0 {name=l72 sig_type=std_logic lab=S2N}
 C {sg13g2_pr/rppd.sym} 1680 900 0 0 {name=RL2P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 870 0 0 {name=l73 sig_type=std_logic lab=D2P}
 C {lab_pin.sym} 1680 930 0 0 {name=l74 sig_type=std_logic lab=VSSD}
@@ -180,28 +180,28 @@ C {lab_pin.sym} 2120 1470 0 0 {name=l109 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2080 1500 0 0 {name=l110 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 2120 1530 0 0 {name=l111 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 2120 1500 0 0 {name=l112 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MT3 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1770 0 0 {name=l113 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} -20 1800 0 0 {name=l114 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 1830 0 0 {name=l115 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 20 1800 0 0 {name=l116 sig_type=std_logic lab=VDDD}
-T {tail 80 uA} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M3P l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 1770 0 0 {name=l117 sig_type=std_logic lab=S3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MT3P l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1770 0 0 {name=l157 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} -20 1800 0 0 {name=l158 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 1830 0 0 {name=l159 sig_type=std_logic lab=S3P}
+C {lab_pin.sym} 20 1800 0 0 {name=l160 sig_type=std_logic lab=VDDD}
+T {tails 40 uA a side} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M3P l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16e-12 ad=5.44e-12 ps=5.004e-05 pd=3.336e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 1770 0 0 {name=l117 sig_type=std_logic lab=S3P}
 C {lab_pin.sym} 400 1800 0 0 {name=l118 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 440 1830 0 0 {name=l119 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 440 1800 0 0 {name=l120 sig_type=std_logic lab=S3}
-T {16u/0.5u: gain about 4.5, so the comparator offset is negligible and the outputs stay linear over the fine trim steps. Its offset is divided by the first two stages} 480 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=M3N l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1770 0 0 {name=l121 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 440 1800 0 0 {name=l120 sig_type=std_logic lab=S3P}
+T {32u/0.5u: its offset is not auto-zeroed, so the area keeps it near 0.55 mV sigma, about 0.02 mV at the input after the first two stages} 480 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=M3N l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16e-12 ad=5.44e-12 ps=5.004e-05 pd=3.336e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1770 0 0 {name=l121 sig_type=std_logic lab=S3N}
 C {lab_pin.sym} 820 1800 0 0 {name=l122 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 860 1830 0 0 {name=l123 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 860 1800 0 0 {name=l124 sig_type=std_logic lab=S3}
-C {sg13g2_pr/rppd.sym} 1260 1800 0 0 {name=RL3P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 1800 0 0 {name=l124 sig_type=std_logic lab=S3N}
+C {sg13g2_pr/rppd.sym} 1260 1800 0 0 {name=RL3P w=1u l=38.462u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1770 0 0 {name=l125 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1260 1830 0 0 {name=l126 sig_type=std_logic lab=VSSD}
-T {15000 ohm: output common mode near 0.6 V at tt} 1320 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1800 0 0 {name=RL3N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+T {10 kohm: output common mode near 0.4 V, so that the drains of M3P and M3N keep their headroom over the whole linear swing} 1320 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 1800 0 0 {name=RL3N w=1u l=38.462u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1770 0 0 {name=l127 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1680 1830 0 0 {name=l128 sig_type=std_logic lab=VSSD}
 C {sg13g2_pr/cap_cmim.sym} 2100 1800 0 0 {name=CLP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
@@ -242,3 +242,21 @@ C {lab_pin.sym} 1260 2430 0 0 {name=l150 sig_type=std_logic lab=VSSD}
 C {sg13g2_pr/cap_cpara.sym} 1680 2400 0 0 {name=CWCN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1680 2370 0 0 {name=l151 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1680 2430 0 0 {name=l152 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MT2N l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2670 0 0 {name=l161 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} -20 2700 0 0 {name=l162 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 2730 0 0 {name=l163 sig_type=std_logic lab=S2N}
+C {lab_pin.sym} 20 2700 0 0 {name=l164 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/rppd.sym} 420 2700 0 0 {name=RS2 w=1u l=7.692u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2670 0 0 {name=l165 sig_type=std_logic lab=S2P}
+C {lab_pin.sym} 420 2730 0 0 {name=l166 sig_type=std_logic lab=S2N}
+T {2 kohm: stage 2 gain about 4 from RL2 over RS2/2 plus 1/gm, linear beyond +/-60 mV at its input} 480 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2700 0 0 {name=MT3N l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 2670 0 0 {name=l167 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 820 2700 0 0 {name=l168 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 860 2730 0 0 {name=l169 sig_type=std_logic lab=S3N}
+C {lab_pin.sym} 860 2700 0 0 {name=l170 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/rppd.sym} 1260 2700 0 0 {name=RS3 w=1u l=15.385u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 2670 0 0 {name=l171 sig_type=std_logic lab=S3P}
+C {lab_pin.sym} 1260 2730 0 0 {name=l172 sig_type=std_logic lab=S3N}
+T {4 kohm: stage 3 gain about 2, linear over +/-0.4 V at the output} 1320 2640 0 0 0.2 0.2 {}
