@@ -180,12 +180,12 @@ C {lab_pin.sym} 2120 1470 0 0 {name=l109 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2080 1500 0 0 {name=l110 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 2120 1530 0 0 {name=l111 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 2120 1500 0 0 {name=l112 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MT3P l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1770 0 0 {name=l157 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} -20 1800 0 0 {name=l158 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 1830 0 0 {name=l159 sig_type=std_logic lab=S3P}
-C {lab_pin.sym} 20 1800 0 0 {name=l160 sig_type=std_logic lab=VDDD}
-T {tails 40 uA a side} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MT3 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1770 0 0 {name=l173 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} -20 1800 0 0 {name=l174 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 1830 0 0 {name=l175 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 20 1800 0 0 {name=l176 sig_type=std_logic lab=VDDD}
+T {tail 80 uA, shared, so that its mismatch stays common mode after the auto-zero} 60 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M3P l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16e-12 ad=5.44e-12 ps=5.004e-05 pd=3.336e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1770 0 0 {name=l117 sig_type=std_logic lab=S3P}
 C {lab_pin.sym} 400 1800 0 0 {name=l118 sig_type=std_logic lab=CP}
@@ -251,12 +251,10 @@ C {sg13g2_pr/rppd.sym} 420 2700 0 0 {name=RS2 w=1u l=7.692u model=rppd body=VSSD
 C {lab_pin.sym} 420 2670 0 0 {name=l165 sig_type=std_logic lab=S2P}
 C {lab_pin.sym} 420 2730 0 0 {name=l166 sig_type=std_logic lab=S2N}
 T {2 kohm: stage 2 gain about 4 from RL2 over RS2/2 plus 1/gm, linear beyond +/-60 mV at its input} 480 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2700 0 0 {name=MT3N l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 2670 0 0 {name=l167 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 820 2700 0 0 {name=l168 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 860 2730 0 0 {name=l169 sig_type=std_logic lab=S3N}
-C {lab_pin.sym} 860 2700 0 0 {name=l170 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/rppd.sym} 1260 2700 0 0 {name=RS3 w=1u l=15.385u model=rppd body=VSSD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 2670 0 0 {name=l171 sig_type=std_logic lab=S3P}
-C {lab_pin.sym} 1260 2730 0 0 {name=l172 sig_type=std_logic lab=S3N}
-T {4 kohm: stage 3 gain about 2, linear over +/-0.4 V at the output} 1320 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2700 0 0 {name=RS3P w=1u l=7.692u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 2670 0 0 {name=l177 sig_type=std_logic lab=S3P}
+C {lab_pin.sym} 840 2730 0 0 {name=l178 sig_type=std_logic lab=S3}
+T {2 kohm a side: stage 3 gain about 2, linear over +/-0.4 V at the output, at the cost of 80 mV of tail headroom} 900 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2700 0 0 {name=RS3N w=1u l=7.692u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 2670 0 0 {name=l179 sig_type=std_logic lab=S3N}
+C {lab_pin.sym} 1260 2730 0 0 {name=l180 sig_type=std_logic lab=S3}
