@@ -28,35 +28,35 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=VDDD}
 T {tail, on while CLK is high} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MIP l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MIP l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 30 0 0 {name=l13 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1280 -30 0 0 {name=l15 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VDDD}
-T {4u/0.3u: 2 mV offset sigma, input common mode 0.6 V} 1320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MIN l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {16u/0.5u: 0.8 mV offset sigma, with enough gain ahead of the latch that its mismatch reaches the input at a fifth to a half of its value} 1320 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MIN l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 30 0 0 {name=l17 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1700 -30 0 0 {name=l19 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MXP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MXP l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 30 0 0 {name=l21 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 2120 -30 0 0 {name=l23 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=VDDD}
-T {cross-coupled PMOS} 2160 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MXN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cross-coupled PMOS, 4u/0.26u for matching} 2160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MXN l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 330 0 0 {name=l25 sig_type=std_logic lab=ON}
 C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 20 270 0 0 {name=l27 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MLP l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 270 0 0 {name=l29 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 400 300 0 0 {name=l30 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 440 330 0 0 {name=l31 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 440 300 0 0 {name=l32 sig_type=std_logic lab=VSSD}
-T {cross-coupled NMOS} 480 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cross-coupled NMOS, 4u/0.5u for matching. Longer PMOS here would slow the top of the latch and hand the decision to these devices} 480 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MLN l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 270 0 0 {name=l33 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 820 300 0 0 {name=l34 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 860 330 0 0 {name=l35 sig_type=std_logic lab=VSSD}
