@@ -49,7 +49,7 @@ EDGE_GUARD = 0.2e-9
 # cycle to the next once settled, and sit 60 to 100 mV off two cycles after a fine step
 HALF_RESIDUE = 0.0025
 AGREE_DB = 0.5
-HELD_WINDOWS = 4
+HELD_WINDOWS = 10
 DETECTOR_AGREE = 0.02
 DETECTOR_WINDOWS = 4
 SETTLE_WINDOWS = 4
@@ -212,35 +212,30 @@ Vaz az_in 0 pwl(0 {setting.vdd_det:.6g} {AZ_END:.6g} {setting.vdd_det:.6g} {AZ_E
     def settled(self, gain, phase, settle):
         """A calibrate-mode window for the residue alone, repeated until its halves agree, up to SETTLE_WINDOWS."""
         for _ in range(SETTLE_WINDOWS - 1):
-            try:
-                return self.window(gain, phase, 1, settle, read_detector=False)
-            except BenchError as error:
-                if "has not settled" not in str(error):
-                    raise
-                print(f"waiting: {error}", flush=True)
-                settle = 0.0
+            entry = unless_moving(self, gain, phase, 1, settle, read_detector=False)
+            if entry is not None:
+                return entry
+            settle = 0.0
         return self.window(gain, phase, 1, settle, read_detector=False)
 
     def calibrated(self, gain, phase, settle):
         """Calibrate-mode windows one clock cycle apart until the detector agrees in two of them."""
-        readings = [self.window(gain, phase, 1, settle)]
-        while len(readings) < DETECTOR_WINDOWS:
-            readings.append(self.window(gain, phase, 1, 0.0))
-            if detector_agrees(readings[-2], readings[-1]):
-                return readings[-1]
-        found = ", ".join(f"({1e3 * entry['det_i']:.1f}, {1e3 * entry['det_q']:.1f})" for entry in readings)
+        readings, agreed = until_agreed(self, gain, phase, 1, settle, DETECTOR_WINDOWS, detector_agrees)
+        if agreed:
+            return readings[-1]
+        found = ", ".join("(moving)" if entry is None else f"({1e3 * entry['det_i']:.1f}, {1e3 * entry['det_q']:.1f})"
+                          for entry in readings)
         raise BenchError(f"the detector at code ({gain}, {phase}) has not settled within {DETECTOR_WINDOWS} clock "
                          f"cycles: {found} mV")
 
     def held(self, gain, phase, settle):
         """Hold a code with the detector off until two consecutive windows agree within AGREE_DB."""
-        readings = [self.window(gain, phase, 0, settle)]
-        while len(readings) < HELD_WINDOWS:
-            readings.append(self.window(gain, phase, 0, 0.0))
-            if abs(db(readings[-1]["residue"]) - db(readings[-2]["residue"])) <= AGREE_DB:
-                return readings[-2:]
-        found = ", ".join(f"{db(entry['residue']):.2f}" for entry in readings)
-        raise BenchError(f"the held rejection at code ({gain}, {phase}) has not settled: {found} dB")
+        readings, agreed = until_agreed(self, gain, phase, 0, settle, HELD_WINDOWS, held_agree)
+        if agreed:
+            return readings[-2:]
+        found = ", ".join("moving" if entry is None else f"{db(entry['residue']):.2f}" for entry in readings)
+        raise BenchError(f"the held rejection at code ({gain}, {phase}) has not settled within {HELD_WINDOWS} "
+                         f"windows: {found} dB")
 
     def por(self):
         """Time from enable to POR_N rising through half the supply, for good."""
@@ -249,6 +244,29 @@ Vaz az_in 0 pwl(0 {setting.vdd_det:.6g} {AZ_END:.6g} {setting.vdd_det:.6g} {AZ_E
             return edges.release_time(wave.time, wave.signal("v(por_n)"), self.setting.vdd_det / 2, EN_TIME)
         except ValueError as error:
             raise BenchError(f"POR_N {error}") from None
+
+
+def unless_moving(sample, gain, phase, det_en, settle, read_detector=True):
+    """A window, or None when its residue still moves within it."""
+    try:
+        return sample.window(gain, phase, det_en, settle, read_detector=read_detector)
+    except BenchError as error:
+        if "has not settled" not in str(error):
+            raise
+        print(f"waiting: {error}", flush=True)
+        return None
+
+
+def until_agreed(sample, gain, phase, det_en, settle, count, agrees):
+    """Windows until two consecutive ones, each settled within itself, agree, at most count of them; returns the
+    readings (None for a window that still moved) and whether the last two agree."""
+    readings = []
+    for _ in range(count):
+        readings.append(unless_moving(sample, gain, phase, det_en, settle))
+        settle = 0.0
+        if len(readings) > 1 and None not in readings[-2:] and agrees(readings[-2], readings[-1]):
+            return readings, True
+    return readings, False
 
 
 def aligned_start(earliest):
@@ -296,6 +314,10 @@ def detector_reading(wave, start, periods=PERIODS):
     for key, (positive, negative) in DETECTOR.items():
         readings[key] = tones.phasors(wave, (f"v({positive})", f"v({negative})"), F_IN, (0,), start, periods)[0].real
     return readings
+
+
+def held_agree(first, second):
+    return abs(db(second["residue"]) - db(first["residue"])) <= AGREE_DB
 
 
 def detector_agrees(first, second):

@@ -125,7 +125,7 @@ class Recorded:
         self.rejections = list(rejections)
         self.calls = 0
 
-    def window(self, gain, phase, det_en, settle):
+    def window(self, gain, phase, det_en, settle, read_detector=True):
         self.calls += 1
         return {"residue": 10 ** (-self.rejections.pop(0) / 20)}
 
@@ -138,10 +138,13 @@ def test_held_rejection_needs_two_agreeing_windows(rejections, used):
     assert calib.db(pair[-1]["residue"]) == pytest.approx(rejections[used - 1])
 
 
-@pytest.mark.parametrize("rejections", [[30.0, 31.0, 32.0, 33.0], [33.0, 32.0, 31.0, 30.0]])
+@pytest.mark.parametrize("rejections", [[30.0 + step for step in range(calib.HELD_WINDOWS)],
+                                        [40.0 - step for step in range(calib.HELD_WINDOWS)]])
 def test_held_rejection_that_keeps_moving_fails(rejections):
+    sample = Recorded(rejections)
     with pytest.raises(calib.BenchError, match="has not settled"):
-        calib.Sample.held(Recorded(rejections), 128, 64, 50e-9)
+        calib.Sample.held(sample, 128, 64, 50e-9)
+    assert sample.calls == calib.HELD_WINDOWS
 
 
 def test_held_levels_agree_in_gain_and_fundamental():
@@ -213,7 +216,7 @@ class Stepping:
         self.readings = list(readings)
         self.settles = []
 
-    def window(self, gain, phase, det_en, settle):
+    def window(self, gain, phase, det_en, settle, read_detector=True):
         self.settles.append(settle)
         det_i, det_q = self.readings.pop(0)
         return {"residue": 0.01, "det_i": det_i, "det_q": det_q}
@@ -273,3 +276,61 @@ def test_residue_window_passes_other_failures_on():
     with pytest.raises(calib.BenchError, match="ngspice failed"):
         calib.Sample.settled(sample, 128, 64, 150e-9)
     assert len(sample.settles) == 1
+
+
+class HeldSession:
+    """Output and source tones whose residue follows residue_at(t), in place of an ngspice session."""
+
+    def __init__(self, residue_at):
+        self.residue_at = residue_at
+        self.now = 0.0
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def run_to(self, time):
+        assert time > self.now
+        self.now = time
+
+    def waves(self, names):
+        time = np.arange(max(0.0, self.now - 40e-9), self.now, 5e-12)
+        angle = 2 * np.pi * F * time
+        residue = np.array([self.residue_at(moment) for moment in time])
+        output = 0.2 * np.cos(2 * angle) + np.real(-1j * residue * 0.2 * np.exp(1j * angle))
+        columns = {"v(lop)": 0.6 + output / 2, "v(lon)": 0.6 - output / 2, "v(rf_src)": 0.1 * np.sin(angle)}
+        values = [columns.get(name, np.zeros_like(time)) for name in names]
+        return tones.Waveforms(["time", *names], np.column_stack([time, *values]))
+
+
+def held_sample(residue_at):
+    sample = calib.Sample.__new__(calib.Sample)
+    sample.session = HeldSession(residue_at)
+    sample.session.now = 200e-9
+    sample.code = (calib.GAIN_MID, calib.PHASE_MID, 1)
+    sample.setting = type("Setting", (), {"vdd_det": 1.2})()
+    return sample
+
+
+def test_held_window_waits_for_a_slow_residue():
+    step = 200e-9
+    print("held residue 3 % settling from 13 % with a 30 ns time constant after the code step")
+    sample = held_sample(lambda moment: 0.03 + 0.1 * np.exp(-(moment - step) / 30e-9))
+    first, second = sample.held(calib.GAIN_MID, calib.PHASE_MID, calib.HOLD_SETTLE)
+    assert sample.session.commands == ["alter vdet_en dc = 0"]
+    # the first window still moves within itself, and later ones fall by more than AGREE_DB
+    assert first["start"] > step + calib.HOLD_SETTLE + calib.MEASURE
+    assert abs(calib.db(second["residue"]) - calib.db(first["residue"])) <= calib.AGREE_DB
+    assert abs(second["residue"] - 0.03) < 0.005
+    assert second["start"] < step + calib.HOLD_SETTLE + calib.HELD_WINDOWS * calib.MEASURE
+
+
+def test_held_window_that_never_settles_fails():
+    print("held residue that grows by 1 % of the 2f every 10 ns")
+    sample = held_sample(lambda moment: 0.03 + 1e6 * (moment - 200e-9))
+    with pytest.raises(calib.BenchError, match=f"has not settled within {calib.HELD_WINDOWS} windows: moving"):
+        sample.held(calib.GAIN_MID, calib.PHASE_MID, calib.HOLD_SETTLE)
+    print("held residue that swings by 1.6 dB from one window to the next")
+    sample = held_sample(lambda moment: 0.03 * (1 + 0.12 * np.sign(np.sin(2 * np.pi * (moment - 200e-9) / 19.6e-9))))
+    with pytest.raises(calib.BenchError, match="has not settled within"):
+        sample.held(calib.GAIN_MID, calib.PHASE_MID, calib.HOLD_SETTLE)
