@@ -51,12 +51,13 @@ corners: build
 	signoff run signoff/bohx2.toml
 
 # design runs outside CI: the short benches at corners that cross the sign-off corners, and the detector bench
+# with five seeds a corner
 CROSSINGS := ss_cold_low,ff_hot_low,ff_passives_wcs,ss_passives_bcs
 crossings: build
 	signoff sim signoff/design/design.toml sparam noise startup stability --corner $(CROSSINGS)
 
 detector: build
-	signoff sim signoff/design/design.toml detector --corner tt,ss_hot,ff_cold,sf_cold,fs_hot
+	signoff sim signoff/design/design.toml detector --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5
 
 core:
 	@echo "make core: the layout of the rectifier pair, trim banks and subtractor is not drawn yet (signoff/pending)"; exit 1

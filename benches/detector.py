@@ -1,8 +1,9 @@
 """Residue detector bench"""
 
-import re
-import subprocess
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import calib  # noqa: E402
+from benches.session import MAX_STEP, Session, SessionError  # noqa: E402
 from measure import detector, tones  # noqa: E402
 
 F_IN = calib.F_IN
@@ -24,22 +26,20 @@ TWO_F = 0.15
 RESIDUE = 0.015
 OFFSET_PHASES = [45 * step for step in range(8)]
 
-# The duty servos take about 450 ns to settle at tt after enable, far beyond the search's settle cycles, so the
-# first window starts late. Every window reads one clock period, so that the comparators' kickback averages out
-# of its mean.
-START = 420e-9
-# edge of every stepped control source
-EDGE = 100e-12
-SETTLE = 60e-9
-WINDOW = SETTLE + CLOCK_PERIOD
-# the preamps auto-zero until one settle before the first window
-AZ_END = START - SETTLE
+# Every reading spans one clock period, so that the comparators' kickback averages out of its mean, and is
+# compared with the period before it.
 READ_PERIODS = 30
+SERVO_PERIODS = 32
+WINDOW_PERIODS = 8
 
 # settled: two consecutive clock periods agree within these
 SERVO_TOLERANCE = 1e-3
 DUTY_TOLERANCE = 0.05e-2
 OUTPUT_TOLERANCE = 0.05e-2
+# Until three residue windows fix the gains, the tolerance of the outputs comes from rough gains that one clock
+# period at each of these residues gives right after the auto-zero. The gain varies about thirtyfold over the
+# corners, so no fixed voltage serves.
+PROBE_RESIDUES = [0j, RESIDUE, RESIDUE * 1j]
 LINEARITY = 0.1
 SETTLE_FRACTION = 0.02
 
@@ -48,18 +48,41 @@ AXES = {"i": ("xdet.ain", "xdet.aip"), "q": ("xdet.aqp", "xdet.aqn")}
 GATES = {"i": "xdet.xmixi", "q": "xdet.xmixq"}
 SERVOS = {"i": "xdet.xlimi.vb", "q": "xdet.xlimq.vb"}
 
-# The core's residue settles with a time constant of about 35 ns after enable, so the calibrate-mode reads
-# start late and lie a clock period apart.
-SHIFT_READS = [290e-9, 315e-9, 390e-9, 415e-9]
-DET_EN_FALL = 327e-9
-SHIFT_PERIODS = 12
-# two reads agree within the larger of these, so that the shift is known to a tenth of itself
+# Whole circuit at mid code: reads of 12 RF periods lie a clock period apart at one clock phase, from the end of
+# the auto-zero, and two consecutive reads in each mode must agree within the larger of these, so that the shift
+# is known to a tenth of itself.
+SHIFT_PERIODS = calib.PERIODS
+SHIFT_READS = 16
 SHIFT_TOLERANCE = 0.1e-2
 SHIFT_SHARE = 0.1
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def until_settled(read, agree, count, what):
+    """Call read until two consecutive results agree, at most count times; returns the second.
+
+    A read may raise BenchError while its quantity is still on its way; that read counts and its cause is kept
+    for the failure. Without agree, the first read that does not raise is taken.
+    """
+    readings, cause = [], None
+    for _ in range(count):
+        try:
+            readings.append(read())
+        except BenchError as error:
+            readings.append(None)
+            cause = str(error)
+            print(f"waiting: {cause}", flush=True)
+        if agree is None and readings[-1] is not None:
+            return readings[-1]
+        if agree is not None and len(readings) > 1 and None not in readings[-2:]:
+            cause = agree(readings[-2], readings[-1])
+            if cause is None:
+                return readings[-1]
+            print(f"waiting: {cause}", flush=True)
+    raise BenchError(f"{what} has not settled within {count} reads: {cause}")
 
 
 def schedule():
@@ -71,26 +94,21 @@ def schedule():
     return windows + [(phase, 0j) for phase in OFFSET_PHASES[1:]]
 
 
-def window_begin(index):
-    return START + index * WINDOW
+def levels(window):
+    """Control levels of one window: the 2f and the fundamental, each as cosine and sine parts."""
+    phase, residue = window
+    two_f = TWO_F * np.exp(1j * np.radians(phase))
+    one_f = TWO_F * residue
+    return {"c2": two_f.real, "s2": two_f.imag, "c1": one_f.real, "s1": one_f.imag}
 
 
-def control_source(name, values):
-    """A PWL level that steps at each window's begin."""
-    points, last = [(0.0, values[0])], values[0]
-    for index, value in enumerate(values[1:], start=1):
-        if value != last:
-            points += [(window_begin(index), last), (window_begin(index) + EDGE, value)]
-        last = value
-    return f"V{name} {name} 0 pwl({' '.join(f'{time:.6g} {level:.6g}' for time, level in points)})"
+def stepped_source(name, level, node):
+    """A DC source that alter can step, through 100 ps of RC into node."""
+    return f"V{name} {name}_src 0 dc {level:.6g}\nR{name} {name}_src {node} 10k\nC{name} {node} 0 10f"
 
 
-def detector_stimulus(setting, windows, v1_dc, v1_amplitude):
-    two_f = [TWO_F * np.exp(1j * np.radians(phase)) for phase, _ in windows]
-    one_f = [TWO_F * residue for _, residue in windows]
-    levels = {"c2": [value.real for value in two_f], "s2": [value.imag for value in two_f],
-              "c1": [value.real for value in one_f], "s1": [value.imag for value in one_f]}
-    sources = "\n".join(control_source(name, values) for name, values in levels.items())
+def detector_stimulus(setting, window, v1_dc, v1_amplitude):
+    sources = "\n".join(stepped_source(name, level, name) for name, level in levels(window).items())
     vdd, vdd_det = setting.vdd, setting.vdd_det
     return f"""{sources}
 * The mixers are AC-coupled, so the SP and SN level only biases their coupling capacitors.
@@ -113,12 +131,12 @@ Rvddd vddd_pkg vddd_bond 0.1
 Lvddd vddd_bond VDDD 0.3n
 Rvssd 0 vssd_bond 0.1
 Lvssd vssd_bond VSSD 0.3n
-Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + EDGE:.6g} {vdd:.6g})
+Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + 100e-12:.6g} {vdd:.6g})
 Renable en_src EN 100
 xbias VDD VSS VDDD VSSD EN POR_N NBIAS PBIAS IDET bohx2_bias
 Vdet det_en_in 0 {vdd_det:.6g}
 xbdet DET_EN det_en_in VDDD VSSD sg13g2_buf_1
-Vaz az_in 0 pwl(0 {vdd_det:.6g} {AZ_END:.6g} {vdd_det:.6g} {AZ_END + EDGE:.6g} 0)
+{stepped_source("az", vdd_det, "az_in")}
 xbaz AZ az_in VDDD VSSD sg13g2_buf_1
 xdet VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ bohx2_det
 xlci cmpi_logic CMPI VDDD VSSD sg13g2_buf_1
@@ -132,72 +150,40 @@ DETECTOR_SAVES = (["v(v1)", "v(sp)", "v(sn)", "v(xdet.clkg)"]
                   + [f"v({node})" for node in SERVOS.values()])
 
 
-def batch_deck(setting, name, netlist, stop, saves):
-    """A deck that runs one transient and writes the saved nodes."""
+def write_deck(setting, name, title, body, saves):
     deck = setting.folder / f"{name}.sp"
-    data = setting.folder / f"{name}.txt"
-    nodes = " ".join(saves)
-    deck.write_text(f"""{netlist}
-.save {nodes}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 5p {stop:.6g} 0 10p
-wrdata {data} {nodes}
-.endc
+    deck.write_text(f"""{title}
+.include "{setting.header}"
+.include "{setting.netlist}"
+{body}
+.save {" ".join(saves)}
 .end
 """)
-    return deck, data
+    return deck
 
 
-def detector_deck(setting, windows, v1_dc, v1_amplitude):
-    return batch_deck(setting, "detector", f"""bohx2 detector alone
-.include "{setting.header}"
-.include "{setting.netlist}"
-.include "{ROOT}/spice/bohx2_det.spice"
-.include "{ROOT}/benches/include/clock.sp"
-{detector_stimulus(setting, windows, v1_dc, v1_amplitude)}""", window_begin(len(windows)), DETECTOR_SAVES)
+def open_session(setting, deck):
+    print(f"starting {deck.name}", flush=True)
+    try:
+        session = Session(deck.with_suffix(".log"), setting.init)
+        session.load(deck)
+    except SessionError as error:
+        raise BenchError(str(error)) from None
+    return session
 
 
-SHIFT_SAVES = ["v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(xdut.xdet.xlimi.vb)", "v(xdut.xdet.xlimq.vb)"]
+def run_to(session, time):
+    try:
+        session.run_to(time)
+    except SessionError as error:
+        raise BenchError(str(error)) from None
 
 
-def shift_deck(setting):
-    """The whole circuit at mid code, DET_EN falling at DET_EN_FALL."""
-    stop = SHIFT_READS[-1] + SHIFT_PERIODS * RF_PERIOD + 1e-9
-
-    # mid code held by DC sources, DET_EN stepping down
-    levels = calib.code_levels(calib.GAIN_MID, calib.PHASE_MID, 1, setting.vdd_det)
-    det_en = levels.pop("det_en")
-    codes = "\n".join(f"V{name} {name}_in 0 {level:.6g}" for name, level in levels.items())
-    return batch_deck(setting, "shift", f"""bohx2 calibrate to hold
-.include "{setting.header}"
-.include "{setting.netlist}"
-.include "{ROOT}/spice/bohx2.spice"
-.include "{ROOT}/spice/bohx2_det.spice"
-.include "{ROOT}/benches/include/fixture.sp"
-.include "{ROOT}/benches/include/clock.sp"
-.include "{ROOT}/benches/include/rf_source.sp"
-.param vdd={setting.vdd} vdd_det={setting.vdd_det}
-Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + EDGE:.6g} {setting.vdd})
-Renable en_src EN 100
-{codes}
-Vdet_en det_en_in 0 pwl(0 {det_en:.6g} {DET_EN_FALL:.6g} {det_en:.6g} {DET_EN_FALL + EDGE:.6g} 0)
-Vaz az_in 0 pwl(0 {det_en:.6g} {calib.AZ_END:.6g} {det_en:.6g} {calib.AZ_END + EDGE:.6g} 0)""", stop, SHIFT_SAVES)
-
-
-def simulate(deck):
-    """Run ngspice in batch mode into a log; any error voids the run."""
-    print(f"running {deck.name}", flush=True)
-    with open(deck.with_suffix(".log"), "w") as log:
-        code = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
-    text = deck.with_suffix(".log").read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if re.match(r"\s*(Error|error:|.*[Tt]imestep too small|.*simulation\(s\) aborted)", line)]
-    if code != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck.name}: {(errors or ['exit code %d' % code])[0].strip()}")
-    print(f"finished {deck.name}", flush=True)
+def alter(session, command):
+    try:
+        session.command(command)
+    except SessionError as error:
+        raise BenchError(str(error)) from None
 
 
 def signal(wave, name):
@@ -215,35 +201,186 @@ def residue(wave, first, second, reference, begin, periods):
     return found[1] / abs(found[2]) * np.conj(tone) / abs(tone), abs(found[2]), abs(tone)
 
 
-def read_window(wave, index, vdd_det):
-    """Every figure of one window, and the same over the clock period before it for the settling checks."""
-    begin = window_begin(index) + SETTLE
+# ---- the detector alone ----
+
+def read_lo(wave, begin, end):
+    """Both duty servo biases and the four gate duties over one span."""
+    servo = {axis: detector.mean(wave.time, signal(wave, node), begin, end) for axis, node in SERVOS.items()}
+    duty = {}
+    for axis, gate in GATES.items():
+        threshold = signal(wave, f"{gate}.vth")
+        for pin in ("gl", "glb"):
+            try:
+                duty[(axis, pin)] = detector.duty(wave.time, signal(wave, f"{gate}.{pin}") - threshold, 0.0,
+                                                  begin, end)
+            except detector.DetectorError as error:
+                raise BenchError(f"the {axis.upper()} LO at {pin.upper()} does not switch around its threshold "
+                                 f"between {begin * 1e9:.0f} and {end * 1e9:.0f} ns ({error}); the "
+                                 f"{axis.upper()} limiter's duty servo bias is {servo[axis]:.3g} V there") from None
+    return {"servo": servo, "duty": duty, "end": end}
+
+
+def lo_agrees(first, second):
+    """None when the servos and duties of two spans agree, else what moved."""
+    causes = [f"the {axis.upper()} limiter's duty servo bias moved by {(second['servo'][axis] - value) * 1e3:.3g} mV"
+              for axis, value in first["servo"].items() if abs(second["servo"][axis] - value) > SERVO_TOLERANCE]
+    causes += [f"the {item[0].upper()} LO duty at {item[1].upper()} moved by {(second['duty'][item] - value) * 100:.3g} %"
+               for item, value in first["duty"].items() if abs(second["duty"][item] - value) > DUTY_TOLERANCE]
+    if causes:
+        return f"by {second['end'] * 1e9:.0f} ns " + "; ".join(causes)
+    return None
+
+
+def read_window(wave, index, begin, vdd_det):
+    """Every figure of one clock period from begin, and the same over the period before it for the checks."""
     end = begin + CLOCK_PERIOD
     earlier = begin - CLOCK_PERIOD
     time = wave.time
     value, two_f, _ = residue(wave, "v(sp)", "v(sn)", "v(v1)", begin, READ_PERIODS)
-    entry = {"index": index, "residue": value, "two_f": two_f, "output": {}, "before": {}, "duty": {},
-             "duty_before": {}, "servo": {}, "servo_before": {}, "ripple": {}}
+    lo, lo_before = read_lo(wave, begin, end), read_lo(wave, earlier, begin)
+    entry = {"index": index, "begin": begin, "end": end, "residue": value, "two_f": two_f, "output": {},
+             "before": {}, "duty": lo["duty"], "duty_before": lo_before["duty"], "servo": lo["servo"],
+             "servo_before": lo_before["servo"], "ripple": {}}
     edges = detector.crossings(time, signal(wave, "xdet.clkg"), vdd_det / 2, begin, end)
     for axis, pair in AXES.items():
         trace = signal(wave, pair)
         entry["output"][axis] = detector.mean(time, trace, begin, end)
         entry["before"][axis] = detector.mean(time, trace, earlier, begin)
         entry["ripple"][axis] = detector.ripple_before(time, trace, edges, entry["output"][axis], RF_PERIOD)
-        servo = signal(wave, SERVOS[axis])
-        entry["servo"][axis] = detector.mean(time, servo, begin, end)
-        entry["servo_before"][axis] = detector.mean(time, servo, earlier, begin)
-        threshold = signal(wave, f"{GATES[axis]}.vth")
-        for pin in ("gl", "glb"):
-            gate = signal(wave, f"{GATES[axis]}.{pin}") - threshold
-            try:
-                entry["duty"][(axis, pin)] = detector.duty(time, gate, 0.0, begin, end)
-                entry["duty_before"][(axis, pin)] = detector.duty(time, gate, 0.0, earlier, begin)
-            except detector.DetectorError as error:
-                raise BenchError(f"the {axis.upper()} LO at {pin.upper()} does not switch around its threshold "
-                                 f"in or before window {index} ({error}); the {axis.upper()} limiter's duty servo "
-                                 f"bias is {entry['servo'][axis]:.3g} V there") from None
     return entry
+
+
+def window_settled(entry, tolerance):
+    """None when the outputs, servos and duties of a window agree with the period before it, else what moved."""
+    causes = [f"the {axis.upper()} axis output moved by {(value - entry['before'][axis]) * 1e3:.3g} mV"
+              for axis, value in entry["output"].items() if abs(value - entry["before"][axis]) > tolerance[axis]]
+    moved = lo_agrees({"servo": entry["servo_before"], "duty": entry["duty_before"], "end": entry["begin"]},
+                      {"servo": entry["servo"], "duty": entry["duty"], "end": entry["end"]})
+    causes += [moved] if moved else []
+    return "; ".join(causes) or None
+
+
+class DetectorRun:
+    """The detector alone in one session: servos settled first, then one window after each step of the sources."""
+
+    def __init__(self, setting, windows, v1_dc, v1_amplitude):
+        self.setting = setting
+        self.windows = windows
+        self.levels = levels(windows[0])
+        deck = write_deck(setting, "detector", "bohx2 detector alone", f"""\
+.include "{ROOT}/spice/bohx2_det.spice"
+.include "{ROOT}/benches/include/clock.sp"
+{detector_stimulus(setting, windows[0], v1_dc, v1_amplitude)}""", DETECTOR_SAVES)
+        self.session = open_session(setting, deck)
+
+    def keep(self):
+        """Write the waveforms so far beside the deck, for a run that failed."""
+        data = self.setting.folder / "detector.txt"
+        try:
+            self.session.command(f"wrdata {data} {' '.join(DETECTOR_SAVES)}")
+        except SessionError as error:
+            print(f"the waveforms could not be written: {error}", flush=True)
+        else:
+            print(f"waveforms so far in {data}", flush=True)
+
+    def waves(self, since):
+        try:
+            return self.session.waves(DETECTOR_SAVES, since=since)
+        except (SessionError, tones.WaveformError) as error:
+            raise BenchError(str(error)) from None
+
+    def period(self):
+        """Run one clock period on; returns its begin."""
+        begin = self.session.now
+        run_to(self.session, begin + CLOCK_PERIOD)
+        return begin
+
+    def settle_lo(self):
+        """Clock periods from enable until the servos and gate duties hold still; returns the time."""
+        run_to(self.session, calib.EN_TIME)
+
+        def read():
+            begin = self.period()
+            return read_lo(self.waves(begin), begin, begin + CLOCK_PERIOD)
+
+        last = until_settled(read, lo_agrees, SERVO_PERIODS, "the LO at the switch gates")
+        return last["end"]
+
+    def set_window(self, window):
+        for name, level in levels(window).items():
+            if level != self.levels[name]:
+                alter(self.session, f"alter v{name} dc = {level:.6g}")
+                self.levels[name] = level
+
+    def probe(self):
+        """Rough gains from the mean output over one clock period after each step of the probe residues."""
+        outputs = {axis: [] for axis in AXES}
+        for value in PROBE_RESIDUES:
+            self.set_window((self.windows[0][0], value))
+            begin = self.period()
+            wave = self.waves(begin)
+            for axis, pair in AXES.items():
+                outputs[axis].append(detector.mean(wave.time, signal(wave, pair), begin, begin + CLOCK_PERIOD))
+        try:
+            gains = {axis: detector.fit_axis(PROBE_RESIDUES, found)[0] for axis, found in outputs.items()}
+        except detector.DetectorError as error:
+            raise BenchError(f"the probe residues give no gain: {error}") from None
+        print(f"rough gains {abs(gains['i']) * 10:.3g} and {abs(gains['q']) * 10:.3g} mV a % of residue", flush=True)
+        return gains
+
+    def window(self, index, gains):
+        """Step the sources to a window and read clock periods until one agrees with the period before it."""
+        self.set_window(self.windows[index])
+        step_time = self.session.now
+        self.period()
+        tolerance = {axis: OUTPUT_TOLERANCE * abs(gains[axis]) for axis in AXES}
+
+        def read():
+            begin = self.period()
+            entry = read_window(self.waves(begin - CLOCK_PERIOD), index, begin, self.setting.vdd_det)
+            entry["step_time"] = step_time
+            cause = window_settled(entry, tolerance)
+            if cause:
+                raise BenchError(cause)
+            return entry
+
+        entry = until_settled(read, None, WINDOW_PERIODS,
+                                 f"window {index} of the detector alone")
+        print(f"window {index} at {entry['begin'] * 1e9:.0f} ns, 2f at {self.windows[index][0]} deg, residue "
+              f"{self.windows[index][1]:.3g}: I {entry['output']['i'] * 1e3:.3f} mV, "
+              f"Q {entry['output']['q'] * 1e3:.3f} mV", flush=True)
+        return entry
+
+
+def provisional_gains(entries, windows, rough):
+    """Gains from the residue windows read so far, or the rough ones while fewer than three fix them."""
+    chosen = [entry for entry in entries if windows[entry["index"]][0] == windows[0][0]]
+    if len(chosen) < 3:
+        return rough
+    try:
+        return {axis: detector.fit_axis([entry["residue"] for entry in chosen],
+                                        [entry["output"][axis] for entry in chosen])[0] for axis in AXES}
+    except detector.DetectorError:
+        return rough
+
+
+def run_detector(setting, windows, v1_dc, v1_amplitude):
+    """Every figure of the detector alone and the time by which its LO settled, in a session of its own."""
+    run = DetectorRun(setting, windows, v1_dc, v1_amplitude)
+    try:
+        settled = run.settle_lo()
+        print(f"LO at the switch gates settled by {settled * 1e9:.0f} ns", flush=True)
+
+        # end the auto-zero once the LO holds still, since the duty error turns the 2f into DC that it must not store
+        alter(run.session, "alter vaz dc = 0")
+        rough = run.probe()
+        entries = []
+        for index in range(len(windows)):
+            entries.append(run.window(index, provisional_gains(entries, windows, rough)))
+        return detector_figures(run.waves(entries[0]["step_time"]), entries, windows), settled
+    except BenchError:
+        run.keep()
+        raise
 
 
 def largest_move(entries, key, before, item):
@@ -299,14 +436,14 @@ def settling(wave, entries, windows, gains):
     for index in range(1, len(windows)):
         if windows[index][1] == windows[index - 1][1] or windows[index][0] != windows[index - 1][0]:
             continue
-        begin = window_begin(index)
+        entry = entries[index]
         for axis, pair in AXES.items():
-            step = entries[index]["output"][axis] - entries[index - 1]["output"][axis]
+            step = entry["output"][axis] - entries[index - 1]["output"][axis]
             if abs(step) < 0.5 * abs(gains[axis]) * RESIDUE:
                 continue
             try:
-                found = detector.settle_time(wave.time, signal(wave, pair), begin, entries[index]["output"][axis],
-                                             step, SETTLE_FRACTION, begin + WINDOW, RF_PERIOD)
+                found = detector.settle_time(wave.time, signal(wave, pair), entry["step_time"],
+                                             entry["output"][axis], step, SETTLE_FRACTION, entry["end"], RF_PERIOD)
             except detector.DetectorError as error:
                 raise BenchError(f"the {axis.upper()} axis does not settle after the residue step into window "
                                  f"{index}: {error}") from None
@@ -316,76 +453,8 @@ def settling(wave, entries, windows, gains):
     return longest
 
 
-def match_tone(wave):
-    """DC and fundamental amplitude of V1 in calibrate mode, which must agree between the two reads."""
-    tones_read = [tones.phasors(wave, "v(xdut.v1)", F_IN, (0, 1), begin, SHIFT_PERIODS) for begin in SHIFT_READS[:2]]
-    first, second = (abs(found[1]) for found in tones_read)
-    if abs(second - first) > V1_AGREEMENT * second:
-        raise BenchError(f"V1 of the whole circuit is not settled: {first * 1e3:.4g} and {second * 1e3:.4g} mV")
-    return tones_read[1][0].real, second
-
-
-def shift(wave):
-    """Residue at SP-SN in calibrate and in hold mode, each read twice to show that it has settled."""
-    reads = [residue(wave, "v(xdut.sp)", "v(xdut.sn)", "v(xdut.v1)", begin, SHIFT_PERIODS) for begin in SHIFT_READS]
-    tolerance = max(SHIFT_TOLERANCE, SHIFT_SHARE * abs(reads[3][0] - reads[1][0]))
-    causes = []
-    for pair, mode in ((slice(0, 2), "calibrate"), (slice(2, 4), "hold")):
-        (first, second), (early, late) = reads[pair], SHIFT_READS[pair]
-        moved = abs(second[0] - first[0])
-        if moved > tolerance:
-            causes.append(f"the residue at SP-SN of the whole circuit moved by {moved * 100:.3g} % of the 2f in "
-                          f"{mode} mode between {early * 1e9:.0f} and {late * 1e9:.0f} ns")
-    if causes:
-        # name the duty servos' drift, the usual cause in calibrate mode
-        for axis, node in SERVOS.items():
-            servo = [detector.mean(wave.time, signal(wave, f"xdut.{node}"), begin, begin + SHIFT_PERIODS * RF_PERIOD)
-                     for begin in SHIFT_READS[:2]]
-            causes.append(f"its {axis.upper()} duty servo bias moved by {(servo[1] - servo[0]) * 1e3:.3g} mV "
-                          f"between the calibrate-mode reads")
-        raise BenchError("; ".join(causes))
-    return reads[1], reads[3]
-
-
-def main():
-    setting = calib.Setting()
-    windows = schedule()
-
-    # whole circuit first, for the shift and for the V1 tone that the detector alone gets
-    deck, data = shift_deck(setting)
-    simulate(deck)
-    whole = tones.read_wrdata(data)
-    v1_dc, v1_amplitude = match_tone(whole)
-    deck, data = detector_deck(setting, windows, v1_dc, v1_amplitude)
-    simulate(deck)
-    wave = tones.read_wrdata(data)
-
-    # calibrate-to-hold shift of the whole circuit at mid code
-    try:
-        calibrate, hold = shift(whole)
-        unsettled = None
-    except BenchError as error:
-        unsettled = str(error)
-    else:
-        calib.report("shift_pct", 100 * abs(hold[0] - calibrate[0]))
-        calib.report("residue_mid_pct", 100 * abs(calibrate[0]))
-        calib.report("sp_2f_mv", calibrate[1] * 1e3)
-        calib.report("v1_mv", v1_amplitude * 1e3)
-
-    # read and check every window of the detector alone
-    try:
-        figures = detector_figures(wave, windows, setting.vdd_det)
-    except BenchError as error:
-        raise BenchError("; ".join(filter(None, [str(error), unsettled]))) from None
-    if unsettled:
-        raise BenchError(unsettled)
-    for name, value in figures:
-        calib.report(name, value)
-
-
-def detector_figures(wave, windows, vdd_det):
+def detector_figures(wave, entries, windows):
     """Every figure of the detector alone, referred to SP-SN in % of the 2f there."""
-    entries = [read_window(wave, index, vdd_det) for index in range(len(windows))]
     check_servos(entries)
     gains = fit_gains(entries, windows)
     check_outputs(entries, gains)
@@ -399,7 +468,7 @@ def detector_figures(wave, windows, vdd_det):
     return [("offset_i_pct", 100 * abs(detector.worst(offsets["i"]))),
             ("offset_q_pct", 100 * abs(detector.worst(offsets["q"]))),
             ("duty_pct", 100 * duty),
-            ("duty_error_pct", 100 * (duty - 0.5)),
+            ("duty_error_pct", 100 * abs(duty - 0.5)),
             ("settle_ns", settle * 1e9),
             ("settle_cycles", settle / CLOCK_PERIOD),
             ("ripple_pct", 100 * ripple),
@@ -408,9 +477,146 @@ def detector_figures(wave, windows, vdd_det):
             ("gain_q_mv_pct", abs(gains["q"]) * 10)]
 
 
+# ---- the whole circuit ----
+
+SHIFT_SAVES = ["v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(xdut.xdet.xlimi.vb)", "v(xdut.xdet.xlimq.vb)"]
+
+
+def read_shift(wave, begin):
+    """Residue at SP-SN, its 2f, V1's DC and fundamental and both servo biases over one read."""
+    value, two_f, v1 = residue(wave, "v(xdut.sp)", "v(xdut.sn)", "v(xdut.v1)", begin, SHIFT_PERIODS)
+    v1_dc = tones.phasors(wave, "v(xdut.v1)", F_IN, (0,), begin, SHIFT_PERIODS)[0].real
+    end = begin + SHIFT_PERIODS * RF_PERIOD
+    servo = {axis: detector.mean(wave.time, signal(wave, f"xdut.{node}"), begin, end) for axis, node in SERVOS.items()}
+    return {"begin": begin, "residue": value, "two_f": two_f, "v1": v1, "v1_dc": v1_dc, "servo": servo}
+
+
+def shift_agrees(first, second, tolerance, mode):
+    """None when two reads agree, else what moved, with the servos' drift, the usual cause in calibrate mode."""
+    causes = []
+    moved = abs(second["residue"] - first["residue"])
+    if moved > tolerance:
+        causes.append(f"the residue at SP-SN of the whole circuit moved by {moved * 100:.3g} % of the 2f in {mode} "
+                      f"mode between {first['begin'] * 1e9:.0f} and {second['begin'] * 1e9:.0f} ns")
+    if mode == "calibrate" and abs(second["v1"] - first["v1"]) > V1_AGREEMENT * second["v1"]:
+        causes.append(f"V1 of the whole circuit moved from {first['v1'] * 1e3:.4g} to {second['v1'] * 1e3:.4g} mV")
+    if causes:
+        causes += [f"its {axis.upper()} duty servo bias moved by {(second['servo'][axis] - value) * 1e3:.3g} mV"
+                   for axis, value in first["servo"].items()]
+        return "; ".join(causes)
+    return None
+
+
+class ShiftRun:
+    """The whole circuit at mid code in one session: calibrate-mode reads until two agree, then DET_EN dropped
+    and hold-mode reads until two agree."""
+
+    def __init__(self, session):
+        self.session = session
+        self.begin = aligned_read(calib.AZ_END)
+
+    def read(self):
+        """One read a clock period after the last."""
+        begin = self.begin
+        self.begin += CLOCK_PERIOD
+        run_to(self.session, begin + SHIFT_PERIODS * RF_PERIOD + MAX_STEP)
+        try:
+            wave = self.session.waves(SHIFT_SAVES, since=begin)
+            return read_shift(wave, begin)
+        except (SessionError, tones.WaveformError, detector.DetectorError) as error:
+            raise BenchError(str(error)) from None
+
+    def calibrate(self):
+        return until_settled(self.read, lambda first, second: shift_agrees(first, second, SHIFT_TOLERANCE,
+                                                                            "calibrate"),
+                             SHIFT_READS, "the whole circuit in calibrate mode")
+
+    def hold(self, calibrate):
+        alter(self.session, "alter vdet_en dc = 0")
+
+        def agree(first, second):
+            tolerance = max(SHIFT_TOLERANCE, SHIFT_SHARE * abs(second["residue"] - calibrate["residue"]))
+            return shift_agrees(first, second, tolerance, "hold")
+
+        return until_settled(self.read, agree, SHIFT_READS, "the whole circuit in hold mode")
+
+
+def aligned_read(earliest):
+    """First read start, at or after earliest, whose read ends a guard before a rising clock edge."""
+    edge = calib.CLOCK_EDGE + np.ceil((earliest + SHIFT_PERIODS * RF_PERIOD + calib.EDGE_GUARD - calib.CLOCK_EDGE)
+                                      / CLOCK_PERIOD - 1e-9) * CLOCK_PERIOD
+    return edge - calib.EDGE_GUARD - SHIFT_PERIODS * RF_PERIOD
+
+
+def run_shift(setting):
+    """Calibrate and hold reads of the whole circuit at mid code in a session of its own; a hold mode that does
+    not settle is returned as its cause, so that the detector alone still runs."""
+    code = calib.code_levels(calib.GAIN_MID, calib.PHASE_MID, 1, setting.vdd_det)
+    det_en = code.pop("det_en")
+    codes = "\n".join(f"V{name} {name}_in 0 {level:.6g}" for name, level in code.items())
+    deck = write_deck(setting, "shift", "bohx2 calibrate to hold", f"""\
+.include "{ROOT}/spice/bohx2.spice"
+.include "{ROOT}/spice/bohx2_det.spice"
+.include "{ROOT}/benches/include/fixture.sp"
+.include "{ROOT}/benches/include/clock.sp"
+.include "{ROOT}/benches/include/rf_source.sp"
+.param vdd={setting.vdd} vdd_det={setting.vdd_det}
+Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + 100e-12:.6g} {setting.vdd})
+Renable en_src EN 100
+{codes}
+{stepped_source("det_en", det_en, "det_en_in")}
+Vaz az_in 0 pwl(0 {det_en:.6g} {calib.AZ_END:.6g} {det_en:.6g} {calib.AZ_END + 100e-12:.6g} 0)""", SHIFT_SAVES)
+    run = ShiftRun(open_session(setting, deck))
+    calibrate = run.calibrate()
+    print(f"calibrate mode settled by {calibrate['begin'] * 1e9:.0f} ns: residue "
+          f"{100 * abs(calibrate['residue']):.3f} % of the 2f, V1 {calibrate['v1'] * 1e3:.2f} mV around "
+          f"{calibrate['v1_dc'] * 1e3:.1f} mV", flush=True)
+    try:
+        hold = run.hold(calibrate)
+    except BenchError as error:
+        return calibrate, None, str(error)
+    print(f"hold mode settled by {hold['begin'] * 1e9:.0f} ns: residue {100 * abs(hold['residue']):.3f} % of the 2f",
+          flush=True)
+    return calibrate, hold, None
+
+
+def isolated(function, *args):
+    """Run one session in a process of its own, since libngspice holds one circuit a process."""
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        try:
+            return pool.submit(function, *args).result()
+        except BrokenProcessPool:
+            raise BenchError(f"the process that ran {function.__name__} died") from None
+
+
+def main():
+    setting = calib.Setting()
+    windows = schedule()
+
+    # whole circuit first, for the shift and for the V1 tone that the detector alone gets
+    calibrate, hold, unsettled = isolated(run_shift, setting)
+    if hold is not None:
+        calib.report("shift_pct", 100 * abs(hold["residue"] - calibrate["residue"]))
+        calib.report("residue_mid_pct", 100 * abs(calibrate["residue"]))
+        calib.report("sp_2f_mv", calibrate["two_f"] * 1e3)
+        calib.report("v1_mv", calibrate["v1"] * 1e3)
+
+    # read and check every window of the detector alone
+    try:
+        figures, settled = isolated(run_detector, setting, windows, calibrate["v1_dc"], calibrate["v1"])
+    except BenchError as error:
+        raise BenchError("; ".join(filter(None, [str(error), unsettled]))) from None
+    if unsettled:
+        raise BenchError(unsettled)
+    calib.report("lo_settled_ns", settled * 1e9)
+    for name, value in figures:
+        calib.report(name, value)
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, calib.BenchError, detector.DetectorError, tones.WaveformError, OSError) as error:
+    except (BenchError, calib.BenchError, SessionError, detector.DetectorError, tones.WaveformError,
+            OSError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -109,15 +109,18 @@ class Session:
             raise SessionError(f"the run stopped at {reached * 1e9:.4g} ns, not at {time * 1e9:.4g} ns")
         self.now = time
 
-    def vector(self, name):
+    def vector(self, name, first=0):
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real or info.contents.length < 1:
             raise SessionError(f"ngspice has no real vector {name!r}")
-        return np.ctypeslib.as_array(info.contents.real, (info.contents.length,)).copy()
+        return np.ctypeslib.as_array(info.contents.real, (info.contents.length,))[first:].copy()
 
-    def waves(self, names):
-        """The named vectors so far; a time point that a stop repeats is kept once."""
+    def waves(self, names, since=None):
+        """The named vectors so far, or from the last point before since; a time point that a stop repeats is
+        kept once."""
         time = self.vector("time")
+        first = 0 if since is None else max(int(np.searchsorted(time, since, side="right")) - 1, 0)
+        time = time[first:]
         keep = np.append(np.diff(time) > 0, True)
-        columns = [time[keep]] + [self.vector(name)[keep] for name in names]
+        columns = [time[keep]] + [self.vector(name, first)[keep] for name in names]
         return tones.Waveforms(["time", *names], np.column_stack(columns), source=f"session at {self.now * 1e9:.4g} ns")

@@ -195,43 +195,170 @@ def test_bench_refers_the_output_check_through_the_gain():
         bench.check_outputs([window_entry(0, output=(0.0, 1e-3))], {"i": 40.0, "q": 1.0})
 
 
-def whole_circuit(residue_at):
-    """SP-SN with a 150 mV 2f and a fundamental residue_at(t) of it, V1 a 220 mV tone, servos at rest."""
-    from benches import detector as bench
-    from measure import tones
-    time = np.arange(0, 430e-9, 10e-12)
-    omega = 2 * np.pi * bench.F_IN
-    residue = np.array([residue_at(moment) for moment in time])
-    difference = 0.15 * np.cos(2 * omega * time) + 0.15 * np.real(residue * np.exp(1j * omega * time))
-    columns = [time, 0.6 + 0.22 * np.cos(omega * time), 0.8 + difference / 2, 0.8 - difference / 2,
-               np.full_like(time, 0.55), np.full_like(time, 0.55)]
-    names = ["time", "v(xdut.v1)", "v(xdut.sp)", "v(xdut.sn)", "v(xdut.xdet.xlimi.vb)", "v(xdut.xdet.xlimq.vb)"]
-    return tones.Waveforms(names, np.column_stack(columns))
+class WholeCircuit:
+    """SP-SN with a 150 mV 2f and a fundamental residue_at(t, fall) of it, where fall is the time at which DET_EN
+    was dropped, V1 a 220 mV tone and the servos at rest, in place of an ngspice session."""
+
+    def __init__(self, residue_at):
+        self.residue_at = residue_at
+        self.now = 0.0
+        self.fall = None
+
+    def command(self, text):
+        assert text == "alter vdet_en dc = 0"
+        self.fall = self.now
+
+    def run_to(self, time):
+        assert time > self.now
+        self.now = time
+
+    def waves(self, names, since):
+        from benches import detector as bench
+        from measure import tones
+        time = np.arange(since - 1e-9, self.now, 10e-12)
+        omega = 2 * np.pi * bench.F_IN
+        residue = np.array([self.residue_at(moment, self.fall) for moment in time])
+        difference = 0.15 * np.cos(2 * omega * time) + 0.15 * np.real(residue * np.exp(1j * omega * time))
+        columns = {"v(xdut.v1)": 0.6 + 0.22 * np.cos(omega * time), "v(xdut.sp)": 0.8 + difference / 2,
+                   "v(xdut.sn)": 0.8 - difference / 2}
+        values = [columns.get(name, np.full_like(time, 0.55)) for name in names]
+        return tones.Waveforms(["time", *names], np.column_stack([time, *values]))
+
+
+def held_after(before, after):
+    return lambda moment, fall: before if fall is None or moment < fall else after
 
 
 def test_shift_of_a_known_step():
     from benches import detector as bench
     for before, after in ((0.01, 0.03j), (0.03j, 0.01)):
         print(f"residue {before} in calibrate mode, {after} in hold")
-        wave = whole_circuit(lambda moment: before if moment < bench.DET_EN_FALL else after)
-        calibrate, hold = bench.shift(wave)
-        assert calibrate[0] == pytest.approx(before, abs=2e-4)
-        assert hold[0] == pytest.approx(after, abs=2e-4)
-        assert abs(hold[0] - calibrate[0]) == pytest.approx(abs(after - before), rel=1e-2)
+        run = bench.ShiftRun(WholeCircuit(held_after(before, after)))
+        calibrate = run.calibrate()
+        hold = run.hold(calibrate)
+        assert calibrate["residue"] == pytest.approx(before, abs=2e-4)
+        assert hold["residue"] == pytest.approx(after, abs=2e-4)
+        assert abs(hold["residue"] - calibrate["residue"]) == pytest.approx(abs(after - before), rel=1e-2)
         # linear interpolation of 10 ps steps takes 0.2 % off a 2.45 GHz tone
-        assert calibrate[1] == pytest.approx(0.15, rel=5e-3)
-        dc, amplitude = bench.match_tone(wave)
-        assert (dc, amplitude) == (pytest.approx(0.6, abs=1e-4), pytest.approx(0.22, rel=5e-3))
+        assert calibrate["two_f"] == pytest.approx(0.15, rel=5e-3)
+        assert calibrate["v1_dc"] == pytest.approx(0.6, abs=1e-4)
+        assert calibrate["v1"] == pytest.approx(0.22, rel=5e-3)
+        print("two reads a mode, one clock period apart, from the end of the auto-zero")
+        assert calibrate["begin"] >= bench.calib.AZ_END
+        assert calibrate["begin"] < bench.calib.AZ_END + 2 * bench.CLOCK_PERIOD
+        assert hold["begin"] == pytest.approx(calibrate["begin"] + 2 * bench.CLOCK_PERIOD)
+
+
+def test_shift_waits_for_a_slow_hold():
+    from benches import detector as bench
+    print("hold residue settling from 1 % to 3 % with a 40 ns time constant")
+
+    def residue_at(moment, fall):
+        return 0.01 if fall is None or moment < fall else 0.03 - 0.02 * np.exp(-(moment - fall) / 40e-9)
+
+    run = bench.ShiftRun(WholeCircuit(residue_at))
+    calibrate = run.calibrate()
+    hold = run.hold(calibrate)
+    fall = run.session.fall
+    assert hold["begin"] > fall + 3 * bench.CLOCK_PERIOD
+    assert hold["residue"] == pytest.approx(0.03, abs=2e-3)
 
 
 def test_shift_fails_while_the_residue_moves():
     from benches import detector as bench
-    print("residue drifting by 1 % of the 2f every 25 ns in hold mode")
-    wave = whole_circuit(lambda moment: 0.01 if moment < bench.DET_EN_FALL
-                         else 0.012 + 0.4e6 * (moment - bench.DET_EN_FALL))
-    with pytest.raises(bench.BenchError, match="in hold mode"):
-        bench.shift(wave)
+    print("residue swinging by 1 % of the 2f from one clock period to the next in hold mode")
+
+    def swinging(moment, fall):
+        return 0.01 if fall is None else 0.012 + 0.005 * np.sign(np.sin(2 * np.pi * (moment - fall) / 50e-9))
+
+    run = bench.ShiftRun(WholeCircuit(swinging))
+    calibrate = run.calibrate()
+    with pytest.raises(bench.BenchError, match=f"in hold mode.*within {bench.SHIFT_READS} reads"):
+        run.hold(calibrate)
     print("residue drifting in calibrate mode")
-    wave = whole_circuit(lambda moment: 0.4e6 * (moment - 270e-9) if moment < bench.DET_EN_FALL else 0.0)
+    run = bench.ShiftRun(WholeCircuit(lambda moment, fall: 0.4e6 * moment))
     with pytest.raises(bench.BenchError, match="in calibrate mode"):
-        bench.shift(wave)
+        run.calibrate()
+    print("V1 growing by 2 % a clock period in calibrate mode")
+    circuit = WholeCircuit(held_after(0.01, 0.01))
+    plain = circuit.waves
+    circuit.waves = lambda names, since: grown(plain(names, since))
+    with pytest.raises(bench.BenchError, match="V1 of the whole circuit moved"):
+        bench.ShiftRun(circuit).calibrate()
+
+
+def grown(wave):
+    from measure import tones
+    columns = wave.columns.copy()
+    index = wave.names.index("v(xdut.v1)")
+    columns[:, index] = 0.6 + (columns[:, index] - 0.6) * (1 + 0.8e6 * columns[:, 0])
+    return tones.Waveforms(wave.names, columns)
+
+
+def test_until_settled_takes_the_read_that_agrees():
+    from benches import detector as bench
+    for values, used in (([1.0, 1.5, 1.7, 1.75, 1.76], 5), ([2.0, 2.0], 2)):
+        print(f"reads {values} must settle after {used}")
+        reads = iter(values)
+        found = bench.until_settled(lambda: next(reads), lambda first, second: None if abs(second - first) < 0.02
+                                    else f"moved by {second - first:.2f}", 6, "a test value")
+        assert found == values[used - 1]
+
+
+def test_until_settled_fails_with_the_cause():
+    from benches import detector as bench
+    print("reads that keep moving")
+    reads = iter(range(10))
+    with pytest.raises(bench.BenchError, match="a test value has not settled within 6 reads: moved by 1"):
+        bench.until_settled(lambda: next(reads), lambda first, second: f"moved by {second - first}", 6, "a test value")
+    print("reads that raise while on their way count, and one good read without a comparison is taken")
+
+    def moving():
+        raise bench.BenchError("still moving")
+
+    with pytest.raises(bench.BenchError, match="within 3 reads: still moving"):
+        bench.until_settled(moving, None, 3, "a test value")
+    outcomes = iter([None, None, 5.0])
+
+    def later():
+        value = next(outcomes)
+        if value is None:
+            raise bench.BenchError("still moving")
+        return value
+
+    assert bench.until_settled(later, None, 3, "a test value") == 5.0
+
+
+def test_window_waits_for_outputs_and_the_lo():
+    from benches import detector as bench
+    tolerance = {"i": 1e-4, "q": 1e-4}
+    assert bench.window_settled(dict(window_entry(3), begin=0.0, end=25e-9), tolerance) is None
+    for entry, cause in ((window_entry(3, output=(2e-4, 0.0)), "I axis output moved by 0.2 mV"),
+                         (window_entry(3, output=(0.0, -2e-4)), "Q axis output moved by -0.2 mV"),
+                         (window_entry(3, servo=(0.55, 0.553)), "Q limiter's duty servo bias moved by 3 mV"),
+                         (window_entry(3, duty=0.4993), "I LO duty at GL moved by -0.07 %")):
+        print(f"a window whose {cause} must wait")
+        found = bench.window_settled(dict(entry, begin=0.0, end=25e-9), tolerance)
+        assert cause in found
+
+
+def test_window_tolerance_from_rough_gains_until_the_windows_fix_them():
+    from benches import detector as bench
+    windows = bench.schedule()
+    rough = {"i": 1.0, "q": 1.0j}
+    gain = {"i": 3.0 - 1.0j, "q": -2.0j}
+
+    def entry(index):
+        residue = windows[index][1]
+        return {"index": index, "residue": residue,
+                "output": {axis: (np.conj(value) * residue).real + 0.01 for axis, value in gain.items()}}
+
+    for count in (0, 1, 2):
+        print(f"{count} windows read: the rough gains")
+        assert bench.provisional_gains([entry(index) for index in range(count)], windows, rough) is rough
+    print("three residue windows fix the gains")
+    found = bench.provisional_gains([entry(index) for index in range(3)], windows, rough)
+    assert found["i"] == pytest.approx(gain["i"]) and found["q"] == pytest.approx(gain["q"])
+    print("offset windows at other 2f phases stay out of the fit")
+    found = bench.provisional_gains([entry(index) for index in range(len(windows))], windows, rough)
+    assert found["i"] == pytest.approx(gain["i"])
