@@ -441,9 +441,12 @@ def settling(wave, entries, windows, gains):
             step = entry["output"][axis] - entries[index - 1]["output"][axis]
             if abs(step) < 0.5 * abs(gains[axis]) * RESIDUE:
                 continue
+            # settle to the window's own clock period, so that the comparators' kickback drops out
             try:
-                found = detector.settle_time(wave.time, signal(wave, pair), entry["step_time"],
-                                             entry["output"][axis], step, SETTLE_FRACTION, entry["end"], RF_PERIOD)
+                grid, error = detector.periodic_error(wave.time, signal(wave, pair), entry["step_time"], entry["end"],
+                                                      CLOCK_PERIOD)
+                found = detector.settle_time(grid, error, entry["step_time"], 0.0, step, SETTLE_FRACTION, entry["end"],
+                                             RF_PERIOD)
             except detector.DetectorError as error:
                 raise BenchError(f"the {axis.upper()} axis does not settle after the residue step into window "
                                  f"{index}: {error}") from None

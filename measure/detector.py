@@ -141,3 +141,20 @@ def worst(values):
     if not all(math.isfinite(value) for value in values):
         raise DetectorError("non-finite value")
     return max(values, key=abs)
+
+
+def periodic_error(time, values, start, stop, period, points=4096):
+    """Distance of the values from their last whole period before stop, repeated back to start.
+
+    Returns a uniform time grid from start to stop and the distance on it; a disturbance that repeats every
+    period (clock kickback, for one) drops out, so that what is left is the settling.
+    """
+    time, values = _checked(time, values)
+    _span(time, start, stop)
+    if not period > 0 or stop - start < period:
+        raise DetectorError(f"a period of {period:.4g} s does not fit between {start:.4g} and {stop:.4g} s")
+    count = int(round((stop - start) / period * points))
+    grid = start + (stop - start) * np.arange(count + 1) / count
+    reference = stop - period + np.mod(grid - stop, period)
+    reference[-1] = stop
+    return grid, np.interp(grid, time, values) - np.interp(reference, time, values)

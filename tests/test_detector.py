@@ -362,3 +362,39 @@ def test_window_tolerance_from_rough_gains_until_the_windows_fix_them():
     print("offset windows at other 2f phases stay out of the fit")
     found = bench.provisional_gains([entry(index) for index in range(len(windows))], windows, rough)
     assert found["i"] == pytest.approx(gain["i"])
+
+
+def kicked_step(time, tau, step_time, kick_times):
+    """A step of 0.1 V with time constant tau, and a 20 mV kick 200 ps wide at every kick time."""
+    wave = np.where(time < step_time, 0.0, 0.1 * (1 - np.exp(-(time - step_time) / tau)))
+    for kick in kick_times:
+        wave = wave + np.where((time > kick) & (time < kick + 0.2e-9), 0.02, 0.0)
+    return wave
+
+
+def test_settling_to_the_last_period_drops_a_periodic_kick():
+    time = np.linspace(0, 200e-9, 200001)
+    kicks = np.arange(2e-9, 200e-9, 25e-9)
+    for tau in (3e-9, 6e-9):
+        print(f"step at 50 ns, tau {tau * 1e9:.0f} ns, kicks every 25 ns, read to 150 ns")
+        wave = kicked_step(time, tau, 50e-9, kicks)
+        grid, error = detector.periodic_error(time, wave, 50e-9, 150e-9, 25e-9)
+        found = detector.settle_time(grid, error, 50e-9, 0.0, 0.1, 0.02, 150e-9, 1e-9)
+        assert found == pytest.approx(tau * math.log(50) + 0.5e-9, abs=0.3e-9)
+        print("the last kick, at 127 ns, keeps the plain settling late")
+        late = detector.settle_time(time, wave, 50e-9, 0.1, 0.1, 0.02, 150e-9, 1e-9)
+        assert late > 127e-9 - 50e-9
+    print("a step that has not settled by the last period shows against it")
+    wave = kicked_step(time, 40e-9, 50e-9, kicks)
+    grid, error = detector.periodic_error(time, wave, 50e-9, 150e-9, 25e-9)
+    assert np.max(np.abs(error[grid > 125e-9 + 1e-12])) == pytest.approx(0.0, abs=1e-12)
+    assert abs(np.interp(100e-9, grid, error)) > 0.02 * 0.1
+
+
+def test_periodic_error_needs_a_whole_period():
+    print("a span shorter than the period")
+    with pytest.raises(detector.DetectorError, match="does not fit"):
+        detector.periodic_error(TIME, np.zeros_like(TIME), 1e-9, 5e-9, 10e-9)
+    print("a span outside the data")
+    with pytest.raises(detector.DetectorError, match="outside the data"):
+        detector.periodic_error(TIME, np.zeros_like(TIME), 1e-9, 50e-9, 10e-9)
