@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -377,6 +378,8 @@ def run_detector(setting, windows, v1_dc, v1_amplitude):
         entries = []
         for index in range(len(windows)):
             entries.append(run.window(index, provisional_gains(entries, windows, rough)))
+        print(f"detector alone: {run.session.now * 1e9:.0f} ns in {process_time() / 60:.1f} CPU-minutes",
+              flush=True)
         return detector_figures(run.waves(entries[0]["step_time"]), entries, windows), settled
     except BenchError:
         run.keep()
@@ -580,6 +583,7 @@ Vaz az_in 0 pwl(0 {det_en:.6g} {calib.AZ_END:.6g} {det_en:.6g} {calib.AZ_END + 1
         return calibrate, None, str(error)
     print(f"hold mode settled by {hold['begin'] * 1e9:.0f} ns: residue {100 * abs(hold['residue']):.3f} % of the 2f",
           flush=True)
+    print(f"whole circuit: {run.session.now * 1e9:.0f} ns in {process_time() / 60:.1f} CPU-minutes", flush=True)
     return calibrate, hold, None
 
 
