@@ -57,3 +57,18 @@ def test_unknown_vector_fails(tmp_path):
     session.run_to(2e-9)
     with pytest.raises(SessionError, match="no real vector"):
         session.vector("v(nowhere)")
+
+
+def test_waves_since_a_time_start_at_the_point_before_it(tmp_path):
+    print("an RC run to 20 ns, read from 7.5 ns on")
+    session = rc_session(tmp_path)
+    session.run_to(10e-9)
+    session.command("alter vin dc = 1")
+    session.run_to(20e-9)
+    whole = session.waves(["v(out)"])
+    part = session.waves(["v(out)"], since=7.5e-9)
+    assert part.time[0] <= 7.5e-9 < part.time[1]
+    assert part.time[-1] == whole.time[-1]
+    assert np.array_equal(part.signal("v(out)"), whole.signal("v(out)")[-len(part.time):])
+    print("a time before the run gives all of it")
+    assert len(session.waves(["v(out)"], since=-1.0).time) == len(whole.time)
