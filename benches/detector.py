@@ -28,8 +28,10 @@ RESIDUE = 0.015
 OFFSET_PHASES = [45 * step for step in range(8)]
 
 # Every reading spans one clock period, so that the comparators' kickback averages out of its mean, and is
-# compared with the period before it.
+# compared with the period before it. The residue at SP-SN is read over READ_PERIODS of the input.
 READ_PERIODS = 30
+
+# longest waits, in clock periods, for the LO after enable and for each window
 SERVO_PERIODS = 32
 WINDOW_PERIODS = 8
 
