@@ -121,9 +121,9 @@ also stands in ``signoff/pending``.
        and comparator.
      - Detector bench: offset of each axis with a pure 2f at eight phases, LO duty at the switch gates, nominal at
        every corner in CI and five seeds a corner recorded.
-     - partly: the detector bench is built and runs outside CI, and was not rerun on the new detector. The servo
-       senses the switch gates (``bohx2_mixer``'s duty sensor) and the preamps are auto-zeroed; the gate duties
-       are 49.6 to 49.8 % at tt 100 ns after DET_EN, outside 50 +/- 0.15 %
+     - partly: the detector bench runs outside CI (``make detector``), nominal at the five corners and with five
+       seeds at tt so far. The servo senses the switch gates and the preamps are auto-zeroed, but the duty error
+       at the gates is 0.31 % at tt nominal and 0.45 to 0.77 % over the tt seeds, outside 0.15 %
    * - R3.2
      - The mixers load SP/SN, so the residue moves by 3.1 to 3.6 % of the 2f (4 to 11 % over samples) when DET_EN
        falls, against 0.45 % in the budget, and the search zeroes the calibrate-mode residue.
@@ -173,7 +173,8 @@ also stands in ``signoff/pending``.
      - The ramp case is its own bench ``powerup_ramp`` with a 200 ns ramp; the detector bench runs nominal at every
        corner in CI.
      - ``powerup_ramp`` with its own row ``function_ramp``; the README's CPU table and CI's wall time.
-     - yes
+     - partly: ``powerup_ramp`` runs in CI; the detector bench costs 15 to 20 CPU-minutes a corner (3 in the plan)
+       and runs outside CI until its servo settles faster
    * - R3.9
      - The gain step per code goes as 1/V1, so quantization is 0.78 % of residue at ss_hot, not 0.5 %.
      - eats the error budget

@@ -127,6 +127,34 @@ Detector
        had the detector off.
      - DC sources in the AC decks, and a loop fails when a forced step of VB moves the sense by less than 2 mV or
        the wrong way.
+   * - Preamp out of its linear range within about 3 % of the 2f at ff_cold (small-signal gain 199, 46 at fs_hot)
+     - The second and third stages were not degenerated, and the third stage's drains had little headroom at an
+       output common mode of 0.58 V.
+     - Source-degenerated second and third stages (2 kohm rppd, split tails, one shared tail for the third stage)
+       and 10 kohm third-stage loads. From short decks of the detector with an ideal LO, the gain is 18.5 to 39.7 mV
+       per % of the 2f over the five corners, and within 4 % of linear up to 12 % of residue.
+   * - Comparator offset of about 3 mV (estimate from each device's share and the kit's threshold mismatch)
+     - The latch devices set as much of it as the input pair (0.11 to 0.49 of their mismatch reaches the input).
+     - Input pair 16u/0.5u, cross-coupled PMOS 4u/0.26u, NMOS latch 4u/0.5u: about 1.1 to 1.6 mV. The larger pair
+       kicks back about 60 mV at ff_cold when the comparator resets, which has decayed to about 2 mV by the next
+       decision.
+   * - Duty servo leaves 0.3 to 1.0 % of duty error at the switch gates and gives no static loop gain
+     - The sense pair answers only below balance. Its loads hold DS and DSB near 0.6 V against a VTH of about
+       1.03 V, so the pair's far device stays on while GL is high, and above balance a 100 mV step of VB moves
+       DS-DSB by about 0.05 mV. The sum of the GL and GLB duties (99.5 % at tt, 98.8 % at ss_hot) is set by the
+       output drivers and is out of the servo's reach.
+     - Not mended. A faster servo (RB 50 kohm, CM 62 fF) with trimmed output drivers brought the duties to 49.9 to
+       50.1 % at tt, ss_hot and ff_cold, but the match loop of the stability bench found no operating point at
+       sf_cold with it, so it was withdrawn. Next: a sense pair that steers fully on both sides of balance.
+   * - Search reads the gain error on the phase comparator at ff_cold, sf_cold and ss_hot
+     - The I and Q axes turn with the LO path's delay (the quadrature split and the limiters, 0.44 deg a ps at
+       1.225 GHz), while the isolation stage, mixers and preamps turn them by -161 to -173 deg over the corners. In
+       the cal fits of the clean-clone CI run the I axis stands at 23 to 41 deg to the gain trim over the tt samples,
+       -23 to -42 deg at fs_hot, -54 to -62 deg at sf_cold, -85 to -104 deg at ss_hot and 36 to 83 deg at ff_cold.
+       At ff_cold the I comparator reads 0.009 V a gain code and -0.060 V a phase code, so the gain code follows the
+       phase error.
+     - Not mended: the LO path's delay must track the trims' axes over the corners, or the search must learn the
+       axes' angle.
 
 Whole circuit
 -------------
@@ -217,11 +245,24 @@ Benches
      - ``reltol=1e-4`` forced steps far below what the residue needs.
      - ``reltol=1e-3``: a cal sample takes 0.66 of the time, and the cal figures of tt samples 2 to 4 moved by at most
        0.09 dB (rejection and untrimmed rejection).
+   * - Detector bench stopped after 19 CPU-minutes at tt: the Q servo bias moved by 1.18 mV in window 3
+     - Fixed 85 ns windows, while a servo bias moves by about 1.1 mV in the third clock period after every source
+       step.
+     - One libngspice session a circuit, stepped one clock period at a time: the LO is waited for (at most 32
+       periods), and every window is read once a period agrees with the one before it (at most 8 periods).
+   * - Detector settling read 3.86 cycles at tt
+     - The comparators' kickback in the last clock period counted as settling.
+     - Settling is read against the window's own clock period (1.32 cycles).
+   * - Cal bench stopped at sf_cold samples 2 and 5: the held window at mid code still moved by 0.32 and 0.38 % of
+       the 2f 50 ns after the code step
+     - A held window was read a fixed number of times.
+     - A held or calibrate-mode window whose halves disagree counts as unsettled, and reading goes on until two
+       settled windows agree, up to ten windows; when the count runs out the bench fails with the values read.
 
 Open rows and their attempts
 ----------------------------
 
-Rejection, function and h3 stay open. Each was attempted four times, and the figures below are from the runs named.
+Rejection, function and h3 stay open. Each was attempted five times, and the figures below are from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -251,11 +292,18 @@ Rejection, function and h3 stay open. Each was attempted four times, and the fig
      - Rejection 27.4 to 51.4 dB over the tt samples, 19.9 to 25.6 dB at fs_hot, 9.8 to 17.1 dB at sf_cold, 10.2
        to 11.6 dB at ff_cold, 2.4 to 3.5 dB at ss_hot; function 37.5 dB at tt, 22.5 dB at fs_hot, 17.9 dB at sf_cold, 9.3 dB at ff_cold and 3.5 dB at ss_hot; h3 34.8 dB at tt and
        11.9 dB at sf_cold (clean-clone CI run of commit 5041749).
+   * - 5
+     - Source-degenerated preamps and larger comparators (the preamps linear within 4 % up to 12 % of residue at
+       every corner), and a cal bench that reads a held window again until two agree.
+     - Every sf_cold sample now gives a figure: 8.0 to 17.1 dB over the five; 10.2 dB in ff_cold samples 1 and 2;
+       the power-up search at tt finds the same code as before (37.5 dB). From ``signoff sim`` runs of the cal and
+       powerup benches, before the clean-clone CI run of the same tree.
 
-The analysis behind the first three attempts pointed at the detector, and the fourth bears it out at tt. At the
-other corners two faults of the new detector remain. At ss_hot the LO duty error at the switch gates (about 0.5 to
-0.8 % of a period 100 ns after DET_EN) turns the 2f into 120 to 160 mV of offset at the preamp outputs after the
-auto-zero, against about 2 mV for each % of residue, so the search follows the offset. At ff_cold the preamps leave
-their linear range within about 3 % of the 2f, so the plane that the cal bench fits is wrong. The next attempt is a
-servo that holds the duty within 0.15 % by the first decision, and a detector gain set per corner so that the
-residue near the optimum stays inside the preamps' linear range.
+The analysis behind the first three attempts pointed at the detector, and the fourth bears it out at tt. The fifth
+shows that the preamps were not what failed at the other corners. Two faults remain, both outside the preamps. The
+detector's axes turn with the LO path's delay, so the I axis stands at -104 to +83 deg to the gain trim over the
+corners, and the search, which steps the gain code on CMPI and the phase code on CMPQ, converges only within about
+45 deg. The duty servo's sense pair answers only below balance, so 0.3 to 1.0 % of duty error is left at the switch
+gates, which turns the 2f into DC after the auto-zero. The next attempt is an LO path whose delay tracks the trims'
+axes over the corners, or a search that learns the axes' quadrant in its settle cycles, and a sense pair that steers
+fully on both sides of balance.

@@ -39,7 +39,7 @@ or not yet shown at every corner and seed, stand in `signoff/pending` with their
 | Settling after EN, every bias and output within 1 % | at most 150 ns | 87.8 ns (LOP) | 124.2 ns (ss_hot, detector bias) | startup |
 | Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -142.1 dBc/Hz | -134.5 dBc/Hz (ss_hot) | noise |
 | Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 51.4, 27.4, 39.2, 43.8 and 30.0 dB over the five samples (open) | 2.4 to 3.5 dB at ss_hot, 10.2 to 11.6 dB at ff_cold, 9.8 to 17.1 dB at sf_cold (two samples stop), 19.9 to 25.6 dB at fs_hot | cal |
-| Calibration time, EN to POR_N plus 36 search cycles | at most 1000 ns | 901.4 ns | 902.2 ns (ss_hot); no figure in sf_cold samples 2 and 5 (open) | cal |
+| Calibration time, EN to POR_N plus 36 search cycles | at most 1000 ns | 901.4 ns | 902.2 ns (ss_hot); 901.5 ns in every sf_cold sample once held windows are read again (`signoff sim`) | cal |
 | Conversion gain at -15 dBm | at least -12 dB | +2.8 dB | -9.6 dB (ss_hot) | sweep |
 | H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 34.8 and 21.7 dB at worst | H3 11.9 dB (sf_cold, open), H4 18.1 dB (ff_cold) | sweep |
 | Supply current, code held, both supplies | at most 16 mA | 10.5 mA | | sweep |
@@ -47,14 +47,36 @@ or not yet shown at every corner and seed, stand in `signoff/pending` with their
 | The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 37.0 dB, DONE 928 ns after EN crosses half the supply | 3.5 dB (ss_hot), 9.3 dB (ff_cold), 17.9 dB (sf_cold), 22.5 dB (fs_hot); open | powerup_ramp |
 | Search logic bench | 0 failures | 0 of 10 080 cases, at most 36 cycles; 0 unknown outputs after reset | | logic |
 
-The detector now has an isolation stage between SP/SN and the mixers, a duty servo in each limiter that senses the LO
-at the mixer switch gates, and auto-zeroed preamps. At tt the found code holds 27 to 51 dB over the samples, against
-24 to 29 dB before. The slow and fast corners still fail. At ss_hot the detector's outputs move by only about 2 mV for
-each % of residue, against 120 to 160 mV of offset left after the auto-zero, because the LO duty error at the switch
-gates turns the 2f into DC. At ff_cold the preamp outputs leave their linear range within about 3 % of the 2f, so the
-plane that the cal bench fits is wrong. The calibrate-to-hold shift at the found codes is 0.17 to 0.20 % of the 2f at
-tt, 0.13 to 0.30 % at fs_hot and ff_cold and 0.37 to 0.41 % at ss_hot, within the 0.45 % of the budget, but 0.40 to
-0.51 % at sf_cold.
+The detector has an isolation stage between SP/SN and the mixers, a duty servo in each limiter that senses the LO
+at the mixer switch gates, and auto-zeroed, source-degenerated preamps. At tt the found code holds 27 to 51 dB over
+the samples. The slow and fast corners still fail, for two reasons found with the cal fits and the detector bench.
+The detector's axes turn with the delay of the LO path, so the I axis stands at 23 to 41 deg to the gain trim's
+direction over the tt samples but at -104 to +83 deg over all corners, and the search converges only within about
+45 deg. The duty servo's sense pair answers only below balance, so 0.3 to 1.0 % of duty error is left at the switch
+gates, which turns the 2f into DC after the auto-zero. The table above is from the CI run of commit 5041749, before
+the degenerated preamps, the larger comparators and the cal bench's repeated held windows. Since then, `signoff sim`
+gave the same power-up result at tt (37.5 dB, the same code) and a figure in every sf_cold sample (rejection 8.0 to
+17.1 dB, calibration time 901.5 ns).
+
+### Detector bench
+
+The detector bench (`make detector`, outside CI) ran nominal at the five corners and with five mismatch seeds at tt
+(`signoff sim signoff/design/design.toml detector --corner C`, schematic, after the degenerated preamps and the larger
+comparators). Offsets, duty error, shift and ripple are referred to SP-SN in % of the 2f there. Figures outside the
+plan's budget are marked open.
+
+| figure | budget | tt | tt, five seeds | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| offset of the I axis, worst of eight 2f phases | 1.1 % | 1.16 (open) | 0.48 to 1.74 (open) | 1.50 (open) | 0.97 | 0.32 | 0.63 |
+| offset of the Q axis | 1.1 % | 0.99 | 0.74 to 2.50 (open) | 1.58 (open) | 0.85 | 0.18 | 0.46 |
+| LO duty error at the switch gates, worst of four | 0.15 % | 0.31 (open) | 0.45 to 0.77 (open) | 0.57 (open) | 0.35 (open) | 0.97 (open) | 0.99 (open) |
+| calibrate-to-hold shift at mid code | 0.45 % | 0.15 | 0.15 to 0.19 | 0.16 | 0.22 | 0.45 | 0.13 |
+| baseband settling to 2 % of a residue step | 1 cycle | 2.8 (open) | 1.4 to 4.0 (open) | 2.0 (open) | 3.9 (open) | 2.0 (open) | 1.4 (open) |
+| ripple at the decision instant | | 0.047 | 0.044 to 0.048 | 0.031 | 0.097 | 0.035 | 0.038 |
+| angle between the I and Q axes (deg) | | -108.5 | -111.2 to -102.2 | -120.4 | -103.0 | -135.5 | -111.4 |
+| axis gain, I and Q (mV at the comparator per % of the 2f) | | 33.3, 34.1 | 30.7 to 35.1 | 21.7, 21.9 | 40.4, 41.4 | 29.9, 30.8 | 22.5, 22.7 |
+| LO settled after DET_EN (ns) | | 335 | 310 to 360 | 660 | 235 | 535 | 335 |
+| CPU-minutes | 3 | 20 (all six runs at once) | | 18.0 | 19.1 | 16.8 | 15.6 |
 
 ## Simulation cost
 
@@ -75,7 +97,7 @@ with `alter` between windows.
 | sweep | 11.6 | 10 | h3, h4, gain, idd |
 | powerup | 26.1 | 18 | function_typ, function, powerup_rejection, powerup_time |
 | powerup_ramp | 28.7 | 21 | function_ramp |
-| detector (outside CI) | 23.3 on the detector before the isolation stage | 3 | design figures only |
+| detector (outside CI) | 17.5 (15.6 to 19.1 at the other corners) | 3 | the detector's budgets, rows of `signoff/design/design.toml` |
 
 The new detector (AC-coupled limiter stages, duty sensors, isolation stage, three-stage preamps) costs more a
 simulated microsecond than the old one, and the search now takes 36 cycles, so the powerup benches run longer. The
@@ -84,12 +106,20 @@ of 30 minutes.
 
 ## Design runs outside CI
 
-`make detector` runs the detector bench at the five corners, and `make crossings` runs the short benches at four
-corners that cross the sign-off corners (slow and cold, fast and hot at low supply, and the passives against the
-transistors); both use `signoff/design/design.toml`, which includes the sign-off configuration. The crossings table
-is in `doc/crossings.rst`. The detector bench runs the detector alone (with the bias block) from an ideal SP-SN
-source through the subtractor's load resistor and an ideal V1 tone, whose amplitude and DC come from a
-whole-circuit run at the same corner that also gives the calibrate-to-hold shift.
+`make detector` runs the detector bench at the five corners, nominal and with five mismatch samples a corner, and
+`make crossings` runs the short benches at four corners that cross the sign-off corners (slow and cold, fast and hot
+at low supply, and the passives against the transistors). Both use `signoff/design/design.toml`, which includes the
+sign-off configuration and holds the detector's budgets as rows. The crossings table is in `doc/crossings.rst`.
+
+The detector bench first runs the whole circuit at mid code, one clock period at a time from the end of the
+auto-zero, until two calibrate-mode reads of the residue at SP-SN agree, then drops DET_EN and reads again until two
+hold-mode reads agree; their difference is the calibrate-to-hold shift. It then runs the detector alone (with the bias
+block) from an ideal SP-SN source through the subtractor's load resistor and an ideal V1 tone with the whole circuit's
+amplitude and DC. The detector is stepped one clock period at a time until the duty servos and the four gate duties
+hold still, and then through twelve windows (known fundamental residues for the gains and the settling, and a pure
+2f at eight phases for the offsets), each read once a clock period agrees with the one before it. The bench runs
+outside CI because it costs 15 to 20 CPU-minutes a corner (the LO alone needs 235 to 660 ns to settle), which would
+take the CI run to about 113 of its 120 minutes.
 
 ## Set-up and use
 
