@@ -241,6 +241,12 @@ Benches
        operating point there.
      - Every run adds 1 Tohm from each node to ground (``rshunt=1e12``, 1 pA at 1 V). Both cases converge; S11,
        noise and phase margin at the five sign-off corners did not move.
+   * - No operating point for the whole circuit at sf_cold in the sparam deck once the degenerated preamps and the
+       larger comparators went in together (every node NaN; clean-clone CI run of bddb7ff)
+     - Not found yet. With either change alone the same deck converges (S11 -13.0 dB), so the DC solution at -40 C
+       sits on a numerical edge, as it did before the 1 Tohm shunt.
+     - Open: s11 and the planted match fault stand in ``signoff/pending`` until the operating point is made robust
+       (a DC path or a nodeset for the powered-down detector's nodes).
    * - A whole-circuit transient cost 17 CPU-minutes a simulated microsecond at tt
      - ``reltol=1e-4`` forced steps far below what the residue needs.
      - ``reltol=1e-3``: a cal sample takes 0.66 of the time, and the cal figures of tt samples 2 to 4 moved by at most

@@ -33,7 +33,7 @@ or not yet shown at every corner and seed, stand in `signoff/pending` with their
 
 | row | limit | typical (tt, 1.2 V, 27 C) | worst corner | bench |
 |---|---|---|---|---|
-| S11, 1.20 to 1.25 GHz, hold mode | at most -10 dB | -24.2 dB | -11.0 dB (ss_hot) | sparam |
+| S11, 1.20 to 1.25 GHz, hold mode | at most -10 dB | -24.2 dB | -11.0 dB (ss_hot); no operating point at sf_cold in the CI run of commit bddb7ff (open) | sparam |
 | Phase margin: match, bias reference, VBN follower | at least 45 deg | 147.3, no crossover, 93.9 deg | 92.3 deg, VBN follower (ff_cold) | stability |
 | Phase margin: the two duty-servo loops | at least 45 deg | no figure: the gate duties still move when the bench reads them (open) | no figure at any corner (open) | stability |
 | Settling after EN, every bias and output within 1 % | at most 150 ns | 87.8 ns (LOP) | 124.2 ns (ss_hot, detector bias) | startup |
@@ -101,7 +101,7 @@ with `alter` between windows.
 
 The new detector (AC-coupled limiter stages, duty sensors, isolation stage, three-stage preamps) costs more a
 simulated microsecond than the old one, and the search now takes 36 cycles, so the powerup benches run longer. The
-clean-clone CI run took 102 minutes on 8 cores, within the 120 that a run may take but over the plan's 75 minutes and far over the specification's aim
+clean-clone CI run of commit 5041749 took 102 minutes on 8 cores, and that of commit bddb7ff, with the detector bench outside CI, 91 minutes, within the 120 that a run may take but over the plan's 75 minutes and far over the specification's aim
 of 30 minutes.
 
 ## Design runs outside CI
