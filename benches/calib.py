@@ -269,10 +269,11 @@ def until_agreed(sample, gain, phase, det_en, settle, count, agrees):
     return readings, False
 
 
-def aligned_start(earliest):
-    """First window start, at or after earliest, whose window ends EDGE_GUARD before a rising clock edge."""
-    edges_after = np.ceil((earliest + MEASURE + EDGE_GUARD - CLOCK_EDGE) / CLOCK_PERIOD - 1e-9)
-    return CLOCK_EDGE + edges_after * CLOCK_PERIOD - MEASURE - EDGE_GUARD
+def aligned_start(earliest, measure=MEASURE):
+    """First window start, at or after earliest, whose window of length measure ends EDGE_GUARD before a rising
+    clock edge."""
+    edges_after = np.ceil((earliest + measure + EDGE_GUARD - CLOCK_EDGE) / CLOCK_PERIOD - 1e-9)
+    return CLOCK_EDGE + edges_after * CLOCK_PERIOD - measure - EDGE_GUARD
 
 
 def check_edge(wave, edge, vdd_det):

@@ -521,7 +521,7 @@ class ShiftRun:
 
     def __init__(self, session):
         self.session = session
-        self.begin = aligned_read(calib.AZ_END)
+        self.begin = calib.aligned_start(calib.AZ_END, SHIFT_PERIODS * RF_PERIOD)
 
     def read(self):
         """One read a clock period after the last."""
@@ -547,13 +547,6 @@ class ShiftRun:
             return shift_agrees(first, second, tolerance, "hold")
 
         return until_settled(self.read, agree, SHIFT_READS, "the whole circuit in hold mode")
-
-
-def aligned_read(earliest):
-    """First read start, at or after earliest, whose read ends a guard before a rising clock edge."""
-    edge = calib.CLOCK_EDGE + np.ceil((earliest + SHIFT_PERIODS * RF_PERIOD + calib.EDGE_GUARD - calib.CLOCK_EDGE)
-                                      / CLOCK_PERIOD - 1e-9) * CLOCK_PERIOD
-    return edge - calib.EDGE_GUARD - SHIFT_PERIODS * RF_PERIOD
 
 
 def run_shift(setting):
