@@ -39,12 +39,15 @@ $(VENV)/.done: requirements.txt
 
 include mk/logic.mk
 
-# every bench at the typical corner
+# every bench at the typical corner, each to its end, then the list of those that failed
 typ: build
-	@for bench in $(BENCHES); do \
+	@failed=""; \
+	for bench in $(BENCHES); do \
 	    echo "== $$bench at tt"; \
-	    signoff sim signoff/bohx2.toml $$bench --corner tt || exit 1; \
-	done
+	    signoff sim signoff/bohx2.toml $$bench --corner tt --out build/signoff/typ/$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make typ: failed at tt:$$failed"; exit 1; fi; \
+	echo "make typ: every bench ran at tt"
 
 # the whole sign-off
 corners: build

@@ -24,6 +24,7 @@ PHASE_MID = 64
 GAIN_TOP = 255
 PHASE_TOP = 127
 LEVEL_DBM = -15
+LOAD = 100.0
 EN_TIME = 10e-9
 
 # window timing: start-up, then a settle and whole periods of the tone after every change
@@ -429,6 +430,15 @@ def agree(first, second):
     return all(abs(first[key] - second[key]) <= AGREE_DB for key in ("gain_db", "h1_db"))
 
 
+def conversion_gain_db(second_peak, dbm, load=LOAD):
+    """Power of the 2f in the differential load over the power available from the source."""
+    if not second_peak > 0:
+        raise BenchError(f"no 2f across the load at {dbm} dBm")
+    delivered = second_peak ** 2 / (2 * load)
+    available = 1e-3 * 10 ** (dbm / 10)
+    return 10 * np.log10(delivered / available)
+
+
 def held_level(sample, dbm, settle):
     start = sample.run(settle)
     wave = sample.waves()
@@ -436,8 +446,7 @@ def held_level(sample, dbm, settle):
     supply = sum(tones.phasors(wave, name, F_IN, (0,), start, PERIODS)[0].real for name in ("i(vvdd)", "i(vvddd)"))
     if abs(out[2]) == 0:
         raise BenchError(f"no 2f at {dbm} dBm")
-    available = np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
-    entry = {"dbm": dbm, "gain_db": 20 * np.log10(abs(out[2]) / available), "idd_a": -supply}
+    entry = {"dbm": dbm, "gain_db": conversion_gain_db(abs(out[2]), dbm), "idd_a": -supply}
     for harmonic in (1, 3, 4):
         entry[f"h{harmonic}_db"] = 20 * np.log10(abs(out[2]) / abs(out[harmonic]))
     print(f"window at {start * 1e9:.1f} ns, {dbm} dBm: gain {entry['gain_db']:.2f} dB, "

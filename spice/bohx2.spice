@@ -5,7 +5,7 @@
 
 * bias, match, rectifier core, driver
 xbias VDD VSS VDDD VSSD EN POR_N NBIAS PBIAS IDET bohx2_bias
-xmatch VDD VSS EN RFIN V1 bohx2_match
+xmatch VDD VSS EN RFIN V1 NBIAS bohx2_match
 xcore VDD VSS V1 SP SN NBIAS PBIAS G0 G1 G2 G3 G4 G5 G6 G7 P0 P1 P2 P3 P4 P5 P6 bohx2_core
 xdrv VDD VSS SP SN LOP LON NBIAS bohx2_drv
 

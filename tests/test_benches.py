@@ -334,3 +334,21 @@ def test_held_window_that_never_settles_fails():
     sample = held_sample(lambda moment: 0.03 * (1 + 0.12 * np.sign(np.sin(2 * np.pi * (moment - 200e-9) / 19.6e-9))))
     with pytest.raises(calib.BenchError, match="has not settled within"):
         sample.held(calib.GAIN_MID, calib.PHASE_MID, calib.HOLD_SETTLE)
+
+
+def test_gain_is_the_power_into_the_load_over_the_available_power():
+    assert calib.conversion_gain_db(0.020, -15) == pytest.approx(-12.0, abs=0.02)
+    assert calib.conversion_gain_db(0.040, -15) == pytest.approx(-5.97, abs=0.02)
+    assert calib.conversion_gain_db(0.020, -10) == pytest.approx(-17.0, abs=0.02)
+
+
+def test_gain_is_not_the_voltage_ratio_to_the_matched_source():
+    matched_source_peak = np.sqrt(2 * 50 * 1e-3 * 10 ** (-15 / 10))
+    voltage_ratio_db = 20 * np.log10(0.020 / matched_source_peak)
+    assert calib.conversion_gain_db(0.020, -15) == pytest.approx(voltage_ratio_db - 3.01, abs=0.02)
+
+
+@pytest.mark.parametrize("second_peak", [0.0, -0.01, float("nan")])
+def test_gain_without_a_2f_fails(second_peak):
+    with pytest.raises(calib.BenchError):
+        calib.conversion_gain_db(second_peak, -15)
