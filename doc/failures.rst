@@ -62,6 +62,17 @@ RF path
    * - Whole-circuit transients far over the CPU budget
      - One switch a unit capacitor put 127 MOS devices in the phase bank alone.
      - One multi-finger switch a bit (2^bit fingers of the unit switch), with the unit capacitors kept.
+   * - Match current from 0.78 mA (sf_cold) to 5.03 mA (ff_cold), S11 -6.6 dB at slow and cold (ss, 1.08 V, -40 C)
+     - The self-biased inverter's current was set by the supply and both thresholds, so its gm, gain and input
+       resistance followed the corner.
+     - MP1 became a current source at 19 times a replica diode fed from NBIAS (constant-gm current), with its
+       gate AC-coupled to RFIN through 3 pF, and MN1 self-biases through the feedback resistor. Match current 2.0
+       to 3.6 mA, V1/RFIN 3.4 to 4.9, S11 -17.8 dB at worst over the corners and -20.7 dB over the crossings.
+   * - Conversion gain printed 3.01 dB high
+     - The sweep bench printed 20 log10 of the 2f over the source's peak voltage into a matched load, a voltage
+       ratio, so -12.6 dB at ss_hot read as -9.6 dB and the row counted as met.
+     - The gain is the 2f power in the 100 ohm load over the power available from the source, with a unit test
+       of a known answer (20 mV pk at -15 dBm is -12.0 dB).
 
 Detector
 --------
