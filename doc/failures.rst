@@ -264,6 +264,40 @@ Benches
      - A held window was read a fixed number of times.
      - A held or calibrate-mode window whose halves disagree counts as unsettled, and reading goes on until two
        settled windows agree, up to ten windows; when the count runs out the bench fails with the values read.
+   * - Headroom bench stopped at ff_cold after 2.9 CPU-minutes: the peak stress at the coupled nodes never agreed
+       within 10 mV in ten windows of twelve input periods
+     - The windows fell at different phases of the 40 MHz clock, and the preamps' coupled nodes (CP, CN) move by
+       10 to 40 mV from one clock period to the next with the comparator decisions.
+     - One clock period a window from the operating point, and only the largest stress of the window must agree
+       with the window before: it settles in the third window (1.6 CPU-minutes at ff_cold).
+
+Headroom
+--------
+
+The headroom bench on this tree (schematic, mid code, operating point in both modes) confirms the operating-point
+review of the corners work. These stay open until the circuit changes land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Driver sinks XMKP and XMKN 120 mV (ss_hot) and 142 mV (fs_hot) into triode, with 21 mV of margin at tt
+     - SP and SN sit about 0.41 V below VDD, and the sinks copy the dense NBIAS diode.
+     - Open: sinks with their own low-density bias, or AC-coupled followers.
+   * - Preamp tails XMT1 (-70 mV at tt, -199 mV at fs_hot) and XMT3 (-242 mV at tt, -345 mV at fs_hot) in triode
+       at every corner, and the VTH replica source XMVTP at -122 mV (tt)
+     - The mixer common mode (an NMOS diode) sets the preamp input level and VTH too close to VDDD.
+     - Open: mixer common mode near 0.3 V from a resistor-ratioed reference, tails with about 0.15 V of Vdsat.
+   * - Subtractor CMRR at 1.225 GHz is 4.7 dB at sf_cold, 16.4 dB at ss_hot and 19.8 dB at tt, and its tail XMT
+       is 104 mV into triode at sf_cold
+     - VCM is a PBIAS copy into a resistor, which starves the tail XMT at the NMOS-slow corner.
+     - Open: VCM from a replica stack.
+   * - Mixer switch gates GL and GLB reach 1.63 V against VSSD at ff_cold, and the isolation stage's gate GN 1.53 V
+     - The gate LO is AC-coupled onto VTH, and the isolation gates are biased at VDDD through rhigh.
+     - Open: a lower mixer common mode brings VTH, and with it the gate LO, down.
 
 Open rows and their attempts
 ----------------------------
