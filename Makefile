@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sparam noise startup stability headroom cal sweep powerup powerup_ramp logic
+BENCHES := sparam noise startup stability cal sweep powerup powerup_ramp logic headroom
 
 .PHONY: all build netlists venv typ corners crossings detector core cal model datasheet test pytest signoff pending
 

@@ -21,7 +21,7 @@ BOTH = (CALIBRATE, HOLD)
 # the mode in which it conducts
 SOURCES = [
     ("xdut.xdrv", ["XMKP", "XMKN"], BOTH),
-    ("xdut.xcore", ["XMT", "XMCM", "XMQN", "XMQP", "XMBT"], BOTH),
+    ("xdut.xcore", ["XMT", "XMCM", "XMQN", "XMQP", "XMBT", "XMBM2"], BOTH),
     ("xdut.xbias", ["XMO1", "XMO3"], BOTH),
     ("xdut.xbias", ["XMO5"], (CALIBRATE,)),
     ("xdut.xdet.xprei", ["XMT1", "XMT2P", "XMT2N", "XMT3"], (CALIBRATE,)),

@@ -313,3 +313,82 @@ def test_bench_fails_on_a_bad_netlist(tmp_path, netlist, cause):
     assert done.returncode != 0
     assert cause in done.stderr
     assert " = " not in done.stdout
+
+
+# the bench's own reads of the operating point
+
+class FakeSession:
+    """Writes the given op notes to the log and serves fixed vectors."""
+
+    def __init__(self, log_path, notes, vectors):
+        self.log_path, self.notes, self.vectors, self.commands = log_path, notes, vectors, []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text == "op":
+            with open(self.log_path, "a", encoding="utf-8") as log:
+                log.write(self.notes)
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise bench.SessionError(f"ngspice has no real vector {name!r}")
+        return np.array([self.vectors[name]])
+
+
+def fake_bench(tmp_path, notes, vectors=None):
+    log_path = tmp_path / "headroom.log"
+    log_path.write_text("Circuit: bohx2 headroom\n")
+    fake = object.__new__(bench.Bench)
+    fake.setting = {"vdd_det": "1.08"}
+    fake.log_path = log_path
+    fake.session = FakeSession(log_path, notes, vectors or {})
+    return fake
+
+
+def test_operating_point_sets_the_mode(tmp_path):
+    print("calibrate mode: DET_EN at the detector supply, AZ low; hold mode: both low")
+    fake = fake_bench(tmp_path, "Note: Dynamic gmin stepping completed\n")
+    fake.operating_point(bench.CALIBRATE)
+    assert fake.session.commands == ["alter vdet dc = 1.08", "alter vaz dc = 0", "op"]
+    fake.operating_point(bench.HOLD)
+    assert fake.session.commands[3:] == ["alter vdet dc = 0", "alter vaz dc = 0", "op"]
+
+
+def test_transient_op_fails_the_bench(tmp_path):
+    print("an op that ngspice reached by transient fails, and names the mode")
+    fake = fake_bench(tmp_path, "Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(bench.BenchError, match="hold-mode operating point did not converge"):
+        fake.operating_point(bench.HOLD)
+
+
+def test_op_notes_before_this_op_do_not_count(tmp_path):
+    print("a transient op earlier in the log does not void a later op")
+    fake = fake_bench(tmp_path, "No. of Data Rows : 1\n")
+    with open(fake.log_path, "a") as log:
+        log.write("Note: Transient op started\n")
+    fake.operating_point(bench.CALIBRATE)
+
+
+def test_garbled_or_missing_op_values_fail(tmp_path):
+    fake = fake_bench(tmp_path, "", {"v(a)": 0.5, "v(b)": float("nan")})
+    assert fake.voltages(["a", "0"]) == {"a": 0.5}
+    with pytest.raises(HeadroomError, match="not finite"):
+        fake.voltages(["b"])
+    with pytest.raises(bench.BenchError, match="no real vector"):
+        fake.voltages(["c"])
+
+
+def test_margins_read_each_mode_and_pmos_sign(tmp_path):
+    print("NMOS sink: 0.30 - 0.18 = +120 mV; PMOS source in calibrate mode only: (1.08 - 0.90) - 0.25 = -70 mV")
+    vectors = {"@n.xdut.xa.xmn.nsg13_lv_nmos[vdss]": 0.18, "@n.xdut.xa.xmp.nsg13_lv_pmos[vdss]": 0.25}
+    fake = fake_bench(tmp_path, "", vectors)
+    sources = [{"path": "xdut.xa.xmn", "cell": "sg13_lv_nmos", "nodes": ["dn", "g", "0", "0"], "polarity": "n",
+                "modes": bench.BOTH},
+               {"path": "xdut.xa.xmp", "cell": "sg13_lv_pmos", "nodes": ["dp", "g", "vdd", "vdd"], "polarity": "p",
+                "modes": (bench.CALIBRATE,)}]
+    voltages = {"dn": 0.30, "dp": 0.90, "vdd": 1.08, "g": 0.6}
+    hold = bench.margins(fake, sources, bench.HOLD, voltages)
+    assert [(row["device"], round(row["margin"], 9)) for row in hold] == [("xdut.xa.xmn", 0.12)]
+    calibrate = bench.margins(fake, sources, bench.CALIBRATE, voltages)
+    assert [round(row["margin"], 9) for row in calibrate] == [0.12, -0.07]
+    assert headroom.worst(hold + calibrate)["device"] == "xdut.xa.xmp"
