@@ -15,7 +15,7 @@ T {Differential source-follower driver} -400 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CFP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=GFP}
-T {AC coupling, 1.9 pF against about 0.1 pF at the gate, so 0.4 dB is lost} 50 -60 0 0 0.2 0.2 {}
+T {AC coupling, 1.9 pF against about 0.15 pF at the gate (0.6 dB lost)} 50 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CFN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l3 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 420 30 0 1 {name=l4 sig_type=std_logic lab=GFN}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660 0 0 0 {name=l10 sig_type=std_logic lab=GFP}
 C {lab_pin.sym} 1700 30 0 1 {name=l11 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 1700 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {follower, wide for gm at 2.7 mA} 1730 -60 0 0 0.2 0.2 {}
+T {follower, wide for gm at 2.9 mA} 1730 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MFN l=0.13u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=2.16e-11 ad=1.92e-11 ps=0.0001494 pd=0.0001328
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
@@ -59,7 +59,7 @@ T {2.9 mA sink at tt, 30 NBIAS units} 470 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 220 0 0 {name=RGT w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 190 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 250 0 1 {name=l26 sig_type=std_logic lab=VGF}
-T {VGF about 0.12 V below VDD. The sinks keep 80 mV of margin at ss_hot, and the gates peak below 1.42 V at ff_cold.} 890 160 0 0 0.2 0.2 {}
+T {VGF about 0.12 V below VDD. The sinks keep 0.12 V of margin at ss_hot, and the gates peak below 1.42 V at ff_cold.} 890 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=MGC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6e-13 ad=6e-13 ps=4.6e-06 pd=4.6e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 190 0 1 {name=l27 sig_type=std_logic lab=VGF}
