@@ -62,6 +62,33 @@ RF path
    * - Whole-circuit transients far over the CPU budget
      - One switch a unit capacitor put 127 MOS devices in the phase bank alone.
      - One multi-finger switch a bit (2^bit fingers of the unit switch), with the unit capacitors kept.
+   * - Driver sinks 0.12 V (ss_hot) and 0.14 V (fs_hot) into triode, driver gain 0.33 there
+     - The followers were DC-coupled, so LOP sat one follower Vgs below SP, which is 0.41 V below VDD. The sinks
+       copy the dense NBIAS diode and need about 0.22 V at 105 C.
+     - Followers AC-coupled through 1.9 pF, their gates biased 0.12 V below VDD through 5 kohm, 128 um wide at
+       2.9 mA. The sinks keep 0.12 V of margin at ss_hot and the driver gain is 0.47 there.
+   * - Subtractor tail 0.10 V into triode at sf_cold, CMRR at f 4.7 dB
+     - VCM was a PBIAS copy into a resistor and did not follow the pair's Vgs, which is largest when cold.
+     - VCM from a replica stack: two pair fingers as a diode on a copy of the tail, with a bleed resistor beside
+       the copy. The tail keeps 73 mV at ss_hot and 0.17 V at sf_cold, and CMRR at f is 21.2 dB or more.
+   * - PMOS-fed VCM replica out of saturation at 1.08 V and 105 C
+     - VCM has to sit about 0.13 V below VDD there, and a PBIAS copy needs 0.3 V.
+     - The stack hangs from a 0.64 kohm rppd to VDD, and the tail copy sets its current.
+   * - Subtractor input XB peaked at 1.43 V at ff_cold
+     - With the stack hanging from VDD, VCM followed the supply one for one (1.18 V at 1.32 V).
+     - A 2.7 kohm bleed beside the tail copy draws more current as VDD rises, so VCM follows at about 0.8 V/V. XB
+       now peaks at 1.40 V and the driver gates at 1.39 V.
+   * - CMRR at f fell to 13.9 dB with a tail biased from its own diode
+     - The tail's Cgd drove its own gate node, which had only a 150 fF decoupling capacitor.
+     - The tail stays on NBIAS, whose large decoupling and gate load keep it quiet at f.
+   * - Drain pole at 3.1 GHz, where the schematic said above 6 GHz
+     - MN, MP and the pair's Miller input capacitance through CSA and CSB load the 0.3 kohm drain loads.
+     - 54 fF cross-coupled capacitors neutralize the pair's Cgd and raise the pole to 3.6 to 3.8 GHz. The rest
+       (0.8 of the DC gain at 2.45 GHz) is counted in the gain budget, since halving the loads would lose about
+       5 dB of 2f.
+   * - Subtractor pair 14 mV from triode at fs_hot
+     - The tail current is highest there (3.2 mA), and the load drop grew to 0.51 V.
+     - Loads 1.05 um wide (22 mV of margin). A wider pair moved the replica's VCM and did worse.
 
 Detector
 --------
