@@ -155,6 +155,26 @@ Detector
        phase error.
      - Not mended: the LO path's delay must track the trims' axes over the corners, or the search must learn the
        axes' angle.
+   * - No operating point for the whole circuit in hold mode at sf_cold, so s11 gave no figure there
+     - The detector's gated nodes were held only by leakage once DET_EN fell: the limiters' gated rail at 0.24 V,
+       the mixers' VCM at 41 mV, VTH, the sense tails' common sources, the preamps' tail nodes and their offset
+       storage nodes.
+     - Each is tied to a rail in hold by a small NMOS on DET_ENB (the storage nodes to VREF, which then sits at
+       VSSD), and the mixer VCM comes from a divider whose PMOS enable opens in hold. s11 is -13.0 dB at sf_cold.
+   * - Mixer common mode at 0.51 to 0.56 V: the VTH replica's PMOS in triode (12 to 28 uA against 40), the duty
+       sense pair with -0.12 V of margin at fs_hot, and the AC-coupled gate LO at 1.61 V at tt
+     - VCM came from an NMOS diode, which put VTH 70 to 170 mV below VDDD.
+     - VCM from a 7 kohm over 2 kohm rppd divider (0.26 to 0.33 V), the replica at 20 uA (VTH 0.67 to 0.79 V),
+       the sense tails at 10 uA from a diode of their own (16u/0.5u), and a 4u sense pair so that its common
+       source stays above the tails' Vdsat at 105 C.
+   * - Preamp tails in triode at every corner (XMT1 -0.07 V at tt, -0.20 V at ss_hot and fs_hot), so the axis gain
+       fell from 33 to 22 mV per % of the 2f at ss_hot
+     - Every PB mirror copied a 4u/1u diode at 20 uA, whose Vdsat is 0.25 to 0.34 V, while the first stage sat on
+       the 0.55 V mixer common mode and the second on 0.6 V of load drop.
+     - PB diode 16u/0.5u and every PB mirror at 0.5 um with four times the width (Vdsat 0.13 to 0.19 V), first
+       loads 8 kohm, second loads 12 kohm with 500 ohm of degeneration, third-stage degeneration 1 kohm a side and
+       VREF at half the second stage's common mode. The preamp gain is 32.8 to 37.8 dB over the corners, against
+       32.9 to 38.0 dB before, and every detector current source keeps at least 70 mV of margin.
 
 Whole circuit
 -------------

@@ -17,12 +17,12 @@ xlimq VDDD VSSD PB DET_ENB LQ DSQ DSQB LOQ LOQB bohx2_lim
 xiso VDDD VSSD PB DET_ENB SP SN MIXP MIXN bohx2_iso
 
 * mixers
-xmixi VDDD VSSD PB MIXP MIXN LOI LOIB BIP BIN DSI DSIB bohx2_mixer
-xmixq VDDD VSSD PB MIXP MIXN LOQ LOQB BQP BQN DSQ DSQB bohx2_mixer
+xmixi VDDD VSSD PB MIXP MIXN LOI LOIB BIP BIN DSI DSIB DET_ENB bohx2_mixer
+xmixq VDDD VSSD PB MIXP MIXN LOQ LOQB BQP BQN DSQ DSQB DET_ENB bohx2_mixer
 
 * preamps, auto-zeroed while AZ is high
-xprei VDDD VSSD PB BIP BIN AZ AIP AIN bohx2_preamp
-xpreq VDDD VSSD PB BQP BQN AZ AQP AQN bohx2_preamp
+xprei VDDD VSSD PB BIP BIN AZ AIP AIN DET_ENB bohx2_preamp
+xpreq VDDD VSSD PB BQP BQN AZ AQP AQN DET_ENB bohx2_preamp
 
 * comparators
 * The I inputs are swapped, so that each decision has the sign that the search steps against.

@@ -50,24 +50,24 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l13 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2120 30 0 0 {name=l15 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MKP l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MKP l=0.5u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X as=1.428e-11 ad=1.224e-11 ps=8.876e-05 pd=7.608e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 270 0 0 {name=l17 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 20 300 0 0 {name=l20 sig_type=std_logic lab=VSSD}
 T {480 uA sink, 12 units} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MKN l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MKN l=0.5u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X as=1.428e-11 ad=1.224e-11 ps=8.876e-05 pd=7.608e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 270 0 0 {name=l21 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 400 300 0 0 {name=l22 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 440 330 0 0 {name=l23 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 440 300 0 0 {name=l24 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MDIODE l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MDIODE l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 270 0 0 {name=l25 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 820 300 0 0 {name=l26 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 860 330 0 0 {name=l27 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 860 300 0 0 {name=l28 sig_type=std_logic lab=VSSD}
-T {sink mirror, one unit} 900 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 300 0 0 {name=MREF l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {sink mirror, one unit, 6u so that the sinks keep their margin at 1.08 V and 105 C} 900 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 300 0 0 {name=MREF l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=5.44e-12 ps=4.34e-05 pd=3.472e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 270 0 0 {name=l29 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1240 300 0 0 {name=l30 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1280 330 0 0 {name=l31 sig_type=std_logic lab=NG}

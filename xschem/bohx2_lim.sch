@@ -156,23 +156,23 @@ C {lab_pin.sym} 860 1200 0 0 {name=l100 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/rppd.sym} 1260 1200 0 0 {name=RLA w=0.5u l=77.572u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 0 {name=l101 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1260 1230 0 0 {name=l102 sig_type=std_logic lab=DS}
-T {sense loads, 40 kohm. DS sits near 0.6 V, below VTH less a threshold, so while GL is high the sense tail follows DS, the mixer's MDA2 stays partly on and DS minus DSB answers only below balance. 20 kohm steers fully but settles with the GL duty 0.8 % below the GLB duty} 1320 1140 0 0 0.2 0.2 {}
+T {sense loads, 40 kohm: DS sits about 0.4 V below VDDD with the two 10 uA sense tails, which keeps MTL and the sense pair saturated} 1320 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 1200 0 0 {name=RLB w=0.5u l=77.572u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1170 0 0 {name=l103 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1680 1230 0 0 {name=l104 sig_type=std_logic lab=DSB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MNBP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MNBP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72e-12 ad=1.36e-12 ps=1.736e-05 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 1170 0 0 {name=l105 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2080 1200 0 0 {name=l106 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2120 1230 0 0 {name=l107 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2120 1200 0 0 {name=l108 sig_type=std_logic lab=VDDD}
 T {10 uA from the detector bias} 2160 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNB l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72e-12 ad=1.36e-12 ps=1.736e-05 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1470 0 0 {name=l109 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -20 1500 0 0 {name=l110 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 1530 0 0 {name=l111 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 20 1500 0 0 {name=l112 sig_type=std_logic lab=VSSD}
-T {NMOS bias for the amplifier} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1500 0 0 {name=MTL l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NMOS bias for the amplifier, Vdsat near 0.12 V} 60 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1500 0 0 {name=MTL l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1470 0 0 {name=l113 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 400 1500 0 0 {name=l114 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 440 1530 0 0 {name=l115 sig_type=std_logic lab=VSSD}
@@ -206,7 +206,7 @@ C {lab_pin.sym} -20 1800 0 0 {name=l134 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 20 1830 0 0 {name=l135 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 1800 0 0 {name=l136 sig_type=std_logic lab=VDDD}
 T {second stage at twice the mirror current and width, so no systematic offset} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1800 0 0 {name=MCSL l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1800 0 0 {name=MCSL l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1770 0 0 {name=l137 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 400 1800 0 0 {name=l138 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 440 1830 0 0 {name=l139 sig_type=std_logic lab=VSSD}
@@ -297,3 +297,15 @@ C {sg13g2_pr/rppd.sym} 1260 2700 0 0 {name=RFB5 w=0.5u l=96.15u model=rppd body=
 C {lab_pin.sym} 1260 2670 0 0 {name=l187 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1260 2730 0 0 {name=l188 sig_type=std_logic lab=G5}
 T {same as RFB2} 1320 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2700 0 0 {name=MVLOFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 2670 0 0 {name=l189 sig_type=std_logic lab=VL}
+C {lab_pin.sym} 1660 2700 0 0 {name=l190 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 1700 2730 0 0 {name=l191 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 1700 2700 0 0 {name=l192 sig_type=std_logic lab=VSSD}
+T {holds VL at VSSD in hold} 1740 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2700 0 0 {name=MNBOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 2670 0 0 {name=l193 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2080 2700 0 0 {name=l194 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 2120 2730 0 0 {name=l195 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 2120 2700 0 0 {name=l196 sig_type=std_logic lab=VSSD}
+T {holds NB at VSSD in hold} 2160 2640 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=INN}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=AZ}
 C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=DET_ENB}
 T {bohx2 residue preamp} -400 -200 0 0 0.4 0.4 {}
 T {While AZ is high, MZIN, MZIP, MZGN and MZGP park the inputs and CSP and CSN store the offset of the first two stages against VREF. Auto-zero was chosen over LO chopping because it fits in the settle cycles of the search and needs nothing at the limiters, while chopping costs a settle cycle for each LO polarity. Neither cancels the mixers' 2f-to-DC term, which the duty servos must hold. The 2f x LO ripple is filtered ahead of the input pair, so that little of it is rectified there. Stages 2 and 3 are source-degenerated, so that their gain follows a ratio of rppd resistors over the corners and the outputs stay linear beyond +/-10 % of residue.} -400 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
@@ -78,12 +79,12 @@ C {lab_pin.sym} 440 570 0 0 {name=l41 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 400 600 0 0 {name=l42 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 440 630 0 0 {name=l43 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 440 600 0 0 {name=l44 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MT1 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MT1 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=1.224e-11 ad=1.088e-11 ps=7.812e-05 pd=6.944e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 570 0 0 {name=l45 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 820 600 0 0 {name=l46 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 860 630 0 0 {name=l47 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 860 600 0 0 {name=l48 sig_type=std_logic lab=VDDD}
-T {tail 80 uA, 10 uA a finger} 900 540 0 0 0.2 0.2 {}
+T {tail 80 uA, 64u/0.5u like the PB diode: Vdsat near 0.15 V} 900 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=M1P l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5e-12 ad=6.8e-12 ps=5.34e-05 pd=4.272e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 570 0 0 {name=l49 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1240 600 0 0 {name=l50 sig_type=std_logic lab=GP}
@@ -95,14 +96,14 @@ C {lab_pin.sym} 1700 570 0 0 {name=l53 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1660 600 0 0 {name=l54 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1700 630 0 0 {name=l55 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 1700 600 0 0 {name=l56 sig_type=std_logic lab=S1}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RL1P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RL1P w=1u l=30.77u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 570 0 0 {name=l57 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 2100 630 0 0 {name=l58 sig_type=std_logic lab=VSSD}
-T {15000 ohm: 0.6 V drop at 40 uA, stage gain about 7} 2160 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RL1N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+T {8 kohm: 0.3 V at 40 uA, so that the stage 2 tails keep their margin at 1.08 V. Stage gain about 4} 2160 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RL1N w=1u l=30.77u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 870 0 0 {name=l59 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 0 930 0 0 {name=l60 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 900 0 0 {name=MT2P l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 900 0 0 {name=MT2P l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=5.44e-12 ps=4.34e-05 pd=3.472e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 870 0 0 {name=l153 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 400 900 0 0 {name=l154 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 440 930 0 0 {name=l155 sig_type=std_logic lab=S2P}
@@ -119,11 +120,11 @@ C {lab_pin.sym} 1280 870 0 0 {name=l69 sig_type=std_logic lab=S2N}
 C {lab_pin.sym} 1240 900 0 0 {name=l70 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 1280 930 0 0 {name=l71 sig_type=std_logic lab=D2P}
 C {lab_pin.sym} 1280 900 0 0 {name=l72 sig_type=std_logic lab=S2N}
-C {sg13g2_pr/rppd.sym} 1680 900 0 0 {name=RL2P w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 900 0 0 {name=RL2P w=1u l=46.15u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 870 0 0 {name=l73 sig_type=std_logic lab=D2P}
 C {lab_pin.sym} 1680 930 0 0 {name=l74 sig_type=std_logic lab=VSSD}
-T {15000 ohm: 0.6 V common mode for stage 3} 1740 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 900 0 0 {name=RL2N w=1u l=57.768u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+T {12 kohm: 0.45 V common mode, so that M2P and M2N stay saturated at 1.08 V and 105 C} 1740 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 900 0 0 {name=RL2N w=1u l=46.15u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 870 0 0 {name=l75 sig_type=std_logic lab=D2N}
 C {lab_pin.sym} 2100 930 0 0 {name=l76 sig_type=std_logic lab=VSSD}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
@@ -140,10 +141,10 @@ T {100 kohm: 13 % gain loss} 900 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RMN w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 0 {name=l83 sig_type=std_logic lab=D2N}
 C {lab_pin.sym} 1260 1230 0 0 {name=l84 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/rhigh.sym} 1680 1200 0 0 {name=RMD w=0.5u l=23.7u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1680 1200 0 0 {name=RMD w=0.5u l=16.9u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1170 0 0 {name=l85 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1680 1230 0 0 {name=l86 sig_type=std_logic lab=VSSD}
-T {70 kohm: VREF at 0.6 of the stage 2 common mode, so that the stage 3 tail keeps its headroom at 1.08 V} 1740 1140 0 0 0.2 0.2 {}
+T {46 kohm: VREF at half the stage 2 common mode, so that the stage 3 tail keeps its margin at 1.08 V} 1740 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1200 0 0 {name=CREF model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1170 0 0 {name=l87 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2100 1230 0 0 {name=l88 sig_type=std_logic lab=VSSD}
@@ -180,7 +181,7 @@ C {lab_pin.sym} 2120 1470 0 0 {name=l109 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2080 1500 0 0 {name=l110 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 2120 1530 0 0 {name=l111 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 2120 1500 0 0 {name=l112 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MT3 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MT3 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=1.224e-11 ad=1.088e-11 ps=7.812e-05 pd=6.944e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1770 0 0 {name=l173 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} -20 1800 0 0 {name=l174 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 1830 0 0 {name=l175 sig_type=std_logic lab=S3}
@@ -242,19 +243,46 @@ C {lab_pin.sym} 1260 2430 0 0 {name=l150 sig_type=std_logic lab=VSSD}
 C {sg13g2_pr/cap_cpara.sym} 1680 2400 0 0 {name=CWCN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1680 2370 0 0 {name=l151 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1680 2430 0 0 {name=l152 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MT2N l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04e-12 ad=1.36e-12 ps=1.404e-05 pd=9.36e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MT2N l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-12 ad=5.44e-12 ps=4.34e-05 pd=3.472e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2670 0 0 {name=l161 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} -20 2700 0 0 {name=l162 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 2730 0 0 {name=l163 sig_type=std_logic lab=S2N}
 C {lab_pin.sym} 20 2700 0 0 {name=l164 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/rppd.sym} 420 2700 0 0 {name=RS2 w=1u l=7.692u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 2700 0 0 {name=RS2 w=2u l=3.846u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 2670 0 0 {name=l165 sig_type=std_logic lab=S2P}
 C {lab_pin.sym} 420 2730 0 0 {name=l166 sig_type=std_logic lab=S2N}
-T {2 kohm: stage 2 gain about 4 from RL2 over RS2/2 plus 1/gm, linear beyond +/-60 mV at its input} 480 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 2700 0 0 {name=RS3P w=1u l=7.692u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+T {500 ohm: stage 2 gain about 8 from RL2 over RS2/2 plus 1/gm, which makes up most of the gain that RL1 gives away} 480 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2700 0 0 {name=RS3P w=1u l=3.846u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 2670 0 0 {name=l177 sig_type=std_logic lab=S3P}
 C {lab_pin.sym} 840 2730 0 0 {name=l178 sig_type=std_logic lab=S3}
-T {2 kohm a side: stage 3 gain about 2, linear over +/-0.4 V at the output, at the cost of 80 mV of tail headroom} 900 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2700 0 0 {name=RS3N w=1u l=7.692u model=rppd body=VSSD spiceprefix=X b=0 m=1}
+T {1 kohm a side: stage 3 gain about 3, at the cost of 40 mV of tail headroom} 900 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2700 0 0 {name=RS3N w=1u l=3.846u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2670 0 0 {name=l179 sig_type=std_logic lab=S3N}
 C {lab_pin.sym} 1260 2730 0 0 {name=l180 sig_type=std_logic lab=S3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2700 0 0 {name=MS1OFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 2670 0 0 {name=l181 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1660 2700 0 0 {name=l182 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 1700 2730 0 0 {name=l183 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 1700 2700 0 0 {name=l184 sig_type=std_logic lab=VSSD}
+T {tail nodes to VSSD in hold} 1740 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2700 0 0 {name=MS2OFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 2670 0 0 {name=l185 sig_type=std_logic lab=S2P}
+C {lab_pin.sym} 2080 2700 0 0 {name=l186 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 2120 2730 0 0 {name=l187 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 2120 2700 0 0 {name=l188 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MS3OFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2970 0 0 {name=l189 sig_type=std_logic lab=S3}
+C {lab_pin.sym} -20 3000 0 0 {name=l190 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 20 3030 0 0 {name=l191 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 20 3000 0 0 {name=l192 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3000 0 0 {name=MCPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 2970 0 0 {name=l193 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 400 3000 0 0 {name=l194 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 440 3030 0 0 {name=l195 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 440 3000 0 0 {name=l196 sig_type=std_logic lab=VSSD}
+T {storage nodes to VREF in hold, which is then at VSSD} 480 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3000 0 0 {name=MCNOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 2970 0 0 {name=l197 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 820 3000 0 0 {name=l198 sig_type=std_logic lab=DET_ENB}
+C {lab_pin.sym} 860 3030 0 0 {name=l199 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 860 3000 0 0 {name=l200 sig_type=std_logic lab=VSSD}

@@ -37,12 +37,12 @@ C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWQ model=cparasitic C=4f spicepref
 C {lab_pin.sym} 2100 -30 0 0 {name=l11 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2100 30 0 0 {name=l12 sig_type=std_logic lab=VSSD}
 T {route to limiter Q} 2160 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MDIODE l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MDIODE l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=2.72e-12 ps=2.34e-05 pd=1.872e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 330 0 0 {name=l13 sig_type=std_logic lab=PB}
 C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 270 0 0 {name=l15 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 20 300 0 0 {name=l16 sig_type=std_logic lab=VDDD}
-T {IDET diode, 20 uA; unit device 2u/1u per finger = 10 uA} 60 240 0 0 0.2 0.2 {}
+T {IDET diode, 20 uA. 16u/0.5u, so that every PB mirror has a Vdsat near 0.15 V and keeps 50 mV of margin at 1.08 V} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MSWITCH l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 330 0 0 {name=l17 sig_type=std_logic lab=IDET}
 C {lab_pin.sym} 400 300 0 0 {name=l18 sig_type=std_logic lab=DET_EN}
