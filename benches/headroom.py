@@ -20,14 +20,15 @@ BOTH = (CALIBRATE, HOLD)
 # current sources and tails, by instance and device; a device that a mode switches off on purpose is listed for
 # the mode in which it conducts
 SOURCES = [
-    ("xdut.xdrv", ["XMKP", "XMKN"], BOTH),
-    ("xdut.xcore", ["XMT", "XMCM", "XMQN", "XMQP", "XMBT", "XMBM2"], BOTH),
+    ("xdut.xdrv", ["XMKP", "XMKN", "XMGC"], BOTH),
+    ("xdut.xmatch", ["XMP1", "XMNR"], BOTH),
+    ("xdut.xcore", ["XMT", "XMCT", "XMQN", "XMQP", "XMBT", "XMBM2"], BOTH),
     ("xdut.xbias", ["XMO1", "XMO3"], BOTH),
     ("xdut.xbias", ["XMO5"], (CALIBRATE,)),
     ("xdut.xdet.xprei", ["XMT1", "XMT2P", "XMT2N", "XMT3"], (CALIBRATE,)),
     ("xdut.xdet.xpreq", ["XMT1", "XMT2P", "XMT2N", "XMT3"], (CALIBRATE,)),
-    ("xdut.xdet.xmixi", ["XMCM", "XMVTP", "XMDTA", "XMDTB"], (CALIBRATE,)),
-    ("xdut.xdet.xmixq", ["XMCM", "XMVTP", "XMDTA", "XMDTB"], (CALIBRATE,)),
+    ("xdut.xdet.xmixi", ["XMVTP", "XMSBP", "XMDTA", "XMDTB"], (CALIBRATE,)),
+    ("xdut.xdet.xmixq", ["XMVTP", "XMSBP", "XMDTA", "XMDTB"], (CALIBRATE,)),
     ("xdut.xdet.xlimi", ["XMTL", "XMCSL", "XMNBP"], (CALIBRATE,)),
     ("xdut.xdet.xlimq", ["XMTL", "XMCSL", "XMNBP"], (CALIBRATE,)),
     ("xdut.xdet.xquad", ["XMDIODE"], (CALIBRATE,)),
@@ -38,7 +39,8 @@ CHECKED = "xdut.xdet.xprei.xmt1"
 
 # AC-coupled or boosted nodes, judged over a transient window in calibrate mode
 COUPLED = [
-    ("xdut.xmatch", ["RFIN"]),
+    ("xdut.xmatch", ["RFIN", "GPM"]),
+    ("xdut.xdrv", ["GFP", "GFN"]),
     ("xdut.xcore", ["GN", "GP", "XA", "XB"] + [f"BK{bit}" for bit in range(7)]),
     ("xdut.xdet.xiso", ["GP", "GN"]),
     ("xdut.xdet.xmixi", ["GL", "GLB", "XP", "XN"]),
@@ -48,7 +50,6 @@ COUPLED = [
     ("xdut.xdet.xprei", ["CP", "CN"]),
     ("xdut.xdet.xpreq", ["CP", "CN"]),
 ]
-STRESS_CORNERS = ("ff_cold",)
 
 # subtractor: its instance, input gates and outputs
 SUBTRACTOR = {"path": "xdut.xcore", "gates": ("XA", "XB"), "outputs": ("SP", "SN")}
@@ -61,6 +62,7 @@ CLOCK_PERIOD = 25e-9
 PERIOD = 1 / F_IN
 WINDOWS = 6
 AGREE = 10e-3
+AZ_RELEASE = 5e-9
 
 SPICE_LEVELS = [ROOT / "spice" / "bohx2.spice", ROOT / "spice" / "bohx2_det.spice"]
 INCLUDES = ["fixture.sp", "codes_mid.sp", "enable_high.sp", "clock.sp", "rf_source.sp"]
@@ -104,10 +106,12 @@ def series_sources(cells_text, elements, scopes, placed):
     if begin is None:
         raise BenchError(f"the netlist has no .subckt {cell}")
     sources = []
+    # a capacitor from a gate to an output is the pair's neutralization, not its input coupling
+    outputs = {headroom.local_node(scopes, path, name) for name in SUBTRACTOR["outputs"]}
     for gate in SUBTRACTOR["gates"]:
         node = headroom.local_node(scopes, path, gate)
         caps = [element for element in elements if element["cell"] == "cap_cmim" and node in element["nodes"]
-                and element["path"].startswith(path + ".")]
+                and element["path"].startswith(path + ".") and not outputs & set(element["nodes"])]
         if len(caps) != 1:
             raise BenchError(f"gate {gate} of {path} has {len(caps)} coupling capacitors, not one")
         instance = caps[0]["path"][len(path) + 1:]
@@ -154,7 +158,9 @@ class Bench:
         """A true operating point in the given mode; a transient op or a failed stepping fails the bench."""
         detector = float(self.setting["vdd_det"]) if mode == CALIBRATE else 0.0
         self.command(f"alter vdet dc = {detector:.6g}")
-        self.command("alter vaz dc = 0")
+        # calibrate mode in its auto-zero phase, the only one in which the preamps' storage nodes have a DC path;
+        # outside it they hold what the auto-zero left, which an operating point cannot know
+        self.command(f"alter vaz dc = {detector:.6g}")
         start = self.log_path.stat().st_size
         self.command("op")
         with open(self.log_path, encoding="utf-8", errors="replace") as log:
@@ -244,6 +250,8 @@ def ac_stress(bench, judged):
                    | set(judged))
     for first in range(0, len(saved), 20):
         bench.command("save " + " ".join(saved[first:first + 20]))
+    # an auto-zero for the first AZ_RELEASE, then comparing with the storage nodes holding, as in a search step
+    bench.command(f"alter @vaz[pulse] = [ {float(bench.setting['vdd_det']):.6g} 0 {AZ_RELEASE:g} 100p 100p 1 2 ]")
     previous = None
     for index in range(WINDOWS):
         start = index * CLOCK_PERIOD
@@ -277,7 +285,7 @@ def main():
                       + [(ROOT / "benches" / "include" / "fixture.sp").read_text()])
     elements, scopes, placed = headroom.flatten(whole)
     sources = listed_sources(elements)
-    judged = coupled_nodes(elements, scopes) if setting["corner"] in STRESS_CORNERS else {}
+    judged = coupled_nodes(elements, scopes)
 
     # write the deck with AC sources in series with the subtractor's coupling capacitors, zero at DC
     cells_ac, ac_sources = series_sources(cells_text, elements, scopes, placed)
@@ -317,7 +325,7 @@ def main():
         for row in sorted(inside, key=lambda row: -row["stress"])[:5]:
             print(f"stress {row['device']:<26} {row['stress']:.3f} V {row['pair']} ({row['nodes'][0]} to "
                   f"{row['nodes'][1]}) in {row['mode']} mode", flush=True)
-        most = headroom.worst(stress, key="stress", largest=True)
+        most = headroom.worst(inside, key="stress", largest=True)
         print(f"largest operating-point stress: {most['device']} {most['pair']} ({most['nodes'][0]} to "
               f"{most['nodes'][1]}) in {most['mode']} mode", flush=True)
         print(f"stress_op_v = {most['stress']:.4g}", flush=True)

@@ -262,12 +262,17 @@ def test_op_by_transient_is_not_converged():
 
 # the coupling sources for the CMRR runs
 
+def series_run(monkeypatch, case, gate, output):
+    """series_sources on a test netlist, with the subtractor placed at xdut.xleft."""
+    text = (CASES / case).read_text()
+    elements, scopes, cells = headroom.flatten(text)
+    monkeypatch.setattr(bench, "SUBTRACTOR", {"path": "xdut.xleft", "gates": (gate,), "outputs": (output,)})
+    return bench.series_sources(text, elements, scopes, cells)
+
+
 def test_series_sources_go_between_gate_and_capacitor(monkeypatch):
     print("a 0 V AC source between each gate and its coupling capacitor, DC path kept")
-    text = (CASES / "headroom_cells.spice").read_text()
-    elements, scopes, cells = headroom.flatten(text)
-    monkeypatch.setattr(bench, "SUBTRACTOR", {"path": "xdut.xleft", "gates": ("GATE",), "outputs": ("OUT",)})
-    edited, sources = bench.series_sources(text, elements, scopes, cells)
+    edited, sources = series_run(monkeypatch, "headroom_cells.spice", "GATE", "OUT")
     assert sources == {"GATE": "v.xdut.xleft.vcmrr_gate"}
     lines = edited.split("\n")
     assert "XCC IN GATE_coupled cap_cmim w=10u l=10u m=1" in lines
@@ -277,12 +282,19 @@ def test_series_sources_go_between_gate_and_capacitor(monkeypatch):
     assert resistor["nodes"][0] == "xdut.xleft.gate"
 
 
+def test_neutralization_capacitor_is_not_the_coupling(monkeypatch):
+    print("a gate with its coupling capacitor and one to the output: the source goes beside the coupling one")
+    edited, _ = series_run(monkeypatch, "headroom_neutralized.spice", "GATE", "OUT")
+    lines = edited.split("\n")
+    assert "XCC IN GATE_coupled cap_cmim w=10u l=10u m=1" in lines
+    assert "XCN GATE OUT cap_cmim w=2u l=2u m=1" in lines
+    with pytest.raises(bench.BenchError, match="2 coupling capacitors"):
+        series_run(monkeypatch, "headroom_neutralized.spice", "GATE", "TAIL")
+
+
 def test_gate_without_one_coupling_capacitor_fails(monkeypatch):
-    text = (CASES / "headroom_cells.spice").read_text()
-    elements, scopes, cells = headroom.flatten(text)
-    monkeypatch.setattr(bench, "SUBTRACTOR", {"path": "xdut.xleft", "gates": ("TAIL",), "outputs": ("OUT",)})
     with pytest.raises(bench.BenchError, match="0 coupling capacitors"):
-        bench.series_sources(text, elements, scopes, cells)
+        series_run(monkeypatch, "headroom_cells.spice", "TAIL", "OUT")
 
 
 def test_coupled_nodes_list_the_facing_terminals(monkeypatch):
@@ -346,10 +358,10 @@ def fake_bench(tmp_path, notes, vectors=None):
 
 
 def test_operating_point_sets_the_mode(tmp_path):
-    print("calibrate mode: DET_EN at the detector supply, AZ low; hold mode: both low")
+    print("calibrate mode: DET_EN and AZ at the detector supply (the auto-zero phase); hold mode: both low")
     fake = fake_bench(tmp_path, "Note: Dynamic gmin stepping completed\n")
     fake.operating_point(bench.CALIBRATE)
-    assert fake.session.commands == ["alter vdet dc = 1.08", "alter vaz dc = 0", "op"]
+    assert fake.session.commands == ["alter vdet dc = 1.08", "alter vaz dc = 1.08", "op"]
     fake.operating_point(bench.HOLD)
     assert fake.session.commands[3:] == ["alter vdet dc = 0", "alter vaz dc = 0", "op"]
 
