@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed once before any design work, by reading and arithmetic. Each finding below was checked
 against the plan, and the plan was fixed without easing a requirement. A second reading of the plan added the
-cases R2.1 to R2.4, and a third round, measured on the first whole circuit, added R3.1 to R3.10. "Built" says whether the test or run that covers a case exists in this tree; an open case
+cases R2.1 to R2.4, and a third round, measured on the first whole circuit, added R3.1 to R3.10. A fourth round,
+measured on the tree with the detector's isolation stage, duty servos and auto-zeroed preamps at every corner,
+added R4.1 to R4.20. "Built" says whether the test or run that covers a case exists in this tree; an open case
 also stands in ``signoff/pending``.
 
 .. list-table::
@@ -189,4 +191,145 @@ also stands in ``signoff/pending``.
        residue by nothing or with the wrong sign.
      - Tests of the step check on a step that moved nothing and one with the wrong sign (``tests/test_benches.py``);
        a test of ``alter`` between windows on an RC (``tests/test_session.py``).
+     - yes
+   * - R4.1
+     - The I axis stands -92 deg (ss_hot) to +78 deg (ff_cold) from the gain trim's direction, because the limiter
+       chains' delay turns the detector's axes over the corners; the search converges only within about 45 deg.
+     - breaks rejection, function, h3
+     - The search learns each comparator's code direction at power-up and steps along the learned directions.
+     - Logic bench with the I axis over the full turn; ``cal`` at every corner and seed; the detector bench prints
+       the axes.
+     - no: the search that learns the axes is not built yet
+   * - R4.2
+     - The Q axis stands 102 to 146 deg from I, since the RC/CR split gives Q 0.40 to 0.62 of I's amplitude.
+     - breaks rejection
+     - Equal split amplitudes, Q within 90 +/- 20 deg of I at every corner and seed.
+     - The detector bench prints the I/Q angle at every corner and over five seeds a corner.
+     - no
+   * - R4.3
+     - The phase trim's residue vector lies 127 to 136 deg from the gain trim's, so the trims are far from square.
+     - eats the search's margin
+     - The learned directions absorb it; the logic bench covers 131 +/- 20 deg.
+     - Logic bench grid; ``cal`` prints the trim angle.
+     - no
+   * - R4.4
+     - The sweep bench printed the conversion gain as a voltage ratio, 3.01 dB above the power gain into 100 ohm, so
+       -12.6 dB at ss_hot read as -9.6 dB and the row counted as met.
+     - hides a break of gain
+     - The gain is the 2f power in the 100 ohm load over the power available from the source.
+     - ``tests/test_benches.py`` (20 mV pk of 2f at -15 dBm is -12.0 dB; a factor of 2 in voltage and the 3 dB fail
+       it); ``sweep`` at every corner.
+     - yes
+   * - R4.5
+     - The driver's sinks were 0.12 V (ss_hot) and 0.14 V (fs_hot) into triode, since the followers sat one Vgs below
+       SP and SN.
+     - breaks gain, eats noise margin
+     - Followers AC-coupled with their own gate bias below VDD.
+     - ``headroom`` at every corner (the sinks XMKP, XMKN and their bias XMGC are listed); ``sweep`` gain at every
+       corner.
+     - yes
+   * - R4.6
+     - The subtractor's input common mode was a PBIAS copy into a resistor: at sf_cold its tail had 38 mV and the
+       CMRR at f fell to 4.6 dB.
+     - breaks h3 and gain
+     - VCM from a replica stack (two pair fingers as a diode on a copy of the tail).
+     - ``headroom`` prints the tail margins and the CMRR at 1.225 GHz at every corner; ``sweep`` h3 at every corner.
+     - yes
+   * - R4.7
+     - The match inverter's current followed the supply and both thresholds, 0.78 to 5.03 mA, and S11 was -6.6 dB at
+       the slow, cold crossing.
+     - breaks s11 at a crossing
+     - The PMOS of the inverter is a current source set from the constant-gm reference through a replica.
+     - ``sparam`` at every corner; ``make crossings``; ``headroom`` lists the match's source and its mirror.
+     - yes
+   * - R4.8
+     - The mixer common mode put VTH 70 to 170 mV below VDDD, left the VTH replica and the duty sense pair in triode
+       and the preamp tails in triode at every corner, and the gate LO reached 1.61 V at tt.
+     - breaks the detector over corners; overstresses gates
+     - Mixer common mode near 0.3 V from an rppd divider; low-density PB mirrors; isolation gates biased at 0.95 of
+       VDDD.
+     - ``headroom``: margins of every listed detector source at every corner, and the largest voltage at the AC-
+       coupled nodes at ff_cold.
+     - yes
+   * - R4.9
+     - The duty servo nulls off 50 %: its sense pair steers only partly and answers only below balance.
+     - breaks rejection
+     - Slice the gate LO into full-swing levels, average through matched RC, compare with an offset-cancelled
+       amplifier.
+     - The detector bench's duty at the switch gates; both servo loops in the stability bench.
+     - no
+   * - R4.10
+     - In hold mode the limiters' gated rail and the mixer VCM floated, so the whole circuit had no operating point
+       at sf_cold and s11 and the planted match fault were not judged there.
+     - breaks s11 at sf_cold and the fault
+     - Every gated node tied to a rail in hold by a small switch on DET_ENB.
+     - ``sparam`` at every corner; the planted match fault, caught at every corner; ``headroom`` reads the hold-mode
+       operating point at every corner and fails when it does not converge.
+     - yes
+   * - R4.11
+     - Learning adds cycles: at two cycles a step the search needs 62 cycles, far over the 38 that fit in 1 us.
+     - breaks cal_time
+     - Coarse steps of one cycle, fine steps and learning tests of two; 35 cycles from EN.
+     - ``cal_time`` at every corner and seed.
+     - no
+   * - R4.12
+     - Axes fitted from large residues read 8 to 14 deg off the linear axes, because the preamps compress.
+     - biases the model
+     - Fit the detector only from windows inside the preamps' linear range.
+     - ``cal`` prints each axis fit's residual; a test with a compressed reading.
+     - no
+   * - R4.13
+     - The drain loads' pole was at 3.4 to 3.6 GHz, where the schematic said above 6 GHz; 2.2 dB of 2f was lost at
+       2.45 GHz.
+     - eats gain
+     - Cross-coupled neutralization of the subtractor pair raises it to 3.6 to 3.8 GHz; the rest is counted in the
+       gain budget and the schematic's comment gives the real pole.
+     - ``sweep`` gain at every corner.
+     - yes
+   * - R4.14
+     - ``make typ`` stopped at the first failing bench, so five of nine benches never ran.
+     - misleads a new user
+     - ``make typ`` runs every bench to its end, lists those that failed and exits non-zero.
+     - Run from a clean clone; the target's own message lists the failures.
+     - yes
+   * - R4.15
+     - CI took 91 of its 120 minutes before the core's extraction, the model's benches and the flow.
+     - blocks landings
+     - The plan's CPU table; CI within 75 minutes on 8 cores.
+     - README's CPU table from the CI run; CI's wall time in each closing note.
+     - no: CI is at about 91 minutes
+   * - R4.16
+     - The cycle count started at the first clock edge, while the 1 us runs from EN.
+     - breaks cal_time
+     - Count from EN, with DET_EN rising with the first cycle.
+     - ``cal_time`` at every corner and seed; ``startup`` prints EN to POR_N.
+     - no
+   * - R4.17
+     - Comparators and codes on the same rising edge read a code one step stale.
+     - breaks rejection or cal_time
+     - Comparators on the falling edge, codes on the rising edge.
+     - Logic bench with the comparator model on the falling edge; the detector bench's settling.
+     - no
+   * - R4.18
+     - At the measured trim angle the map from codes to residue is ill-conditioned, and slanted moves clamp at the
+       range ends.
+     - breaks rejection
+     - Step sizes per learned direction; clamping moves projected along the range edge; misses listed apart from
+       failures.
+     - Logic bench grid with misses listed; the yield row over 200 model seeds.
+     - no
+   * - R4.19
+     - The noise budget's split at 27 C scales to exactly the limit on the 28 mV carrier at 105 C, so any new bias
+       network breaks it.
+     - eats noise margin
+     - At most 17.6 nV/sqrt(Hz) at 105 C with the new bias networks inside it.
+     - ``noise`` at every corner and at the crossings, with every new bias network in the netlist.
+     - yes
+   * - R4.20
+     - A stress limit of 1.32 V on every terminal pair fails a sound circuit: rail-to-rail devices sit at 1.32 V at
+       ff_cold, and a transient kick varies with the time steps.
+     - a gate that fails a correct design
+     - Settled samples at the operating point for every device; transient peaks only at the AC-coupled or boosted
+       nodes, within 1.32 V plus 100 mV, with the worst device and node printed.
+     - ``headroom`` at ff_cold (rows ``headroom_stress_op`` and ``headroom_stress_ac``), printed at every corner.
      - yes

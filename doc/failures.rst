@@ -332,8 +332,11 @@ Benches
 Headroom
 --------
 
-The headroom bench on this tree (schematic, mid code, operating point in both modes) confirms the operating-point
-review of the corners work. These stay open until the circuit changes land.
+The headroom bench (schematic, mid code, operating point in both modes, ``signoff sim signoff/bohx2.toml headroom
+--corner C`` at the five corners) first listed the operating-point findings of the fourth review round: driver sinks
+120 mV (ss_hot) and 142 mV (fs_hot) into triode, preamp tails in triode at every corner, the subtractor's CMRR at
+1.225 GHz 4.7 dB at sf_cold, and the mixer gates at 1.63 V and the isolation gate GN at 1.53 V at ff_cold. The driver,
+subtractor, match and detector changes above mend those; the rows below are what the bench found after them.
 
 .. list-table::
    :header-rows: 1
@@ -342,20 +345,29 @@ review of the corners work. These stay open until the circuit changes land.
    * - failure
      - cause
      - fix
-   * - Driver sinks XMKP and XMKN 120 mV (ss_hot) and 142 mV (fs_hot) into triode, with 21 mV of margin at tt
-     - SP and SN sit about 0.41 V below VDD, and the sinks copy the dense NBIAS diode.
-     - Open: sinks with their own low-density bias, or AC-coupled followers.
-   * - Preamp tails XMT1 (-70 mV at tt, -199 mV at fs_hot) and XMT3 (-242 mV at tt, -345 mV at fs_hot) in triode
-       at every corner, and the VTH replica source XMVTP at -122 mV (tt)
-     - The mixer common mode (an NMOS diode) sets the preamp input level and VTH too close to VDDD.
-     - Open: mixer common mode near 0.3 V from a resistor-ratioed reference, tails with about 0.15 V of Vdsat.
-   * - Subtractor CMRR at 1.225 GHz is 4.7 dB at sf_cold, 16.4 dB at ss_hot and 19.8 dB at tt, and its tail XMT
-       is 104 mV into triode at sf_cold
-     - VCM is a PBIAS copy into a resistor, which starves the tail XMT at the NMOS-slow corner.
-     - Open: VCM from a replica stack.
-   * - Mixer switch gates GL and GLB reach 1.63 V against VSSD at ff_cold, and the isolation stage's gate GN 1.53 V
-     - The gate LO is AC-coupled onto VTH, and the isolation gates are biased at VDDD through rhigh.
-     - Open: a lower mixer common mode brings VTH, and with it the gate LO, down.
+   * - The third preamp stage's tail XMT3 read 128 mV (tt) to 186 mV (fs_hot) into triode at the calibrate-mode
+       operating point
+     - The bench read calibrate mode with AZ low, where the stage 3 inputs CP and CN have no DC path (they hold what
+       the last auto-zero left), so the operating point let junction leakage pull them to VDDD and turned the pair
+       off.
+     - The bench reads calibrate mode in its auto-zero phase, the only state with a DC path at CP and CN, and starts
+       its stress transient there with AZ released after 5 ns. Every preamp tail keeps 104 mV or more.
+   * - The VBN follower's tail XMBT kept 34 mV of margin at tt and was 99 mV (ss_hot), 50 mV (sf_cold) and 45 mV
+       (fs_hot) into triode
+     - A PBIAS copy has 0.23 to 0.28 V of Vdsat, and the PMOS pair above it needs VBN plus 0.47 to 0.50 V of Vsg,
+       which leaves too little of 1.08 V.
+     - The tail copies a local PMOS diode at a fifth of the PBIAS density, fed from NBIAS (Vdsat 0.12 to 0.19 V), and
+       the pair is 128u/0.25u instead of 32u (Vsg 60 to 90 mV lower). The tail keeps 58 mV (ss_hot) and 61 mV
+       (sf_cold); the follower's phase margin is 91 deg at tt.
+   * - The isolation stage's gates GN and GP peaked at 1.46 V against VSSD at ff_cold, over the 1.42 V limit
+     - They were biased at VDDD through rhigh, and SP/SN's swing rides on top.
+     - Gate bias at 0.95 of VDDD from an rhigh divider that a PMOS switch opens in hold, and sinks at half the
+       density (24 units of 6u/0.5u, two in the mirror diode) so that they keep their margin at 1.08 V. GN peaks at
+       1.40 V at ff_cold, and the sinks keep 57 mV at ss_hot.
+   * - The headroom bench stopped on the subtractor: its gates had two capacitors each
+     - The cross-coupled neutralization capacitors also touch XA and XB.
+     - The bench takes as the coupling capacitor the one that does not end on a subtractor output, with a test of a
+       gate that has both.
 
 Open rows and their attempts
 ----------------------------

@@ -20,11 +20,11 @@ C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CFN model=cap_cmim w=36e-6 l=36e-6 m=
 C {lab_pin.sym} 420 -30 0 1 {name=l3 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 420 30 0 1 {name=l4 sig_type=std_logic lab=GFN}
 T {equal to CFP} 470 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RFP w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RFP w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 1 {name=l5 sig_type=std_logic lab=GFP}
 C {lab_pin.sym} 840 30 0 1 {name=l6 sig_type=std_logic lab=VGF}
-T {gate bias, 5 kohm. With CFP it settles in 12 ns, and its noise is 45 dB down at 2.45 GHz} 890 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RFN w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {gate bias, 2.6 kohm. At 5 kohm, with RGT at 5 kohm, the common-mode step of SP and SN at enable recovered through both with about 30 ns and LOP settled 190 ns after EN at ss_hot; now the common mode recovers with about 10 ns. It loads SP by about 0.4 dB, and its noise at the gate is under 1 nV/sqrt(Hz)} 890 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RFN w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -30 0 1 {name=l7 sig_type=std_logic lab=GFN}
 C {lab_pin.sym} 1260 30 0 1 {name=l8 sig_type=std_logic lab=VGF}
 T {equal to RFP} 1310 -60 0 0 0.2 0.2 {}
@@ -56,17 +56,17 @@ C {lab_pin.sym} 400 220 0 0 {name=l22 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 440 250 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 220 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {2.9 mA sink at tt, 30 NBIAS units} 470 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 220 0 0 {name=RGT w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 220 0 0 {name=RGT w=2e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 190 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 250 0 1 {name=l26 sig_type=std_logic lab=VGF}
 T {VGF about 0.12 V below VDD. The sinks keep 0.12 V of margin at ss_hot, and the gates peak below 1.42 V at ff_cold.} 890 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=MGC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6e-13 ad=6e-13 ps=4.6e-06 pd=4.6e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=MGC l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.8e-12 ad=1.2e-12 ps=1.38e-05 pd=9.2e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 190 0 1 {name=l27 sig_type=std_logic lab=VGF}
 C {lab_pin.sym} 1240 220 0 0 {name=l28 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1280 250 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 220 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {one fifth of an NBIAS unit through RGT} 1310 160 0 0 0.2 0.2 {}
+T {four fifths of an NBIAS unit through RGT (1.3 kohm), the same drop as before at a quarter of the resistance} 1310 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 220 0 0 {name=CGF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 190 0 1 {name=l31 sig_type=std_logic lab=VGF}
 C {lab_pin.sym} 1680 250 0 1 {name=l32 sig_type=std_logic lab=VSS}
