@@ -205,6 +205,18 @@ Detector
      - VCM from a 7 kohm over 2 kohm rppd divider (0.26 to 0.33 V), the replica at 20 uA (VTH 0.67 to 0.79 V),
        the sense tails at 10 uA from a diode of their own (16u/0.5u), and a 4u sense pair so that its common
        source stays above the tails' Vdsat at 105 C.
+   * - LO duty error at the switch gates 1.21 % at tt (0.31 % before), detector offsets 1.97 % (I) and 1.67 % (Q),
+       and the power-up rejection at tt 26.1 dB (37.5 before), after the mixer common mode moved from 0.55 to 0.27 V
+       (detector bench nominal at tt, ``signoff sim signoff/design/design.toml detector --corner tt``; powerup at tt)
+     - The duty at the gates, read at VTH, follows the mixer common mode: the servo balances only the difference
+       of the GL and GLB duties, and their sum, which the lower common mode moved, is out of its reach (R4.9).
+       Four attempts, each a detector run at tt nominal: sense tails 8u/0.5u, 1.24 %; sense pair 2u, 1.89 %; the
+       old sense sizes (pair 1u, tails 1u/1u) on the new common mode, 1.51 %; the old limiter bias, 1.00 %; and a
+       common mode of 0.36 V (divider 7 kohm over 3 kohm), 0.59 % with offsets of 0.22 and 0.10 %.
+     - Not mended: the 0.36 V common mode scales with VDDD to 0.40 V at ff_cold, which would lift the gate LO to
+       about 1.50 V, over the 1.42 V stress limit, so the common mode stays near 0.3 V and the duty error waits for
+       the duty sense that slices the gate LO. Rejection, function and the detector bench stay in
+       ``signoff/pending``; function at tt is still met.
    * - Preamp tails in triode at every corner (XMT1 -0.07 V at tt, -0.20 V at ss_hot and fs_hot), so the axis gain
        fell from 33 to 22 mV per % of the 2f at ss_hot
      - Every PB mirror copied a 4u/1u diode at 20 uA, whose Vdsat is 0.25 to 0.34 V, while the first stage sat on
