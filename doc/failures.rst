@@ -236,6 +236,12 @@ Whole circuit
    * - failure
      - cause
      - fix
+   * - The powerup transient at ss_hot stops at 903 ns, 20 ns after DONE, with a time step too small at node vss
+       (clean-clone CI run of commit 51888a2); the same corner from a supply ramp runs to its end
+     - Not found yet. It falls in the hold transition, when DET_EN drops; the hold-mode ties that pull the
+       isolation outputs, VGB, VTH and the preamp tails to VSSD are new in this tree and are the first suspect.
+     - Open: function has no figure at ss_hot (``signoff/pending``). Slower ties, or a run of the same deck with a
+       smaller largest step around the transition, are the next things to try.
    * - Model fitted to nonsense (optimum at gain code -107)
      - The first window was read at 180 ns, while the residue still settled with a time constant of about 30 ns.
      - 260 ns of start-up before the first window.
@@ -384,7 +390,7 @@ subtractor, match and detector changes above mend those; the rows below are what
 Open rows and their attempts
 ----------------------------
 
-Rejection, function and h3 stay open. Each was attempted five times, and the figures below are from the runs named.
+Rejection, function and h3 stay open. Each was attempted six times, and the figures below are from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -420,6 +426,15 @@ Rejection, function and h3 stay open. Each was attempted five times, and the fig
      - Every sf_cold sample now gives a figure: 8.0 to 17.1 dB over the five; 10.2 dB in ff_cold samples 1 and 2;
        the power-up search at tt finds the same code as before (37.5 dB). From ``signoff sim`` runs of the cal and
        powerup benches, before the clean-clone CI run of the same tree.
+   * - 6
+     - Headroom at 1.08 V: the match's PMOS as a current source, AC-coupled driver followers, the subtractor's
+       common mode from a replica stack (CMRR at f 21.2 dB or more), the VBN follower's tail from a low-density
+       diode, and the detector's mixer common mode near 0.3 V with every gated node tied in hold.
+     - Rejection 22.1 to 30.6 dB over the tt samples, 12.0 to 37.5 dB at ss_hot (2.4 to 3.5 before), 7.2 to 11.7 dB
+       at ff_cold, 21.0 to 31.0 dB at sf_cold, 18.3 to 25.4 dB at fs_hot; function 25.8 dB at tt, 8.4 dB at ff_cold,
+       and no figure at ss_hot (the transient stops 20 ns after DONE); h3 17.1 dB at tt and 12.4 dB at fs_hot
+       (clean-clone CI run of commit 51888a2). The slow, hot corner gains, while tt loses to the larger duty error
+       that the lower mixer common mode brought (Detector, above).
 
 The analysis behind the first three attempts pointed at the detector, and the fourth bears it out at tt. The fifth
 shows that the preamps were not what failed at the other corners. Two faults remain, both outside the preamps. The

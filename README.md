@@ -25,84 +25,92 @@ bias: constant-gm reference with start-up and power-on reset
 ## Results
 
 All figures below come from the schematic (xschem netlists with estimated wire loads) in ngspice; none comes from an
-extracted layout, because no block is drawn yet. They are from the clean-clone CI run of commit 5041749 on 2026-12-24
-(`signoff run signoff/bohx2.toml` inside `.ci/run`), with no mismatch unless samples are named. That run ended
-SIGNOFF FAIL only because the calibration-time row was missing from the pending list while two sf_cold samples gave
-no figure; the row is listed again, and the run has not been repeated. Rows that are not met,
-or not yet shown at every corner and seed, stand in `signoff/pending` with their reasons.
+extracted layout, because no block is drawn yet. They are from the clean-clone CI run of commit 51888a2 on 2026-12-25
+(`signoff run signoff/bohx2.toml` inside `.ci/run`), with no mismatch unless samples are named; that run ended
+SIGNOFF OPEN in 104 minutes on 8 cores. Rows that are not met, or not yet shown at every corner and seed, stand in `signoff/pending` with their
+reasons. The conversion gain is the 2f power in the 100 ohm load over the power available from the 50 ohm source.
 
 | row | limit | typical (tt, 1.2 V, 27 C) | worst corner | bench |
 |---|---|---|---|---|
-| S11, 1.20 to 1.25 GHz, hold mode | at most -10 dB | -24.2 dB | -11.0 dB (ss_hot); no operating point at sf_cold in the CI run of commit bddb7ff (open) | sparam |
-| Phase margin: match, bias reference, VBN follower | at least 45 deg | 147.3, no crossover, 93.9 deg | 92.3 deg, VBN follower (ff_cold) | stability |
+| S11, 1.20 to 1.25 GHz, hold mode | at most -10 dB | -29.9 dB | -17.8 dB (ff_cold) | sparam |
+| Phase margin: match, bias reference, VBN follower | at least 45 deg | 153.4, no crossover, 91.1 deg | 87.8 deg, VBN follower (ff_cold) | stability |
 | Phase margin: the two duty-servo loops | at least 45 deg | no figure: the gate duties still move when the bench reads them (open) | no figure at any corner (open) | stability |
-| Settling after EN, every bias and output within 1 % | at most 150 ns | 87.8 ns (LOP) | 124.2 ns (ss_hot, detector bias) | startup |
-| Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -142.1 dBc/Hz | -134.5 dBc/Hz (ss_hot) | noise |
-| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 51.4, 27.4, 39.2, 43.8 and 30.0 dB over the five samples (open) | 2.4 to 3.5 dB at ss_hot, 10.2 to 11.6 dB at ff_cold, 9.8 to 17.1 dB at sf_cold (two samples stop), 19.9 to 25.6 dB at fs_hot | cal |
-| Calibration time, EN to POR_N plus 36 search cycles | at most 1000 ns | 901.4 ns | 902.2 ns (ss_hot); 901.5 ns in every sf_cold sample once held windows are read again (`signoff sim`) | cal |
-| Conversion gain at -15 dBm | at least -12 dB | +2.8 dB | -9.6 dB (ss_hot) | sweep |
-| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 34.8 and 21.7 dB at worst | H3 11.9 dB (sf_cold, open), H4 18.1 dB (ff_cold) | sweep |
-| Supply current, code held, both supplies | at most 16 mA | 10.5 mA | | sweep |
-| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 37.5 dB, DONE 883 ns after EN | 3.5 dB (ss_hot), 17.9 dB (sf_cold), 22.5 dB (fs_hot), 9.3 dB (ff_cold); open | powerup |
-| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 37.0 dB, DONE 928 ns after EN crosses half the supply | 3.5 dB (ss_hot), 9.3 dB (ff_cold), 17.9 dB (sf_cold), 22.5 dB (fs_hot); open | powerup_ramp |
+| Settling after EN, every bias and output within 1 % | at most 150 ns | 68.3 ns (LOP) | 85.5 ns (ss_hot, LOP) | startup |
+| Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -141.7 dBc/Hz (carrier 89.2 mV pk) | -138.3 dBc/Hz (fs_hot, carrier 55.1 mV pk) | noise |
+| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 22.1, 28.3, 26.5, 30.3 and 30.6 dB over the five samples (open) | 12.0 to 37.5 dB at ss_hot, 7.2 to 11.7 dB at ff_cold, 21.0 to 31.0 dB at sf_cold, 18.3 to 25.4 dB at fs_hot (open) | cal |
+| Calibration time, EN to POR_N plus 36 search cycles | at most 1000 ns | 901.4 ns | 902.2 ns (ss_hot) | cal |
+| Conversion gain at -15 dBm, power into 100 ohm over available power | at least -12 dB | +0.9 dB | -3.7 dB (fs_hot) | sweep |
+| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 17.1 and 20.9 dB at worst (H3 open) | H3 12.4 dB (fs_hot, open), H4 18.5 dB (ff_cold) | sweep |
+| Supply current, code held, both supplies | at most 16 mA | 13.6 mA | 15.7 mA (ff_cold, printed) | sweep |
+| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 25.8 dB, DONE 883 ns after EN | 8.4 dB (ff_cold); no figure at ss_hot, where the transient stops at 903 ns with a time step too small; 23.0 dB (sf_cold), 25.5 dB (fs_hot); open | powerup |
+| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 25.8 dB, DONE 928 ns after EN crosses half the supply | 16.8 dB (ss_hot), 8.4 dB (ff_cold), 23.0 dB (sf_cold), 25.7 dB (fs_hot); open | powerup_ramp |
 | Search logic bench | 0 failures | 0 of 10 080 cases, at most 36 cycles; 0 unknown outputs after reset | | logic |
+| Saturation margin, every listed current source and tail, calibrate and hold mode | at least 50 mV | 187 mV (VBN follower tail XMBT) | 57.4 mV (ss_hot, isolation sink XMKP) | headroom |
+| Subtractor CMRR at 1.225 GHz, hold mode | at least 20 dB | 23.0 dB | 21.2 dB (fs_hot) | headroom |
+| Largest voltage across two terminals of an sg13_lv device, operating point | at most 1.32 V at ff_cold | 1.20 V | 1.32 V (ff_cold, rail to rail, clock inverter) | headroom |
+| Largest voltage at the AC-coupled nodes over one settled clock period | at most 1.42 V at ff_cold | 1.33 V (mixer gate GL) | 1.40 V (ff_cold, isolation gate GN) | headroom |
 
-The detector has an isolation stage between SP/SN and the mixers, a duty servo in each limiter that senses the LO
-at the mixer switch gates, and auto-zeroed, source-degenerated preamps. At tt the found code holds 27 to 51 dB over
-the samples. The slow and fast corners still fail, for two reasons found with the cal fits and the detector bench.
-The detector's axes turn with the delay of the LO path, so the I axis stands at 23 to 41 deg to the gain trim's
-direction over the tt samples but at -104 to +83 deg over all corners, and the search converges only within about
-45 deg. The duty servo's sense pair answers only below balance, so 0.3 to 1.0 % of duty error is left at the switch
-gates, which turns the 2f into DC after the auto-zero. The table above is from the CI run of commit 5041749, before
-the degenerated preamps, the larger comparators and the cal bench's repeated held windows. Since then, `signoff sim`
-gave the same power-up result at tt (37.5 dB, the same code) and a figure in every sf_cold sample (rejection 8.0 to
-17.1 dB, calibration time 901.5 ns).
+The RF path and the bias now hold their operating points at 1.08 V and at both temperature ends: the match's PMOS is
+a current source set from the constant-gm reference, the driver's followers are AC-coupled with their own gate bias,
+the subtractor's input common mode comes from a replica stack, the VBN follower's tail copies a low-density diode of
+its own, and every gated detector node is tied to a rail in hold. The `headroom` bench lists each current source and
+tail by name and prints its saturation margin in both modes, the subtractor's CMRR at 1.225 GHz and the largest
+voltage across any device; its rows are above.
+
+The detector still fails the slow and fast corners, for two reasons found with the cal fits and the detector bench.
+Its axes turn with the delay of the LO path, so the search, which steps the gain code on CMPI and the phase code on
+CMPQ, converges only where the axes stand within about 45 deg of the trims. And the LO duty at the mixer switch gates
+is off by 1.15 to 2.27 % over the corners: the duty servo balances only the difference of the two gate duties, and
+their sum moved with the mixer common mode, which came down from 0.55 V to about 0.3 V so that the detector's
+sources keep their margin at 1.08 V and its gates stay within the stress limit. That duty error turns the 2f into
+DC after the auto-zero; it also cut the power-up rejection at tt from 37.5 to 26.1 dB (`doc/failures.rst`,
+Detector, with four attempts).
 
 ### Detector bench
 
 The detector bench (`make detector`, outside CI) ran nominal at the five corners and with five mismatch seeds at tt
-(`signoff sim signoff/design/design.toml detector --corner C`, schematic, after the degenerated preamps and the larger
-comparators). Offsets, duty error, shift and ripple are referred to SP-SN in % of the 2f there. Figures outside the
-plan's budget are marked open.
+(`signoff sim signoff/design/design.toml detector --corner C`, schematic, on the tree with the mixer common mode near
+0.3 V). Offsets, duty error, shift and ripple are referred to SP-SN in % of the 2f there. Figures outside the plan's
+budget are marked open. At ff_cold the bench stops: window 5 of the detector alone has not settled within 8 reads.
 
 | figure | budget | tt | tt, five seeds | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| offset of the I axis, worst of eight 2f phases | 1.1 % | 1.16 (open) | 0.48 to 1.74 (open) | 1.50 (open) | 0.97 | 0.32 | 0.63 |
-| offset of the Q axis | 1.1 % | 0.99 | 0.74 to 2.50 (open) | 1.58 (open) | 0.85 | 0.18 | 0.46 |
-| LO duty error at the switch gates, worst of four | 0.15 % | 0.31 (open) | 0.45 to 0.77 (open) | 0.57 (open) | 0.35 (open) | 0.97 (open) | 0.99 (open) |
-| calibrate-to-hold shift at mid code | 0.45 % | 0.15 | 0.15 to 0.19 | 0.16 | 0.22 | 0.45 | 0.13 |
-| baseband settling to 2 % of a residue step | 1 cycle | 2.8 (open) | 1.4 to 4.0 (open) | 2.0 (open) | 3.9 (open) | 2.0 (open) | 1.4 (open) |
-| ripple at the decision instant | | 0.047 | 0.044 to 0.048 | 0.031 | 0.097 | 0.035 | 0.038 |
-| angle between the I and Q axes (deg) | | -108.5 | -111.2 to -102.2 | -120.4 | -103.0 | -135.5 | -111.4 |
-| axis gain, I and Q (mV at the comparator per % of the 2f) | | 33.3, 34.1 | 30.7 to 35.1 | 21.7, 21.9 | 40.4, 41.4 | 29.9, 30.8 | 22.5, 22.7 |
-| LO settled after DET_EN (ns) | | 335 | 310 to 360 | 660 | 235 | 535 | 335 |
-| CPU-minutes | 3 | 20 (all six runs at once) | | 18.0 | 19.1 | 16.8 | 15.6 |
+| offset of the I axis, worst of eight 2f phases | 1.1 % | 1.97 (open) | 0.25 to 5.00 (open) | 1.63 (open) | no figure | 3.97 (open) | 0.51 |
+| offset of the Q axis | 1.1 % | 1.67 (open) | 0.86 to 5.64 (open) | 1.28 (open) | no figure | 2.80 (open) | 0.37 |
+| LO duty error at the switch gates, worst of four | 0.15 % | 1.21 (open) | 0.49 to 2.49 (open) | 1.52 (open) | no figure | 2.27 (open) | 1.15 (open) |
+| calibrate-to-hold shift at mid code | 0.45 % | 0.16 | 0.14 to 0.18 | 0.11 | no figure | 0.36 | 0.09 |
+| baseband settling to 2 % of a residue step | 1 cycle | 2.0 (open) | 2.0 (open) | 2.0 (open) | no figure | 2.0 (open) | 2.0 (open) |
+| ripple at the decision instant | | 0.087 | 0.082 to 0.094 | 0.052 | no figure | 0.067 | 0.082 |
+| angle between the I and Q axes (deg) | | -108.4 | -111.5 to -104.7 | -119.1 | no figure | -133.8 | -111.5 |
+| axis gain, I and Q (mV at the comparator per % of the 2f) | | 28.1, 28.5 | 24.5 to 29.7 | 22.8, 22.8 | no figure | 23.1, 23.9 | 22.9, 23.3 |
+| LO settled after DET_EN (ns) | | 385 | 360 to 410 | 610 | no figure | 210 | 360 |
+
+These runs were not timed; on the tree before they cost 15.6 to 19.1 CPU-minutes a corner (3 in the plan).
 
 ## Simulation cost
 
-One run of each bench at tt, on one thread a run, from the clean-clone CI run of commit 5041749 (wall time of each run
-with all eight cores busy, which is its CPU time). Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on
-each node; the relative tolerance of 1e-4 used before cost half as much again for the same figures. The cal and sweep
-benches run each sample as one ngspice session through libngspice, with one start-up of 150 ns, and change the codes
-with `alter` between windows.
+Wall time of each run at tt in the clean-clone CI run of commit 51888a2, with all eight cores busy, which is close to
+its CPU time; one thread a run. Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on each node. The cal
+and sweep benches run each sample as one ngspice session through libngspice, with one start-up of 150 ns, and change
+the codes with `alter` between windows.
 
-| bench | CPU-minutes a run at tt | budget of the plan | rows |
+| bench | minutes a run at tt (slowest corner) | budget of the plan | rows |
 |---|---|---|---|
 | sparam | 0.1 | 2 | s11 |
-| noise | 0.5 | 2 | noise |
-| stability | 2.5 (it stops at the duty-servo loops, see the results) | 2 | stability |
-| startup | 7.8 | 2 | startup |
-| logic | 0.6 | 1 | logic_bench, logic_reset |
-| cal | 12.0 a sample (60.2 for the five tt samples) | 8 a sample | rejection, cal_time, rejection_mid, model_rejection |
-| sweep | 11.6 | 10 | h3, h4, gain, idd |
-| powerup | 26.1 | 18 | function_typ, function, powerup_rejection, powerup_time |
-| powerup_ramp | 28.7 | 21 | function_ramp |
-| detector (outside CI) | 17.5 (15.6 to 19.1 at the other corners) | 3 | the detector's budgets, rows of `signoff/design/design.toml` |
+| noise | 0.6 | 2 | noise |
+| stability | 1.9 (it stops at the duty-servo loops, see the results) | 2 | stability |
+| headroom | 1.6 (1.8 at ff_cold) | | headroom_margin, headroom_cmrr, headroom_stress_op, headroom_stress_ac |
+| startup | 7.4 (11.8 at ff_cold) | 2 | startup |
+| logic | 0.4 | 1 | logic_bench, logic_reset |
+| cal | 13.9 to 14.8 a sample (17.6 at ff_cold) | 8 a sample | rejection, cal_time, rejection_mid, model_rejection |
+| sweep | 11.6 (12.3 at ff_cold) | 10 | h3, h4, gain, idd |
+| powerup | 25.5 (34.8 at ff_cold) | 18 | function_typ, function, powerup_rejection, powerup_time |
+| powerup_ramp | 26.1 (30.9 at ff_cold) | 21 | function_ramp |
+| detector (outside CI) | not timed on this tree; 15.6 to 19.1 on the tree before | 3 | the detector's budgets, rows of `signoff/design/design.toml` |
 
-The new detector (AC-coupled limiter stages, duty sensors, isolation stage, three-stage preamps) costs more a
-simulated microsecond than the old one, and the search now takes 36 cycles, so the powerup benches run longer. The
-clean-clone CI run of commit 5041749 took 102 minutes on 8 cores, and that of commit bddb7ff, with the detector bench outside CI, 91 minutes, within the 120 that a run may take but over the plan's 75 minutes and far over the specification's aim
-of 30 minutes.
+The clean-clone CI run of commit 51888a2 took 104 minutes on 8 cores, against 91 for commit bddb7ff: within the
+120 that a run may take, but over the plan's 75 minutes and far over the specification's aim of 30 minutes. A cal
+sample now costs 14 to 18 minutes (11.4 to 12.0 before), and the powerup_ramp runs, which start last, end the run.
 
 ## Design runs outside CI
 
@@ -118,8 +126,8 @@ block) from an ideal SP-SN source through the subtractor's load resistor and an 
 amplitude and DC. The detector is stepped one clock period at a time until the duty servos and the four gate duties
 hold still, and then through twelve windows (known fundamental residues for the gains and the settling, and a pure
 2f at eight phases for the offsets), each read once a clock period agrees with the one before it. The bench runs
-outside CI because it costs 15 to 20 CPU-minutes a corner (the LO alone needs 235 to 660 ns to settle), which would
-take the CI run to about 113 of its 120 minutes.
+outside CI because it costs 15 to 20 CPU-minutes a corner (the LO alone needs 210 to 610 ns to settle on this tree), which would
+take the CI run, at 104 minutes without it, past its 120.
 
 ## Set-up and use
 
@@ -127,7 +135,7 @@ Two commands do all of the set-up on a fresh machine with the chip tools install
 
 | command | what it does |
 |---|---|
-| `make typ` | builds everything from source and runs every bench at the typical corner |
+| `make typ` | builds everything from source and runs every bench at the typical corner, each to its end, into `build/signoff/typ/`; it then lists the benches that missed a row or failed and exits non-zero if any did |
 | `.ci/run` (that is, `make test`) | installs the system and Python packages, builds, runs the unit tests and the whole sign-off |
 
 The project needs these tools on the machine: ngspice 45 (with d_cosim and `vlnggen`), xschem, Verilator, Icarus
