@@ -236,7 +236,8 @@ Whole circuit
    * - failure
      - cause
      - fix
-   * - The powerup transient at ss_hot stops at 903 ns, 20 ns after DONE, with a time step too small at node vss
+   * - The powerup transient at ss_hot stops at 903 ns (883 ns after EN), on the clock edge where DONE rises and DET_EN
+       falls, with a time step too small at node vss
        (clean-clone CI run of commit 51888a2); the same corner from a supply ramp runs to its end
      - Not found yet. It falls in the hold transition, when DET_EN drops; the hold-mode ties that pull the
        isolation outputs, VGB, VTH and the preamp tails to VSSD are new in this tree and are the first suspect.
@@ -432,7 +433,7 @@ Rejection, function and h3 stay open. Each was attempted six times, and the figu
        diode, and the detector's mixer common mode near 0.3 V with every gated node tied in hold.
      - Rejection 22.1 to 30.6 dB over the tt samples, 12.0 to 37.5 dB at ss_hot (2.4 to 3.5 before), 7.2 to 11.7 dB
        at ff_cold, 21.0 to 31.0 dB at sf_cold, 18.3 to 25.4 dB at fs_hot; function 25.8 dB at tt, 8.4 dB at ff_cold,
-       and no figure at ss_hot (the transient stops 20 ns after DONE); h3 17.1 dB at tt and 12.4 dB at fs_hot
+       and no figure at ss_hot (the transient stops on the edge where DONE rises); h3 17.1 dB at tt and 12.4 dB at fs_hot
        (clean-clone CI run of commit 51888a2). The slow, hot corner gains, while tt loses to the larger duty error
        that the lower mixer common mode brought (Detector, above).
 

@@ -42,7 +42,7 @@ reasons. The conversion gain is the 2f power in the 100 ohm load over the power 
 | Conversion gain at -15 dBm, power into 100 ohm over available power | at least -12 dB | +0.9 dB | -3.7 dB (fs_hot) | sweep |
 | H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 17.1 and 20.9 dB at worst (H3 open) | H3 12.4 dB (fs_hot, open), H4 18.5 dB (ff_cold) | sweep |
 | Supply current, code held, both supplies | at most 16 mA | 13.6 mA | 15.7 mA (ff_cold, printed) | sweep |
-| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 25.8 dB, DONE 883 ns after EN | 8.4 dB (ff_cold); no figure at ss_hot, where the transient stops at 903 ns with a time step too small; 23.0 dB (sf_cold), 25.5 dB (fs_hot); open | powerup |
+| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 25.8 dB, DONE 883 ns after EN | 8.4 dB (ff_cold); no figure at ss_hot, where the transient stops 883 ns after EN, on the edge where DONE rises, with a time step too small; 23.0 dB (sf_cold), 25.5 dB (fs_hot); open | powerup |
 | The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 25.8 dB, DONE 928 ns after EN crosses half the supply | 16.8 dB (ss_hot), 8.4 dB (ff_cold), 23.0 dB (sf_cold), 25.7 dB (fs_hot); open | powerup_ramp |
 | Search logic bench | 0 failures | 0 of 10 080 cases, at most 36 cycles; 0 unknown outputs after reset | | logic |
 | Saturation margin, every listed current source and tail, calibrate and hold mode | at least 50 mV | 187 mV (VBN follower tail XMBT) | 57.4 mV (ss_hot, isolation sink XMKP) | headroom |
