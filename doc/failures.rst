@@ -239,10 +239,15 @@ Whole circuit
    * - The powerup transient at ss_hot stops at 903 ns (883 ns after EN), on the clock edge where DONE rises and DET_EN
        falls, with a time step too small at node vss
        (clean-clone CI run of commit 51888a2); the same corner from a supply ramp runs to its end
-     - Not found yet. It falls in the hold transition, when DET_EN drops; the hold-mode ties that pull the
-       isolation outputs, VGB, VTH and the preamp tails to VSSD are new in this tree and are the first suspect.
-     - Open: function has no figure at ss_hot (``signoff/pending``). Slower ties, or a run of the same deck with a
-       smaller largest step around the transition, are the next things to try.
+     - The hold-mode ties of the mixers, preamps and limiters, which pull VTH, the sense tails, the preamp tails
+       and storage nodes and the limiters' rail to VSSD as DET_EN falls. Four runs of the same deck at ss_hot
+       (``signoff sim signoff/bohx2.toml powerup --corner ss_hot`` on copies of the tree): as it is, it stops at the
+       same instant; with the isolation stage's ties held off, it still stops there (node p4); with the mixer,
+       preamp and limiter ties held off, it runs to its end (17.7 dB, DONE 883 ns after EN); with a 5 ps largest
+       step instead of 10 ps, it stops at 253 ns at node vss, so the whole transient sits near a numerical edge.
+     - Open: function has no figure at ss_hot (``signoff/pending``). The ties are needed for the hold-mode
+       operating point at sf_cold, so they stay; ties that switch more gently (smaller, or behind a resistor) are
+       the next thing to try.
    * - Model fitted to nonsense (optimum at gain code -107)
      - The first window was read at 180 ns, while the residue still settled with a time constant of about 30 ns.
      - 260 ns of start-up before the first window.
