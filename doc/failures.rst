@@ -325,10 +325,10 @@ Benches
        noise and phase margin at the five sign-off corners did not move.
    * - No operating point for the whole circuit at sf_cold in the sparam deck once the degenerated preamps and the
        larger comparators went in together (every node NaN; clean-clone CI run of bddb7ff)
-     - Not found yet. With either change alone the same deck converges (S11 -13.0 dB), so the DC solution at -40 C
-       sits on a numerical edge, as it did before the 1 Tohm shunt.
-     - Open: s11 and the planted match fault stand in ``signoff/pending`` until the operating point is made robust
-       (a DC path or a nodeset for the powered-down detector's nodes).
+     - With either change alone the same deck converged (S11 -13.0 dB), so the DC solution at -40 C sat on a
+       numerical edge, as it did before the 1 Tohm shunt: the detector's gated nodes were held only by leakage.
+     - Every gated node is tied to a rail in hold (Detector, above). S11 is -25.5 dB at sf_cold and the planted
+       match fault is caught at every corner (clean-clone CI run of commit 51888a2).
    * - A whole-circuit transient cost 17 CPU-minutes a simulated microsecond at tt
      - ``reltol=1e-4`` forced steps far below what the residue needs.
      - ``reltol=1e-3``: a cal sample takes 0.66 of the time, and the cal figures of tt samples 2 to 4 moved by at most
