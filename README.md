@@ -57,11 +57,11 @@ its own, and every gated detector node is tied to a rail in hold. The `headroom`
 tail by name and prints its saturation margin in both modes, the subtractor's CMRR at 1.225 GHz and the largest
 voltage across any device; its rows are above.
 
-The detector still fails the slow and fast corners, for two reasons found with the cal fits and the detector bench.
+The rejection row still fails at every corner, tt included, for two reasons found with the cal fits and the detector bench.
 Its axes turn with the delay of the LO path, so the search, which steps the gain code on CMPI and the phase code on
 CMPQ, converges only where the axes stand within about 45 deg of the trims. And the LO duty at the mixer switch gates
 is off by 1.15 to 2.27 % over the corners: the duty servo balances only the difference of the two gate duties, and
-their sum moved with the mixer common mode, which came down from 0.55 V to about 0.3 V so that the detector's
+in five detector runs at tt their error followed the mixer common mode, which came down from 0.55 V to about 0.3 V so that the detector's
 sources keep their margin at 1.08 V and its gates stay within the stress limit. That duty error turns the 2f into
 DC after the auto-zero; it also cut the power-up rejection at tt from 37.5 to 26.1 dB (`doc/failures.rst`,
 Detector, with four attempts).
