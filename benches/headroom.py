@@ -1,7 +1,6 @@
 """Headroom bench: saturation margins, subtractor CMRR and device stress"""
 
 import math
-import os
 import re
 import sys
 import time
@@ -10,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import calib  # noqa: E402
 from benches.session import Session, SessionError  # noqa: E402
 from measure import headroom  # noqa: E402
 from measure.headroom import HeadroomError  # noqa: E402
@@ -72,20 +72,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def environment():
-    try:
-        setting = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "vdd_det")}
-        init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    except KeyError as missing:
-        raise BenchError(f"the sign-off environment lacks {missing}") from None
-    setting["init"] = init
-    setting["corner"] = os.environ.get("SIGNOFF_CORNER", "")
-    for key in ("header", "netlist", "init"):
-        if not Path(setting[key]).is_file():
-            raise BenchError(f"{setting[key]} is missing")
-    return setting
-
-
 def listed_sources(elements, table=SOURCES):
     """Every listed device with its modes; a device missing from the netlist fails the bench."""
     found = []
@@ -135,11 +121,11 @@ def deck_text(setting, cells_path):
     includes = "\n".join(f'.include "{ROOT}/benches/include/{name}"' for name in INCLUDES)
     levels = "\n".join(f'.include "{level}"' for level in SPICE_LEVELS)
     return f"""bohx2 headroom
-.include "{setting['header']}"
+.include "{setting.header}"
 .include "{cells_path}"
 {levels}
 {includes}
-.param vdd={setting['vdd']} vdd_det={setting['vdd_det']} det_on=1
+.param vdd={setting.vdd:g} vdd_det={setting.vdd_det:g} det_on=1
 .end
 """
 
@@ -147,8 +133,8 @@ def deck_text(setting, cells_path):
 class Bench:
     def __init__(self, setting, deck):
         self.setting = setting
-        self.log_path = Path(setting["dir"]) / "headroom.log"
-        self.session = Session(self.log_path, setting["init"])
+        self.log_path = setting.folder / "headroom.log"
+        self.session = Session(self.log_path, setting.init)
         self.session.load(deck)
 
     def command(self, text):
@@ -156,7 +142,7 @@ class Bench:
 
     def operating_point(self, mode):
         """A true operating point in the given mode; a transient op or a failed stepping fails the bench."""
-        detector = float(self.setting["vdd_det"]) if mode == CALIBRATE else 0.0
+        detector = self.setting.vdd_det if mode == CALIBRATE else 0.0
         self.command(f"alter vdet dc = {detector:.6g}")
         # calibrate mode in its auto-zero phase, the only one in which the preamps' storage nodes have a DC path;
         # outside it they hold what the auto-zero left, which an operating point cannot know
@@ -251,7 +237,7 @@ def ac_stress(bench, judged):
     for first in range(0, len(saved), 20):
         bench.command("save " + " ".join(saved[first:first + 20]))
     # an auto-zero for the first AZ_RELEASE, then comparing with the storage nodes holding, as in a search step
-    bench.command(f"alter @vaz[pulse] = [ {float(bench.setting['vdd_det']):.6g} 0 {AZ_RELEASE:g} 100p 100p 1 2 ]")
+    bench.command(f"alter @vaz[pulse] = [ {bench.setting.vdd_det:.6g} 0 {AZ_RELEASE:g} 100p 100p 1 2 ]")
     previous = None
     for index in range(WINDOWS):
         start = index * CLOCK_PERIOD
@@ -278,9 +264,9 @@ def main():
     began = time.process_time()
 
     # read the netlist and find every listed device before simulating
-    setting = environment()
-    folder = Path(setting["dir"])
-    cells_text = Path(setting["netlist"]).read_text()
+    setting = calib.Setting()
+    folder = setting.folder
+    cells_text = setting.netlist.read_text()
     whole = "\n".join([cells_text] + [level.read_text() for level in SPICE_LEVELS]
                       + [(ROOT / "benches" / "include" / "fixture.sp").read_text()])
     elements, scopes, placed = headroom.flatten(whole)
@@ -319,32 +305,31 @@ def main():
     print(f"margin_mv = {least['margin'] * 1e3:.4g}", flush=True)
     print(f"cmrr_db = {cmrr_value:.4g}", flush=True)
 
-    if judged:
-        # print the five largest inside the IP, since the fixture's code buffers sit at the rail
-        inside = [row for row in stress if row["device"].startswith("xdut.")]
-        for row in sorted(inside, key=lambda row: -row["stress"])[:5]:
-            print(f"stress {row['device']:<26} {row['stress']:.3f} V {row['pair']} ({row['nodes'][0]} to "
-                  f"{row['nodes'][1]}) in {row['mode']} mode", flush=True)
-        most = headroom.worst(inside, key="stress", largest=True)
-        print(f"largest operating-point stress: {most['device']} {most['pair']} ({most['nodes'][0]} to "
-              f"{most['nodes'][1]}) in {most['mode']} mode", flush=True)
-        print(f"stress_op_v = {most['stress']:.4g}", flush=True)
+    # print the five largest inside the IP, since the fixture's code buffers sit at the rail
+    inside = [row for row in stress if row["device"].startswith("xdut.")]
+    for row in sorted(inside, key=lambda row: -row["stress"])[:5]:
+        print(f"stress {row['device']:<26} {row['stress']:.3f} V {row['pair']} ({row['nodes'][0]} to "
+              f"{row['nodes'][1]}) in {row['mode']} mode", flush=True)
+    most = headroom.worst(inside, key="stress", largest=True)
+    print(f"largest operating-point stress: {most['device']} {most['pair']} ({most['nodes'][0]} to "
+          f"{most['nodes'][1]}) in {most['mode']} mode", flush=True)
+    print(f"stress_op_v = {most['stress']:.4g}", flush=True)
 
-        # run the LO and judge the coupled nodes
-        peaks = ac_stress(bench, judged)
-        for node, (value, other) in sorted(peaks.items(), key=lambda item: -item[1][0]):
-            print(f"stress {judged[node]['name']:<26} {value:.3f} V to {other}", flush=True)
-        node = max(peaks, key=lambda key: peaks[key][0])
-        value, other = peaks[node]
-        print(f"largest AC stress: {judged[node]['name']} to {other}, devices "
-              f"{', '.join(judged[node]['devices'])}", flush=True)
-        print(f"stress_ac_v = {value:.4g}", flush=True)
+    # run the LO and judge the coupled nodes
+    peaks = ac_stress(bench, judged)
+    for node, (value, other) in sorted(peaks.items(), key=lambda item: -item[1][0]):
+        print(f"stress {judged[node]['name']:<26} {value:.3f} V to {other}", flush=True)
+    node = max(peaks, key=lambda key: peaks[key][0])
+    value, other = peaks[node]
+    print(f"largest AC stress: {judged[node]['name']} to {other}, devices "
+          f"{', '.join(judged[node]['devices'])}", flush=True)
+    print(f"stress_ac_v = {value:.4g}", flush=True)
     print(f"cpu_minutes = {(time.process_time() - began) / 60:.3g}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, HeadroomError, SessionError, OSError, ValueError) as error:
+    except (BenchError, calib.BenchError, HeadroomError, SessionError, OSError, ValueError) as error:
         print(f"headroom bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -351,7 +352,7 @@ def fake_bench(tmp_path, notes, vectors=None):
     log_path = tmp_path / "headroom.log"
     log_path.write_text("Circuit: bohx2 headroom\n")
     fake = object.__new__(bench.Bench)
-    fake.setting = {"vdd_det": "1.08"}
+    fake.setting = SimpleNamespace(vdd_det=1.08)
     fake.log_path = log_path
     fake.session = FakeSession(log_path, notes, vectors or {})
     return fake
