@@ -239,15 +239,29 @@ Whole circuit
    * - The powerup transient at ss_hot stops at 903 ns (883 ns after EN), on the clock edge where DONE rises and DET_EN
        falls, with a time step too small at node vss
        (clean-clone CI run of commit 51888a2); the same corner from a supply ramp runs to its end
-     - The hold-mode ties of the mixers, preamps and limiters, which pull VTH, the sense tails, the preamp tails
-       and storage nodes and the limiters' rail to VSSD as DET_EN falls. Four runs of the same deck at ss_hot
-       (``signoff sim signoff/bohx2.toml powerup --corner ss_hot`` on copies of the tree): as it is, it stops at the
-       same instant; with the isolation stage's ties held off, it still stops there (node p4); with the mixer,
-       preamp and limiter ties held off, it runs to its end (17.7 dB, DONE 883 ns after EN); with a 5 ps largest
-       step instead of 10 ps, it stops at 253 ns at node vss, so the whole transient sits near a numerical edge.
-     - Open: function has no figure at ss_hot (``signoff/pending``). The ties are needed for the hold-mode
-       operating point at sf_cold, so they stay; ties that switch more gently (smaller, or behind a resistor) are
-       the next thing to try.
+     - First put down to the hold-mode ties of the mixers, preamps and limiters, since the same deck ran to its end
+       with those ties held off; that was wrong. The stop falls 1.095 ns after a clock edge, where the search
+       logic's outputs change: the clock crosses the bridge's threshold at a time point, the bridge adds 20 ps and
+       d_cosim its default 1 ns, so with the steps at their 10 ps largest the output event lands within rounding of
+       a time point. ngspice then takes time points at one instant until the step is too small. The same deck at tt
+       with the truncation tolerance at 7 stopped the same way at 503.095 ns, and at ss_hot with a 5 ps largest step
+       at 253 ns: every stop was an output event on the time grid.
+     - The logic's clock to output is 305 ps, a flop's at the slow corner, so its events land half a step off the
+       grid (``benches/include/search_logic.sp``). The powerup bench ran to its end at all five corners
+       (``signoff sim signoff/bohx2.toml powerup``): 16.8 dB at ss_hot, and tt, sf_cold and fs_hot within 0.03 dB
+       of the clean-clone CI run of commit 51888a2. The hold-mode ties stay as they were.
+   * - A powerup run cost 25.5 CPU-minutes at tt and 34.8 at ff_cold, against 14 for a cal sample of 790 ns
+     - The bridges and d_cosim are XSPICE 'A' devices, and with any of them in a deck ngspice cuts the truncation
+       tolerance from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the run log), so the powerup
+       benches alone took 4 to 7 ps steps in calibrate mode (about 18 500 time points every 100 ns at ff_cold and
+       13 300 at tt, against 10 000 at the 10 ps largest step), while every other bench ran at 7.
+     - ``set xtrtol=7`` in the powerup decks. Powerup at 13.5 (tt) to 14.4 (ff_cold) CPU-minutes and powerup_ramp at
+       15.6 to 16.7, against 18 to 35 and 18 to 31 before. Rejection after the power-up from EN is 25.76 dB at tt,
+       22.98 at sf_cold and 25.53 at fs_hot, within 0.03 dB of the runs at 1; from the supply ramp it is 22.91 at
+       sf_cold, 25.69 at fs_hot and 16.79 at ss_hot, within 0.1 dB, but 24.01 at tt against 25.76 (``signoff sim``
+       of both benches at the five corners, with the logic's 305 ps delay). The decks do not save the codes, so
+       whether the tt ramp run ends on a neighbouring code was not checked. At ff_cold, where the search fails for
+       the detector faults under rejection, both runs end at 11.3 dB instead of 8.4.
    * - Model fitted to nonsense (optimum at gain code -107)
      - The first window was read at 180 ns, while the residue still settled with a time constant of about 30 ns.
      - 260 ns of start-up before the first window.
