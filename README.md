@@ -25,9 +25,9 @@ bias: constant-gm reference with start-up and power-on reset
 ## Results
 
 All figures below come from the schematic (xschem netlists with estimated wire loads) in ngspice; none comes from an
-extracted layout, because no block is drawn yet. They are from the clean-clone CI run of commit 51888a2 on 2026-12-25
+extracted layout, because no block is drawn yet. They are from the clean-clone CI run of commit 15adac4 on 2026-12-25
 (`signoff run signoff/bohx2.toml` inside `.ci/run`), with no mismatch unless samples are named; that run ended
-SIGNOFF OPEN in 104 minutes on 8 cores. Rows that are not met, or not yet shown at every corner and seed, stand in `signoff/pending` with their
+SIGNOFF OPEN. Rows that are not met, or not yet shown at every corner and seed, stand in `signoff/pending` with their
 reasons. The conversion gain is the 2f power in the 100 ohm load over the power available from the 50 ohm source.
 
 | row | limit | typical (tt, 1.2 V, 27 C) | worst corner | bench |
@@ -42,8 +42,8 @@ reasons. The conversion gain is the 2f power in the 100 ohm load over the power 
 | Conversion gain at -15 dBm, power into 100 ohm over available power | at least -12 dB | +0.9 dB | -3.7 dB (fs_hot) | sweep |
 | H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 17.1 and 20.9 dB at worst (H3 open) | H3 12.4 dB (fs_hot, open), H4 18.5 dB (ff_cold) | sweep |
 | Supply current, code held, both supplies | at most 16 mA | 13.6 mA | 15.7 mA (ff_cold, printed) | sweep |
-| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 25.8 dB, DONE 883 ns after EN | 8.4 dB (ff_cold); no figure at ss_hot, where the transient stops 883 ns after EN, on the edge where DONE rises, with a time step too small; 23.0 dB (sf_cold), 25.5 dB (fs_hot); open | powerup |
-| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 25.8 dB, DONE 928 ns after EN crosses half the supply | 16.8 dB (ss_hot), 8.4 dB (ff_cold), 23.0 dB (sf_cold), 25.7 dB (fs_hot); open | powerup_ramp |
+| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 25.8 dB, DONE 882 ns after EN | 16.8 dB (ss_hot), 11.3 dB (ff_cold), 23.0 dB (sf_cold), 25.5 dB (fs_hot); open | powerup |
+| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 24.0 dB, DONE 928 ns after EN crosses half the supply | 16.8 dB (ss_hot), 11.3 dB (ff_cold), 22.9 dB (sf_cold), 25.7 dB (fs_hot); open | powerup_ramp |
 | Search logic bench | 0 failures | 0 of 10 080 cases, at most 36 cycles; 0 unknown outputs after reset | | logic |
 | Saturation margin, every listed current source and tail, calibrate and hold mode | at least 50 mV | 187 mV (VBN follower tail XMBT) | 57.4 mV (ss_hot, isolation sink XMKP) | headroom |
 | Subtractor CMRR at 1.225 GHz, hold mode | at least 20 dB | 23.0 dB | 21.2 dB (fs_hot) | headroom |
