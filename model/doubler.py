@@ -170,6 +170,15 @@ class Doubler:
         d_i, d_q = self.detector(gain, phase)
         return bool(d_i > 0), bool(d_q > 0)
 
+    # Learning test: the preamps store the live input at code a, the decisions read the change at code b.
+    # The offset cancels in the difference, so it is left out.
+    def learning_test(self, a, b):
+        change = self.residue(b[0], b[1], 0) - self.residue(a[0], a[1], 0)
+        a_i, b_i, _ = self.det_i
+        a_q, b_q, _ = self.det_q
+        return (bool(a_i * change.real + b_i * change.imag > 0),
+                bool(a_q * change.real + b_q * change.imag > 0))
+
     # Unclamped codes where the held residue is zero
     def optimum(self):
         target = -(self.r0 + self.s)

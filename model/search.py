@@ -57,7 +57,12 @@ def _load_cases(models):
 
 
 def run_searches(models, workdir, seed, cycle_limit=100):
-    """Run the search once a model (a Doubler or a JSON file) in one simulation."""
+    """Run the search once a model (a Doubler or a JSON file) in one simulation.
+
+    Each result holds the final gain and phase, cycles (rising edges from EN to the one that raised
+    DONE), done, det_en at DONE, az_cycles and azl_cycles (edges with AZ or AZL high), en_phase_ns (EN, or
+    POR_N on the first case, after the last rising edge) and held (DONE, code and detector unchanged for
+    three cycles after DONE)."""
     cases = _load_cases(models)
     if not cases:
         raise SearchError("no models given")

@@ -6,27 +6,56 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model.doubler import Doubler
 
 CLOCK_NS = 25
 COMPARATOR_DELAY_NS = 2
+HOLD_CHECK_CYCLES = 3
 
 
-async def comparators(dut, model, snapshot, rng):
-    # Fire on each rising edge with the code that was settled before it
+class Preamps:
+    """Auto-zero state of both preamps and the decisions that the comparators latch."""
+
+    def __init__(self, model, rng):
+        self.model = model
+        self.rng = rng
+        self.mode = None
+        self.stored = None
+
+    def fire(self, det_en, az, azl, code):
+        # Nothing is stored while the detector is off, and a preamp in auto-zero gives no information
+        if not det_en:
+            self.mode = None
+            return None
+        if az or azl:
+            self.mode = "live" if azl else "parked"
+            self.stored = code
+            return self.rng.randint(0, 1), self.rng.randint(0, 1)
+        if self.mode == "parked":
+            return self.model.decisions(*code)
+        if self.mode == "live":
+            return self.model.learning_test(self.stored, code)
+        return self.rng.randint(0, 1), self.rng.randint(0, 1)
+
+
+async def comparators(dut, preamps):
+    # Fire on each falling edge with the code applied at the rising edge before it, and hold to the next
     while True:
-        await RisingEdge(dut.clk)
-        if snapshot["det_en"]:
-            # The preamps are parked while they auto-zero, so a decision then carries no information.
-            if snapshot["az"]:
-                cmp_i, cmp_q = rng.randint(0, 1), rng.randint(0, 1)
-            else:
-                cmp_i, cmp_q = model.decisions(snapshot["gain"], snapshot["phase"])
+        await FallingEdge(dut.clk)
+        code = (int(dut.gain.value), int(dut.phase.value))
+        decision = preamps.fire(int(dut.det_en.value), int(dut.az.value), int(dut.azl.value), code)
+        if decision is not None:
             await Timer(COMPARATOR_DELAY_NS, unit="ns")
-            dut.cmp_i.value = int(cmp_i)
-            dut.cmp_q.value = int(cmp_q)
+            dut.cmp_i.value = int(decision[0])
+            dut.cmp_q.value = int(decision[1])
+
+
+def check_cleared(dut, where):
+    if (int(dut.done.value) or int(dut.det_en.value) or int(dut.az.value) or int(dut.azl.value)
+            or int(dut.gain.value) != 128 or int(dut.phase.value) != 64):
+        raise AssertionError(f"outputs not cleared {where}")
 
 
 async def run_case(dut, model, rng, first, cycle_limit):
@@ -37,30 +66,51 @@ async def run_case(dut, model, rng, first, cycle_limit):
     dut.en.value = 1 if first else 0
     for _ in range(rng.randint(2, 4)):
         await FallingEdge(dut.clk)
-    dut.en.value = 1
+    if not first:
+        dut.por_n.value = 1
     await FallingEdge(dut.clk)
-    if int(dut.done.value) or int(dut.gain.value) != 128 or int(dut.phase.value) != 64:
-        raise AssertionError("codes not at mid during the clear")
+    check_cleared(dut, "during the clear")
 
-    # Release the clear and let the model answer the comparators
-    snapshot = {"det_en": 0, "az": 0, "gain": 128, "phase": 64}
-    task = cocotb.start_soon(comparators(dut, model, snapshot, rng))
-    dut.por_n.value = 1
+    # Release the clear at a random phase of the clock and count rising edges from there
+    preamps = Preamps(model, rng)
+    task = cocotb.start_soon(comparators(dut, preamps))
+    await RisingEdge(dut.clk)
+    phase_ps = rng.randint(100, CLOCK_NS * 1000 - 100)
+    await Timer(phase_ps, unit="ps")
+    if first:
+        dut.por_n.value = 1
+    else:
+        dut.en.value = 1
+
     cycles = 0
+    az_cycles = 0
+    azl_cycles = 0
     done = False
     while cycles < cycle_limit:
-        await FallingEdge(dut.clk)
+        await RisingEdge(dut.clk)
+        await ReadOnly()
         cycles += 1
-        snapshot["det_en"] = int(dut.det_en.value)
-        snapshot["az"] = int(dut.az.value)
-        snapshot["gain"] = int(dut.gain.value)
-        snapshot["phase"] = int(dut.phase.value)
+        az_cycles += int(dut.az.value)
+        azl_cycles += int(dut.azl.value)
         if int(dut.done.value):
             done = True
             break
+    result = {"gain": int(dut.gain.value), "phase": int(dut.phase.value), "cycles": cycles, "done": done,
+              "det_en": int(dut.det_en.value), "az_cycles": az_cycles, "azl_cycles": azl_cycles,
+              "en_phase_ns": phase_ps / 1000}
+
+    # Check that the code and the detector stay put once DONE is high
+    held = done
+    for _ in range(HOLD_CHECK_CYCLES if done else 0):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        held = held and (int(dut.done.value) == 1 and int(dut.det_en.value) == 0 and int(dut.az.value) == 0
+                         and int(dut.azl.value) == 0 and int(dut.gain.value) == result["gain"]
+                         and int(dut.phase.value) == result["phase"])
+    result["held"] = held
     task.cancel()
-    return {"gain": snapshot["gain"], "phase": snapshot["phase"], "cycles": cycles,
-            "done": done, "det_en": snapshot["det_en"]}
+    await FallingEdge(dut.clk)
+    return result
 
 
 @cocotb.test()

@@ -3,16 +3,17 @@
 // The ngspice Verilator shim lists vector bits MSB first, so the d_cosim
 // instance names its digital nodes in this order:
 //   inputs  [cmp_q cmp_i por_n en clk]
-//   outputs [az done det_en phase6 .. phase0 gain7 .. gain0]
+//   outputs [azl az done det_en phase6 .. phase0 gain7 .. gain0]
 module bohx2_cal_cosim (
     input  logic [4:0]  din,
-    output logic [17:0] dout
+    output logic [18:0] dout
 );
 
     logic [7:0] gain;
     logic [6:0] phase;
     logic det_en;
     logic az;
+    logic azl;
     logic done;
 
     bohx2_cal search (
@@ -25,9 +26,10 @@ module bohx2_cal_cosim (
         .phase (phase),
         .det_en(det_en),
         .az    (az),
+        .azl   (azl),
         .done  (done)
     );
 
-    assign dout = {az, done, det_en, phase, gain};
+    assign dout = {azl, az, done, det_en, phase, gain};
 
 endmodule

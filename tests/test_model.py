@@ -64,6 +64,37 @@ def test_decisions_point_toward_optimum():
     assert model.decisions(gain, phase - 30)[1] is False
 
 
+# Axes along the real and imaginary residue, trims square, large offsets of opposite sign
+KNOWN = {"r0": 0.02 + 0.01j, "kg": 0.004, "kp": 0.004j, "s": 0, "det_i": (10.0, 0.0, 0.3),
+         "det_q": (0.0, 10.0, -0.3)}
+
+
+@pytest.mark.parametrize("a, b, expected", [
+    ((128, 64), (131, 62), (True, False)),
+    ((131, 62), (128, 64), (False, True)),
+    ((128, 64), (127, 66), (False, True)),
+    ((127, 66), (128, 64), (True, False)),
+])
+def test_learning_test_sign(a, b, expected):
+    model = Doubler(**KNOWN)
+    assert model.learning_test(a, b) == expected
+
+
+def test_learning_test_ignores_the_offset():
+    model = Doubler(**KNOWN)
+    # the offsets hold both decisions still over this move, while the change is read in full
+    assert model.decisions(128, 64) == model.decisions(131, 62) == (True, False)
+    assert model.learning_test((131, 62), (128, 64)) == (False, True)
+
+
+def test_learning_test_follows_rotated_axes():
+    rotated = dict(KNOWN, det_i=(0.0, 10.0, 0.0), det_q=(-10.0, 0.0, 0.0))
+    model = Doubler(**rotated)
+    assert model.learning_test((128, 64), (128, 66)) == (True, False)
+    assert model.learning_test((128, 66), (128, 64)) == (False, False)
+    assert model.learning_test((128, 64), (126, 64)) == (False, True)
+
+
 def test_fit_with_noise_is_close():
     model = Doubler(**TRUE)
     fitted = Doubler.fit(synthetic_windows(model, CODES * 3, [(140, 60), (120, 70)], noise=1e-4))

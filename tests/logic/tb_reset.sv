@@ -5,8 +5,9 @@
 module tb_reset;
 
     localparam real HALF_NS = 12.5;
-    localparam int DONE_LIMIT = 36;
-    localparam int AZ_CYCLES = 5;
+    localparam int DONE_LIMIT = 35;
+    localparam int AZ_CYCLES = 2;
+    localparam int AZL_CYCLES = 4;
 
     logic clk = 1'b0;
     logic clock_on = 1'b0;
@@ -18,6 +19,7 @@ module tb_reset;
     logic [6:0] phase;
     logic det_en;
     logic az;
+    logic azl;
     logic done;
 
     int unknowns = 0;
@@ -29,30 +31,57 @@ module tb_reset;
 
     always #(HALF_NS) if (clock_on) clk = ~clk;
 
-    // Comparators fire on each rising edge and hold their decision
+    // Comparators fire on each falling edge and hold their decision. The preamps read the change since
+    // a live auto-zero, or the reading itself after a parked one; the axes are the gain and phase codes,
+    // with their zero half a code above the target.
     int seed = 7;
+    int stored_i;
+    int stored_q;
+    logic live = 1'b0;
+    logic zeroed = 1'b0;
 
     initial begin
         cmp_i = 1'($urandom(seed));
         cmp_q = 1'($urandom);
     end
 
-    always @(posedge clk) begin
+    always @(negedge clk) begin
+        int reading_i;
+        int reading_q;
+        reading_i = 2 * int'(gain) - 2 * target_gain - 1;
+        reading_q = 2 * int'(phase) - 2 * target_phase - 1;
         #1;
-        cmp_i <= int'(gain) > target_gain;
-        cmp_q <= int'(phase) > target_phase;
+        if (det_en !== 1'b1) begin
+            zeroed = 1'b0;
+        end else if (az === 1'b1 || azl === 1'b1) begin
+            zeroed = 1'b1;
+            live = azl;
+            stored_i = reading_i;
+            stored_q = reading_q;
+            cmp_i = 1'($urandom);
+            cmp_q = 1'($urandom);
+        end else if (!zeroed) begin
+            cmp_i = 1'($urandom);
+            cmp_q = 1'($urandom);
+        end else if (live) begin
+            cmp_i = reading_i > stored_i;
+            cmp_q = reading_q > stored_q;
+        end else begin
+            cmp_i = reading_i > 0;
+            cmp_q = reading_q > 0;
+        end
     end
 
-    function automatic int count_unknown(input logic [17:0] value);
+    function automatic int count_unknown(input logic [18:0] value);
         count_unknown = 0;
-        for (int bit_index = 0; bit_index < 18; bit_index++)
+        for (int bit_index = 0; bit_index < 19; bit_index++)
             if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1)
                 count_unknown++;
     endfunction
 
     task automatic check_unknown(input string where);
         int found;
-        found = count_unknown({az, done, det_en, phase, gain});
+        found = count_unknown({azl, az, done, det_en, phase, gain});
         if (found > 0) begin
             $display("unknown: %0d output bits at %s (t = %0t)", found, where, $time);
             unknowns += found;
@@ -61,9 +90,10 @@ module tb_reset;
 
     task automatic expect_cleared(input string where);
         check_unknown(where);
-        if (gain !== 8'd128 || phase !== 7'd64 || det_en !== 1'b0 || az !== 1'b0 || done !== 1'b0) begin
-            $display("error: %s: gain %0d phase %0d det_en %b az %b done %b, expected mid code and idle",
-                     where, gain, phase, det_en, az, done);
+        if (gain !== 8'd128 || phase !== 7'd64 || det_en !== 1'b0 || az !== 1'b0 || azl !== 1'b0
+                || done !== 1'b0) begin
+            $display("error: %s: gain %0d phase %0d det_en %b az %b azl %b done %b, expected mid code and idle",
+                     where, gain, phase, det_en, az, azl, done);
             errors++;
         end
     endtask
@@ -72,12 +102,25 @@ module tb_reset;
     task automatic calibrate(input string where);
         int cycles;
         int az_cycles;
+        int azl_cycles;
         cycles = 0;
         az_cycles = 0;
+        azl_cycles = 0;
         while (cycles < 3 * DONE_LIMIT && done !== 1'b1) begin
             @(negedge clk);
             cycles++;
             check_unknown(where);
+            if (cycles == 1 && det_en !== 1'b1) begin
+                $display("error: %s: det_en not high after the first edge", where);
+                errors++;
+            end
+            if (azl === 1'b1) begin
+                azl_cycles++;
+                if (det_en !== 1'b1 || az === 1'b1) begin
+                    $display("error: %s: azl high with the detector off or with az", where);
+                    errors++;
+                end
+            end
             if (az === 1'b1) begin
                 az_cycles++;
                 if (det_en !== 1'b1) begin
@@ -90,8 +133,12 @@ module tb_reset;
                 end
             end
         end
-        $display("%s: done after %0d cycles, auto-zero %0d cycles, gain %0d phase %0d",
-                 where, cycles, az_cycles, gain, phase);
+        $display("%s: done after %0d cycles, auto-zero %0d cycles, live auto-zero %0d cycles, gain %0d phase %0d",
+                 where, cycles, az_cycles, azl_cycles, gain, phase);
+        if (azl_cycles != AZL_CYCLES) begin
+            $display("error: %s: live auto-zero lasted %0d cycles, expected %0d", where, azl_cycles, AZL_CYCLES);
+            errors++;
+        end
         if (az_cycles != AZ_CYCLES) begin
             $display("error: %s: auto-zero lasted %0d cycles, expected %0d", where, az_cycles, AZ_CYCLES);
             errors++;
@@ -110,8 +157,8 @@ module tb_reset;
         repeat (10) begin
             @(negedge clk);
             check_unknown({where, " hold"});
-            if (done !== 1'b1 || det_en !== 1'b0 || az !== 1'b0) begin
-                $display("error: %s: hold lost (done %b det_en %b az %b)", where, done, det_en, az);
+            if (done !== 1'b1 || det_en !== 1'b0 || az !== 1'b0 || azl !== 1'b0) begin
+                $display("error: %s: hold lost (done %b det_en %b az %b azl %b)", where, done, det_en, az, azl);
                 errors++;
             end
         end

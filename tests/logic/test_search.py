@@ -1,15 +1,18 @@
-"""Tests of the search harness"""
+"""Tests of the search RTL and its harness"""
 
 import json
+import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
 from model.doubler import Doubler
-from model.search import BUILD_DIR, ROOT, TOPLEVEL, SearchError, build, run_search
+from model.search import BUILD_DIR, ROOT, TOPLEVEL, SearchError, build, run_search, run_searches
 
 CASES = ROOT / "tests" / "cases"
+DONE_CYCLES = 35
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -18,13 +21,54 @@ def verilated():
         build()
 
 
+def rejection(model_file, result):
+    return Doubler.load(model_file).rejection_db(result["gain"], result["phase"])
+
+
 def test_search_finds_the_optimum(tmp_path):
     model_file = CASES / "doubler_model.json"
     result = run_search(model_file, tmp_path, seed=3)
-    model = Doubler.load(model_file)
+    print(f"code {result['gain']}/{result['phase']}, {rejection(model_file, result):.1f} dB")
     assert result["done"] is True
-    assert result["cycles"] <= 36
-    assert model.rejection_db(result["gain"], result["phase"]) >= 30
+    assert result["cycles"] <= DONE_CYCLES
+    assert rejection(model_file, result) >= 30
+
+
+# The I axis 90 and 180 deg from the gain vector. The search that stepped gain on CMPI and phase on CMPQ
+# reached 18.9 and -0.1 dB on these models.
+@pytest.mark.parametrize("name", ["doubler_rotated_90.json", "doubler_rotated_180.json"])
+def test_rotated_axes(tmp_path, name):
+    model_file = CASES / name
+    result = run_search(model_file, tmp_path, seed=4)
+    print(f"{name}: code {result['gain']}/{result['phase']}, {rejection(model_file, result):.1f} dB")
+    assert rejection(model_file, result) >= 30
+
+
+# Optimum at 4/123 with the trims 151 deg apart, so the coarse moves cross both range ends
+def test_optimum_near_a_corner(tmp_path):
+    model_file = CASES / "doubler_corner.json"
+    gain, phase = Doubler.load(model_file).optimum()
+    assert gain < 8 and phase > 119
+    result = run_search(model_file, tmp_path, seed=5)
+    print(f"code {result['gain']}/{result['phase']}, {rejection(model_file, result):.1f} dB")
+    assert rejection(model_file, result) >= 30
+
+
+def test_done_within_35_cycles_of_en(tmp_path):
+    models = [CASES / name for name in ("doubler_model.json", "doubler_rotated_90.json",
+                                        "doubler_rotated_180.json", "doubler_corner.json")] * 3
+    results = run_searches(models, tmp_path, seed=6, cycle_limit=60)
+    phases = [result["en_phase_ns"] for result in results]
+    print(f"cycles {sorted({result['cycles'] for result in results})}, EN phase {min(phases):.1f} "
+          f"to {max(phases):.1f} ns")
+    assert max(phases) - min(phases) > 10
+    for result in results:
+        assert result["done"] is True
+        assert result["cycles"] <= DONE_CYCLES
+        assert result["det_en"] == 0
+        assert result["held"] is True
+        assert result["az_cycles"] == 2
+        assert result["azl_cycles"] == 4
 
 
 def test_same_seed_same_result(tmp_path):
@@ -36,7 +80,7 @@ def test_same_seed_same_result(tmp_path):
 
 def test_cycle_limit_raises(tmp_path):
     with pytest.raises(SearchError, match="done never rose"):
-        run_search(CASES / "doubler_model.json", tmp_path, seed=1, cycle_limit=20)
+        run_search(CASES / "doubler_model.json", tmp_path, seed=1, cycle_limit=DONE_CYCLES - 1)
 
 
 def test_missing_model(tmp_path):
@@ -72,4 +116,21 @@ def test_script_prints_figures(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "done = 1" in run.stdout
-    assert "cycles = 36" in run.stdout
+    assert f"cycles = {DONE_CYCLES}" in run.stdout
+
+
+# Icarus runs the reset test with four-state outputs, which Verilator cannot show
+def test_reset_in_icarus(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool) is not None, f"{tool} is not on PATH"
+    image = tmp_path / "tb_reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "bohx2_cal.sv"),
+                               str(ROOT / "tests" / "logic" / "tb_reset.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    print(run.stdout)
+    assert run.returncode == 0, run.stderr
+    figures = dict(re.findall(r"^(reset_unknowns|reset_errors) = (\d+)$", run.stdout, re.MULTILINE))
+    assert set(figures) == {"reset_unknowns", "reset_errors"}
+    assert figures == {"reset_unknowns": "0", "reset_errors": "0"}
+    assert run.stdout.count("done after 35 cycles") == 3
