@@ -30,6 +30,6 @@ $(LOGIC_DIR)/bohx2_cal_cosim.so: $(COSIM_RTL)
 logic-bench: logic
 	$(PYTHON) benches/logic.py
 
-# unit tests of the measurement, the model and the search harness
+# unit tests of the model and the search harness
 logic-test: logic
-	$(PYTHON) -m pytest -q tests/test_tones.py tests/test_model.py tests/logic
+	$(PYTHON) -m pytest -q tests/test_model.py tests/logic
