@@ -2,6 +2,7 @@
 """Search logic bench"""
 
 import cmath
+import collections
 import itertools
 import math
 import os
@@ -11,65 +12,206 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.doubler import GAIN_TOP, PHASE_TOP, Doubler  # noqa: E402
-from model.search import BUILD_DIR, TOPLEVEL, SearchError, build, run_searches  # noqa: E402
+from model.doubler import GAIN_MID, GAIN_TOP, PHASE_MID, PHASE_TOP, Doubler  # noqa: E402
+from model.search import BUILD_DIR, TOPLEVEL, run_searches  # noqa: E402
 
 MIN_REJECTION_DB = 30.0
-CYCLE_LIMIT = 38
+OUTSIDE_MARGIN_DB = 1.0
+CYCLE_LIMIT = 35
+RUN_CYCLES = 60
 SEED = 1
+LISTED_FAILURES = 20
 
-# Residue per code near threshold: 0.35 % gain and 4 mrad phase, times 1.09
+# Residue per code near threshold: 0.35 % gain and 4 mrad phase (ratio 1.16), times 1.09
 GAIN_SENSITIVITY = 0.0038
-PHASE_SENSITIVITY = 0.0044
 DETECTOR_GAIN = 10.0
 SHIFT = 0.0045 * cmath.exp(1j * math.radians(45))
 
-GAIN_OPTIMA = [-20, 0, 3, 16, 40, 64, 90, 115, 128, 141, 170, 200, 231, 252, 255, 280]
-PHASE_OPTIMA = [-15, 0, 3, 12, 24, 40, 52, 64, 76, 90, 104, 115, 124, 127, 145]
-ALPHAS_DEG = [0, 10, -10, 20, -20, 30, -30]
-TILTS_DEG = [0, 30]
-OFFSETS_PCT = [(0.0, 0.0), (1.0, -1.0), (-1.0, 1.0)]
+# Grid levels. The angles are signed as at the measured corners, where the Q axis and the phase
+# vector lie on the negative side of I and of the gain vector. The comparators read only signs, so
+# the detector gain is arbitrary.
+I_ANGLES_DEG = tuple(range(0, 360, 15))
+Q_ANGLES_DEG = (-65, -90, -102, -124, -146, -150)
+TRIM_ANGLES_DEG = (-111, -131, -151)
+STRENGTH_RATIOS = (0.6, 1.16, 1.6)
+OFFSETS_PCT = ((0.0, 0.0), (1.5, 1.5), (-1.5, -1.5), (1.5, -1.5), (-1.5, 1.5),
+               (1.5, -0.5), (-0.5, 1.5), (-1.5, 0.5), (0.5, -1.5))
+GAIN_OPTIMA = (-30, 0, 4, 70.3, 128, 190.6, 251, 255, 300)
+PHASE_OPTIMA = (-20, 0, 4, 35.4, 64, 92.7, 123, 127, 150)
+
+Case = collections.namedtuple("Case", "i_deg q_deg trim_deg ratio offsets_pct optimum")
+
+GAIN_CODES, PHASE_CODES = (grid.ravel() for grid in np.meshgrid(np.arange(GAIN_TOP + 1),
+                                                                np.arange(PHASE_TOP + 1), indexing="ij"))
 
 
-def make_model(gain_optimum, phase_optimum, alpha_deg, tilt_deg, offset_pct):
-    kg = GAIN_SENSITIVITY + 0j
-    kp = 1j * PHASE_SENSITIVITY * cmath.exp(1j * math.radians(tilt_deg))
-    r0 = -(kg * (gain_optimum - 128) + kp * (phase_optimum - 64)) - SHIFT
-    alpha = math.radians(alpha_deg)
+class BenchError(RuntimeError):
+    pass
 
-    # Rotate both detector axes by alpha and put each offset in residue units
-    det_i = (DETECTOR_GAIN * math.cos(alpha), DETECTOR_GAIN * math.sin(alpha),
-             -DETECTOR_GAIN * offset_pct[0] / 100)
-    det_q = (-DETECTOR_GAIN * math.sin(alpha), DETECTOR_GAIN * math.cos(alpha),
-             -DETECTOR_GAIN * offset_pct[1] / 100)
-    return Doubler(r0, kg, kp, SHIFT, det_i, det_q)
+
+def make_model(i_deg, q_deg, trim_deg, ratio, offsets_pct, optimum):
+    """I axis from the gain vector, Q axis from the I axis, phase vector from the gain vector (deg),
+    |kp|/|kg|, comparator offsets of I and Q (% of the 2f), unclamped optimum (gain, phase)."""
+    kg = complex(GAIN_SENSITIVITY)
+    kp = ratio * GAIN_SENSITIVITY * cmath.exp(1j * math.radians(trim_deg))
+    gain_optimum, phase_optimum = optimum
+    r0 = -(kg * (gain_optimum - GAIN_MID) + kp * (phase_optimum - PHASE_MID)) - SHIFT
+
+    # Place each axis and turn its offset into the comparator's constant term
+    axes = []
+    for angle_deg, offset_pct in zip((i_deg, i_deg + q_deg), offsets_pct):
+        angle = math.radians(angle_deg)
+        axes.append((DETECTOR_GAIN * math.cos(angle), DETECTOR_GAIN * math.sin(angle),
+                     -DETECTOR_GAIN * offset_pct / 100))
+    return Doubler(r0, kg, kp, SHIFT, *axes)
+
+
+def grid():
+    """The geometry (I, Q, trim angle, strength ratio) is full factorial, 1296 sets. Each set meets a
+    third of the 81 optima (9 gain by 9 phase levels, from beyond one end to beyond the other), picked so
+    that every optimum meets every level of each geometry dimension. The offset pair rotates with the
+    optimum, the I and the Q index, so that every offset pair meets every level of every other dimension."""
+    optima = list(itertools.product(GAIN_OPTIMA, PHASE_OPTIMA))
+    cases = []
+    levels = itertools.product(enumerate(I_ANGLES_DEG), enumerate(Q_ANGLES_DEG),
+                               enumerate(TRIM_ANGLES_DEG), enumerate(STRENGTH_RATIOS))
+    for (i, i_deg), (q, q_deg), (t, trim_deg), (r, ratio) in levels:
+        for k, optimum in enumerate(optima):
+            if (k + i + q + t + r) % 3:
+                continue
+            offsets = OFFSETS_PCT[(k + 2 * i + q) % len(OFFSETS_PCT)]
+            cases.append(Case(i_deg, q_deg, trim_deg, ratio, offsets, optimum))
+    return cases
+
+
+def best_in_range_db(model):
+    """Best held rejection over every code in range."""
+    return float(np.max(model.rejection_db(GAIN_CODES, PHASE_CODES)))
+
+
+def detector_zero_db(model):
+    """Held rejection where both axes read zero, unquantised: what an ideal search would reach."""
+    a_i, b_i, o_i = model.det_i
+    a_q, b_q, o_q = model.det_q
+    try:
+        real, imag = np.linalg.solve([[a_i, b_i], [a_q, b_q]], [-o_i, -o_q])
+    except np.linalg.LinAlgError:
+        return -math.inf
+    return float(-20 * math.log10(max(abs(complex(real, imag) + model.s), 1e-12)))
+
+
+def inside_range(gain, phase, tolerance=1e-6):
+    return -tolerance <= gain <= GAIN_TOP + tolerance and -tolerance <= phase <= PHASE_TOP + tolerance
+
+
+def check_result(number, result):
+    if not isinstance(result, dict):
+        raise BenchError(f"result {number} is not a dict: {result!r}")
+    missing = [key for key in ("gain", "phase", "cycles", "done", "det_en") if key not in result]
+    if missing:
+        raise BenchError(f"result {number} lacks {', '.join(missing)}")
+    for key in ("gain", "phase", "cycles"):
+        if isinstance(result[key], bool) or not isinstance(result[key], int):
+            raise BenchError(f"result {number}: {key} is not an integer: {result[key]!r}")
+    for key in ("done", "det_en"):
+        if result[key] not in (0, 1):
+            raise BenchError(f"result {number}: {key} is not 0 or 1: {result[key]!r}")
+    return result["gain"], result["phase"], result["cycles"], bool(result["done"]), bool(result["det_en"])
+
+
+def describe(case, result):
+    return (f"I {case.i_deg:+d} Q {case.q_deg:+d} trim {case.trim_deg:+d} ratio {case.ratio:.2f} "
+            f"offsets {case.offsets_pct[0]:+.1f}/{case.offsets_pct[1]:+.1f} % "
+            f"optimum {case.optimum[0]:g}/{case.optimum[1]:g} -> code {result['gain']}/{result['phase']}")
+
+
+def describe_miss(miss):
+    case, result, rejection, reference, reference_db = miss
+    return f"{describe(case, result)}: {rejection:.1f} dB, {reference} {reference_db:.1f} dB"
+
+
+def judge(cases, models, results):
+    if not (len(cases) == len(models) == len(results)):
+        raise BenchError(f"{len(results)} results for {len(cases)} cases and {len(models)} models")
+
+    failures = []
+    misses = []
+    worst = math.inf
+    max_cycles = 0
+    outside = 0
+    floor = 0
+    for number, (case, model, result) in enumerate(zip(cases, models, results)):
+        gain, phase, cycles, done, det_en = check_result(number, result)
+        max_cycles = max(max_cycles, cycles)
+
+        # Count the failures of the logic
+        problems = []
+        if not done:
+            problems.append(f"DONE never rose in {cycles} cycles")
+        elif cycles > CYCLE_LIMIT:
+            problems.append(f"DONE after {cycles} cycles")
+        if done and det_en:
+            problems.append("detector left on at DONE")
+        if not (0 <= gain <= GAIN_TOP and 0 <= phase <= PHASE_TOP):
+            problems.append(f"code {gain}/{phase} outside the range")
+        if problems:
+            failures.append((case, result, problems))
+
+        # Judge the held rejection
+        rejection = float(model.rejection_db(gain, phase))
+        if inside_range(*model.optimum()):
+            worst = min(worst, rejection)
+            zero = detector_zero_db(model)
+            floor += zero < MIN_REJECTION_DB
+            if rejection < MIN_REJECTION_DB:
+                misses.append((case, result, rejection, "detector zero", zero))
+        else:
+            outside += 1
+            best = best_in_range_db(model)
+            if rejection < best - OUTSIDE_MARGIN_DB:
+                misses.append((case, result, rejection, "best in range", best))
+
+    return {"failures": failures, "misses": misses, "worst_rejection_db": worst,
+            "max_cycles": max_cycles, "outside_range": outside, "floor_cases": floor}
 
 
 def reset_test(workdir):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RuntimeError(f"{tool} is not on PATH")
     image = workdir / "tb_reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "bohx2_cal.sv"),
                                str(ROOT / "tests" / "logic" / "tb_reset.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog failed:\n{compiled.stderr}")
+        raise BenchError(f"iverilog failed:\n{compiled.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (workdir / "tb_reset.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise RuntimeError(f"vvp failed ({run.returncode}):\n{run.stderr}")
+        raise BenchError(f"vvp failed ({run.returncode}):\n{run.stderr}")
 
     figures = dict(re.findall(r"^(reset_unknowns|reset_errors) = (\d+)$", run.stdout, re.MULTILINE))
     if set(figures) != {"reset_unknowns", "reset_errors"}:
-        raise RuntimeError(f"reset test printed no result:\n{run.stdout}")
+        raise BenchError(f"reset test printed no result:\n{run.stdout}")
     for line in run.stdout.splitlines():
         if line.startswith(("unknown:", "error:")):
             print(f"  {line}")
     return int(figures["reset_unknowns"]), int(figures["reset_errors"])
+
+
+def check_tools():
+    problems = [f"{tool} is not on PATH" for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if not (BUILD_DIR / TOPLEVEL).is_file():
+        problems.append(f"the Verilator build {BUILD_DIR / TOPLEVEL} is missing, run `make logic` first")
+    if problems:
+        raise BenchError("; ".join(problems))
+
+
+def count_by(items, key):
+    counts = collections.Counter(key(item) for item in items)
+    return " ".join(f"{level:g}:{counts[level]}" for level in sorted(counts))
 
 
 def main():
@@ -77,56 +219,66 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     try:
+        check_tools()
+
         # Run the reset test in Icarus
         print("reset test in Icarus")
         reset_unknowns, reset_errors = reset_test(workdir)
         print(f"  {reset_unknowns} unknown output bits, {reset_errors} sequence errors")
 
-        # Build the cases and run them in one Verilator simulation
-        if not (BUILD_DIR / TOPLEVEL).is_file():
-            build()
-        cases = list(itertools.product(GAIN_OPTIMA, PHASE_OPTIMA, ALPHAS_DEG, TILTS_DEG, OFFSETS_PCT))
+        # Run every case in one Verilator simulation
+        cases = grid()
         models = [make_model(*case) for case in cases]
-        print(f"search on {len(cases)} models in Verilator")
-        results = run_searches(models, workdir / "search", SEED)
-    except (RuntimeError, SearchError, OSError) as error:
+        print(f"search on {len(cases)} models in Verilator, at most {RUN_CYCLES} cycles each")
+        results = run_searches(models, workdir / "search", SEED, RUN_CYCLES)
+
+        # Judge each run against the model
+        print(f"judging {len(results)} results")
+        verdict = judge(cases, models, results)
+        if not math.isfinite(verdict["worst_rejection_db"]):
+            raise BenchError("no case has its optimum inside the range")
+    except (RuntimeError, OSError, ValueError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    # Judge each run
-    misses = []
-    outside = 0
-    worst = math.inf
-    for case, model, result in zip(cases, models, results):
-        gain_optimum, phase_optimum = model.optimum()
-        inside = 0 <= gain_optimum <= GAIN_TOP and 0 <= phase_optimum <= PHASE_TOP
-        rejection = float(model.rejection_db(result["gain"], result["phase"]))
-        problems = []
-        if not result["done"] or result["cycles"] > CYCLE_LIMIT:
-            problems.append(f"done after {result['cycles']} cycles")
-        if result["det_en"]:
-            problems.append("detector left on")
-        if inside:
-            worst = min(worst, rejection)
-            if rejection < MIN_REJECTION_DB:
-                problems.append(f"{rejection:.1f} dB")
-        else:
-            outside += 1
-        if problems:
-            misses.append((case, result, problems))
+    # Keep every failure and miss in the run folder
+    failures, misses = verdict["failures"], verdict["misses"]
+    with open(workdir / "failures.txt", "w", encoding="utf-8") as handle:
+        for case, result, problems in failures:
+            handle.write(f"{describe(case, result)}: {', '.join(problems)}\n")
+    with open(workdir / "misses.txt", "w", encoding="utf-8") as handle:
+        for miss in misses:
+            handle.write(describe_miss(miss) + "\n")
 
-    for case, result, problems in misses:
-        gain_optimum, phase_optimum, alpha, tilt, offset = case
-        print(f"  miss: optimum {gain_optimum}/{phase_optimum} alpha {alpha} tilt {tilt} "
-              f"offset {offset[0]:+.1f}/{offset[1]:+.1f} % -> code {result['gain']}/{result['phase']}: "
-              f"{', '.join(problems)}")
+    # List the failures by kind, and the first few
+    kinds = collections.Counter(re.sub(r"\d+", "N", problem) for _, _, problems in failures for problem in problems)
+    for kind, count in sorted(kinds.items()):
+        print(f"  {count} cases: {kind}")
+    for case, result, problems in failures[:LISTED_FAILURES]:
+        print(f"  failure: {describe(case, result)}: {', '.join(problems)}")
+    if len(failures) > LISTED_FAILURES:
+        print(f"  ... {len(failures) - LISTED_FAILURES} more in {workdir / 'failures.txt'}")
 
-    cycles = max(result["cycles"] for result in results)
+    # List every miss, then count them by geometry
+    for miss in misses:
+        print(f"  miss: {describe_miss(miss)}")
+    if misses:
+        missed = [miss[0] for miss in misses]
+        floor = sum(1 for miss in misses if miss[3] == "detector zero" and miss[4] < MIN_REJECTION_DB)
+        print(f"  {floor} of the misses inside the range, and {verdict['floor_cases']} of the "
+              f"{len(cases) - verdict['outside_range']} cases there, have the detector's own zero "
+              f"below {MIN_REJECTION_DB:g} dB")
+        print(f"  misses by I angle: {count_by(missed, lambda case: case.i_deg)}")
+        print(f"  misses by Q angle: {count_by(missed, lambda case: case.q_deg)}")
+        print(f"  misses by trim angle: {count_by(missed, lambda case: case.trim_deg)}")
+        print(f"  misses by strength ratio: {count_by(missed, lambda case: case.ratio)}")
+
     print(f"cases = {len(cases)}")
-    print(f"outside_range = {outside}")
-    print(f"worst_rejection_db = {worst:.2f}")
-    print(f"max_cycles = {cycles}")
-    print(f"failures = {len(misses) + reset_errors}")
+    print(f"outside_range = {verdict['outside_range']}")
+    print(f"worst_rejection_db = {verdict['worst_rejection_db']:.2f}")
+    print(f"max_cycles = {verdict['max_cycles']}")
+    print(f"misses = {len(misses)}")
+    print(f"failures = {len(failures) + reset_errors}")
     print(f"reset_unknowns = {reset_unknowns}")
     return 0
 

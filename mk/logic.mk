@@ -32,4 +32,4 @@ logic-bench: logic
 
 # unit tests of the measurement, the model and the search harness
 logic-test: logic
-	$(PYTHON) -m pytest -q tests/test_tones.py tests/test_model.py tests/logic
+	$(PYTHON) -m pytest -q tests/test_tones.py tests/test_model.py tests/test_logic_bench.py tests/logic
