@@ -148,6 +148,7 @@ Rrf rf_src rf_ac 50
 Crf rf_ac RFIN 50p
 {code_sources(*self.code, setting.vdd_det)}
 Vaz az_in 0 pwl(0 {setting.vdd_det:.6g} {AZ_END:.6g} {setting.vdd_det:.6g} {AZ_END + 100e-12:.6g} 0)
+Vazl azl_in 0 0
 .save {" ".join(SAVES)}
 .end
 """)

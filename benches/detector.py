@@ -141,7 +141,9 @@ Vdet det_en_in 0 {vdd_det:.6g}
 xbdet DET_EN det_en_in VDDD VSSD sg13g2_buf_1
 {stepped_source("az", vdd_det, "az_in")}
 xbaz AZ az_in VDDD VSSD sg13g2_buf_1
-xdet VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ bohx2_det
+Vazl azl_in 0 0
+xbazl AZL azl_in VDDD VSSD sg13g2_buf_1
+xdet VDDD VSSD V1 SP SN CLK DET_EN AZ AZL IDET CMPI CMPQ bohx2_det
 xlci cmpi_logic CMPI VDDD VSSD sg13g2_buf_1
 xlcq cmpq_logic CMPQ VDDD VSSD sg13g2_buf_1
 """
@@ -566,7 +568,8 @@ Venable en_src 0 pwl(0 0 {calib.EN_TIME:.6g} 0 {calib.EN_TIME + 100e-12:.6g} {se
 Renable en_src EN 100
 {codes}
 {stepped_source("det_en", det_en, "det_en_in")}
-Vaz az_in 0 pwl(0 {det_en:.6g} {calib.AZ_END:.6g} {det_en:.6g} {calib.AZ_END + 100e-12:.6g} 0)""", SHIFT_SAVES)
+Vaz az_in 0 pwl(0 {det_en:.6g} {calib.AZ_END:.6g} {det_en:.6g} {calib.AZ_END + 100e-12:.6g} 0)
+Vazl azl_in 0 0""", SHIFT_SAVES)
     run = ShiftRun(open_session(setting, deck))
     calibrate = run.calibrate()
     print(f"calibrate mode settled by {calibrate['begin'] * 1e9:.0f} ns: residue "

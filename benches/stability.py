@@ -135,12 +135,14 @@ Vdet det_en_in 0 {detector}
 xbdet DET_EN det_en_in VDDD VSSD sg13g2_buf_1
 Vaz az_in 0 0
 xbaz AZ az_in VDDD VSSD sg13g2_buf_1
+Vazl azl_in 0 0
+xbazl AZL azl_in VDDD VSSD sg13g2_buf_1
 Vv1 v1_src 0 dc {vdd / 2:.6g} sin({vdd / 2:.6g} {SERVO_V1} {1 / LO_PERIOD:.6g})
 Rv1 v1_src V1 50
 Vsp sp_src 0 {vdd - 0.45:.6g}
 xrsp sp_src SP VSS rppd w=1u l=1u m=1 b=0
 xrsn sp_src SN VSS rppd w=1u l=1u m=1 b=0
-xdet VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ bohx2_det
+xdet VDDD VSSD V1 SP SN CLK DET_EN AZ AZL IDET CMPI CMPQ bohx2_det
 xlci cmpi_logic CMPI VDDD VSSD sg13g2_buf_1
 xlcq cmpq_logic CMPQ VDDD VSSD sg13g2_buf_1
 {extra}

@@ -1,10 +1,12 @@
 * bohx2 residue detector
 
-.subckt bohx2_det VDDD VSSD V1 SP SN CLK DET_EN AZ IDET CMPI CMPQ
+.subckt bohx2_det VDDD VSSD V1 SP SN CLK DET_EN AZ AZL IDET CMPI CMPQ
 
 * enable and comparator clock
 xenb DET_ENB DET_EN VDDD VSSD sg13g2_inv_1
-xclk CLKG CLK DET_EN VDDD VSSD sg13g2_and2_1
+* The comparators fire on CLK's falling edge and their latches hold through the precharge, so the logic reads
+* each decision on the next rising edge, where the codes move.
+xclk CLKG CLK DET_ENB VDDD VSSD sg13g2_nor2_1
 
 * quadrature split and bias
 xquad VDDD VSSD V1 DET_EN DET_ENB IDET LI LQ PB bohx2_quad
@@ -20,9 +22,9 @@ xiso VDDD VSSD PB DET_ENB SP SN MIXP MIXN bohx2_iso
 xmixi VDDD VSSD PB MIXP MIXN LOI LOIB BIP BIN DSI DSIB DET_ENB bohx2_mixer
 xmixq VDDD VSSD PB MIXP MIXN LOQ LOQB BQP BQN DSQ DSQB DET_ENB bohx2_mixer
 
-* preamps, auto-zeroed while AZ is high
-xprei VDDD VSSD PB BIP BIN AZ AIP AIN DET_ENB bohx2_preamp
-xpreq VDDD VSSD PB BQP BQN AZ AQP AQN DET_ENB bohx2_preamp
+* preamps: offset stored with the inputs parked while AZ is high, the live input while AZL is high
+xprei VDDD VSSD PB BIP BIN AZ AIP AIN DET_ENB AZL bohx2_preamp
+xpreq VDDD VSSD PB BQP BQN AZ AQP AQN DET_ENB AZL bohx2_preamp
 
 * comparators
 * The I inputs are swapped, so that each decision has the sign that the search steps against.

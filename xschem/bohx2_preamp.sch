@@ -13,8 +13,9 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=AZ}
 C {opin.sym} -400 240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUTN}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=DET_ENB}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=AZL}
 T {bohx2 residue preamp} -400 -200 0 0 0.4 0.4 {}
-T {While AZ is high, MZIN, MZIP, MZGN and MZGP park the inputs and CSP and CSN store the offset of the first two stages against VREF. Auto-zero was chosen over LO chopping because it fits in the settle cycles of the search and needs nothing at the limiters, while chopping costs a settle cycle for each LO polarity. Neither cancels the mixers' 2f-to-DC term, which the duty servos must hold. The 2f x LO ripple is filtered ahead of the input pair, so that little of it is rectified there. Stages 2 and 3 are source-degenerated, so that their gain follows a ratio of rppd resistors over the corners and the outputs stay linear beyond +/-10 % of residue.} -400 -150 0 0 0.2 0.2 {}
+T {While AZ is high, MZIN, MZIP, MZGN and MZGP park the inputs and CSP and CSN store the offset of the first two stages against VREF. Auto-zero was chosen over LO chopping because it fits in the settle cycles of the search and needs nothing at the limiters, while chopping costs a settle cycle for each LO polarity. Neither cancels the mixers' 2f-to-DC term, which the duty servos must hold. While AZL is high, only the storage switches close, so CSP and CSN store the live input with its offsets, and once AZL falls the outputs follow the change of the input since the store. The search uses this to read the sign of a code step. AZ and AZL are never high together. The 2f x LO ripple is filtered ahead of the input pair, so that little of it is rectified there. Stages 2 and 3 are source-degenerated, so that their gain follows a ratio of rppd resistors over the corners and the outputs stay linear beyond +/-10 % of residue.} -400 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VSSD}
@@ -127,11 +128,11 @@ T {12 kohm: 0.45 V common mode, so that M2P and M2N stay saturated at 1.08 V and
 C {sg13g2_pr/rppd.sym} 2100 900 0 0 {name=RL2N w=1u l=46.15u model=rppd body=VSSD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 870 0 0 {name=l75 sig_type=std_logic lab=D2N}
 C {lab_pin.sym} 2100 930 0 0 {name=l76 sig_type=std_logic lab=VSSD}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l77 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 0 1230 0 0 {name=l78 sig_type=std_logic lab=D2P}
-T {1000 fF offset storage, far above the stage 3 input. Bottom plate on the driven side} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CSN model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+T {500 fF storage, about four times the stage 3 input. While the storage reset is closed, RL2 charges it with a time constant near 5 ns, so that a live store settles within its clock cycle (1 pF left 7.6 % of a level change unstored). Bottom plate on the driven side} 60 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CSN model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l79 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 420 1230 0 0 {name=l80 sig_type=std_logic lab=D2N}
 C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RMP w=0.5u l=33.8u model=rhigh body=VSSD spiceprefix=X b=0 m=1}
@@ -286,3 +287,39 @@ C {lab_pin.sym} 860 2970 0 0 {name=l197 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 820 3000 0 0 {name=l198 sig_type=std_logic lab=DET_ENB}
 C {lab_pin.sym} 860 3030 0 0 {name=l199 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 860 3000 0 0 {name=l200 sig_type=std_logic lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MLPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 3270 0 0 {name=l201 sig_type=std_logic lab=CP}
+C {lab_pin.sym} -20 3300 0 0 {name=l202 sig_type=std_logic lab=AZL}
+C {lab_pin.sym} 20 3330 0 0 {name=l203 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 20 3300 0 0 {name=l204 sig_type=std_logic lab=VSSD}
+T {2u: storage reset of CP on AZL alone, beside MRPN, so that the parked auto-zero keeps its own release timing} 60 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3300 0 0 {name=MLPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 3270 0 0 {name=l205 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 400 3300 0 0 {name=l206 sig_type=std_logic lab=AZLB}
+C {lab_pin.sym} 440 3330 0 0 {name=l207 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 440 3300 0 0 {name=l208 sig_type=std_logic lab=VDDD}
+T {4u: its PMOS half, as MRPP} 480 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3300 0 0 {name=MLNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 3270 0 0 {name=l209 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 820 3300 0 0 {name=l210 sig_type=std_logic lab=AZL}
+C {lab_pin.sym} 860 3330 0 0 {name=l211 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 860 3300 0 0 {name=l212 sig_type=std_logic lab=VSSD}
+T {2u: the same for CN} 900 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3300 0 0 {name=MLNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 3270 0 0 {name=l213 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1240 3300 0 0 {name=l214 sig_type=std_logic lab=AZLB}
+C {lab_pin.sym} 1280 3330 0 0 {name=l215 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 1280 3300 0 0 {name=l216 sig_type=std_logic lab=VDDD}
+T {4u: PMOS half for CN} 1320 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3300 0 0 {name=MILN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 3270 0 0 {name=l217 sig_type=std_logic lab=AZLB}
+C {lab_pin.sym} 1660 3300 0 0 {name=l218 sig_type=std_logic lab=AZL}
+C {lab_pin.sym} 1700 3330 0 0 {name=l219 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 1700 3300 0 0 {name=l220 sig_type=std_logic lab=VSSD}
+T {1u: AZL inverter for the two live-mode PMOS gates (about 10 fF)} 1740 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3300 0 0 {name=MILP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 3270 0 0 {name=l221 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2080 3300 0 0 {name=l222 sig_type=std_logic lab=AZL}
+C {lab_pin.sym} 2120 3330 0 0 {name=l223 sig_type=std_logic lab=AZLB}
+C {lab_pin.sym} 2120 3300 0 0 {name=l224 sig_type=std_logic lab=VDDD}
+T {2u: its PMOS} 2160 3240 0 0 0.2 0.2 {}

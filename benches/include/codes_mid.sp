@@ -1,4 +1,4 @@
-* mid code, detector off unless det_on=1, preamps parked whenever it is on
+* mid code, detector off unless det_on=1, preamps parked whenever it is on, live auto-zero off
 
 Vg0 g0_in 0 0
 Vg1 g1_in 0 0
@@ -18,3 +18,4 @@ Vp6 p6_in 0 {vdd_det}
 .param det_on=0
 Vdet det_en_in 0 {vdd_det*det_on}
 Vaz az_in 0 {vdd_det*det_on}
+Vazl azl_in 0 0

@@ -19,7 +19,7 @@ Rvssd 0 vssd_bond 0.1
 Lvssd vssd_bond VSSD 0.3n
 
 * device under test
-xdut VDD VSS VDDD VSSD RFIN LOP LON CLK EN POR_N CMPI CMPQ DET_EN AZ
+xdut VDD VSS VDDD VSSD RFIN LOP LON CLK EN POR_N CMPI CMPQ DET_EN AZ AZL
 + G0 G1 G2 G3 G4 G5 G6 G7 P0 P1 P2 P3 P4 P5 P6 bohx2
 
 * 100 ohm differential load
@@ -43,6 +43,7 @@ xbp5 P5 p5_in VDDD VSSD sg13g2_buf_1
 xbp6 P6 p6_in VDDD VSSD sg13g2_buf_1
 xbdet DET_EN det_en_in VDDD VSSD sg13g2_buf_1
 xbaz AZ az_in VDDD VSSD sg13g2_buf_1
+xbazl AZL azl_in VDDD VSSD sg13g2_buf_1
 
 * logic inputs load the decisions and the reset
 xlci cmpi_logic CMPI VDDD VSSD sg13g2_buf_1
