@@ -225,6 +225,14 @@ Detector
        loads 8 kohm, second loads 12 kohm with 500 ohm of degeneration, third-stage degeneration 1 kohm a side and
        VREF at half the second stage's common mode. The preamp gain is 32.8 to 37.8 dB over the corners, against
        32.9 to 38.0 dB before, and every detector current source keeps at least 70 mV of margin.
+   * - A live store (AZL) left 7.6 % of a level change unstored at tt, so a ±2 % step stored at 13 % of the 2f
+       read 17 % high (``liveaz`` bench, first cut with 1 pF storage)
+     - While the storage reset is closed, CSP and CSN (1 pF) load the second stage's outputs directly, and RL2
+       (12 kohm) charges them with a time constant of 9 to 12 ns, against a store of one 25 ns cycle that begins
+       with the level change.
+     - CSP and CSN at 500 fF: 0.6 % of a 10 % level change is left, and the gain of a stored step at 13 % of the
+       2f is within 0.3 % of that at 3 % (5.3 % at ss_hot). The preamp's gain falls from 64 to 55 at tt, because
+       the storage now divides against the third stage's input (about 140 fF).
 
 Whole circuit
 -------------
@@ -366,6 +374,17 @@ Benches
        10 to 40 mV from one clock period to the next with the comparator decisions.
      - One clock period a window from the operating point, and only the largest stress of the window must agree
        with the window before: it settles in the third window (1.6 CPU-minutes at ff_cold).
+   * - The live auto-zero bench stopped after its first simulation with "cannot process flags argument with a
+       compiled pattern"
+     - It searched the ngspice log with the sessions' compiled error pattern and a flag of its own.
+     - The log is searched line by line with that pattern, as the sessions do.
+   * - Cal rejection at tt moved from 22.1 and 28.0 dB to 23.7 and 23.2 dB (samples 1 and 2) once the comparators
+       fired on CLK's falling edge
+     - The clock edge, by elimination: the same samples with the rising-edge clock gave 22.1 and 28.0 dB, and with
+       1 pF preamp storage 23.7 and 23.2 dB. The cal bench ends each detector window 0.2 ns before a rising edge,
+       which is now the comparators' precharge, so the firing kickback, whose sign follows the decision, falls
+       2.5 ns into every window and enters the fitted detector (suspected, not checked).
+     - Not mended: the windows should end before the falling edge, in the cal bench's timing.
 
 Headroom
 --------

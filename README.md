@@ -8,7 +8,8 @@ opposite half-cycles of the input. A subtractor takes the difference of their dr
 the fundamental, which is common-mode at its input, cancels. At power-up a search trims the two gate paths (a 7-bit
 MIM bank for phase, an 8-bit rppd ladder for gain) until an I/Q residue detector reads zero. The detector reads SP-SN through an isolation stage, its
 limiters' duty servos sense the LO at the mixer switch gates, and its preamps are auto-zeroed in the search's settle
-cycles. The code is then held and the detector is switched off.
+cycles. A second auto-zero mode stores the preamps' live input, so that the search can read the sign of a code step
+with the detector's offsets cancelled. The code is then held and the detector is switched off.
 
 ```
 RFIN --> match --V1--+--> N gate path + phase bank --> MN (threshold replica + gain ladder) --dN--+ MIM
@@ -17,7 +18,7 @@ RFIN --> match --V1--+--> N gate path + phase bank --> MN (threshold replica + g
                      +--> RC/CR split --> limiter I + duty servo --> mixer I <--+                                      |
                                       +-> limiter Q + duty servo --> mixer Q <--+------ isolation stage <--------------+
                                           preamp I (auto-zero) --> StrongARM I --> CMPI --+
-                                          preamp Q (auto-zero) --> StrongARM Q --> CMPQ --+--> bohx2_cal (search) --> GAIN[7:0], PHASE[6:0], DET_EN, AZ, DONE
+                                          preamp Q (auto-zero) --> StrongARM Q --> CMPQ --+--> bohx2_cal (search) --> GAIN[7:0], PHASE[6:0], DET_EN, AZ, AZL, DONE
 CLK 40 MHz, EN, POR_N ----------------------------------------------------------+
 bias: constant-gm reference with start-up and power-on reset
 ```
@@ -49,6 +50,22 @@ reasons. The conversion gain is the 2f power in the 100 ohm load over the power 
 | Subtractor CMRR at 1.225 GHz, hold mode | at least 20 dB | 23.0 dB | 21.2 dB (fs_hot) | headroom |
 | Largest voltage across two terminals of an sg13_lv device, operating point | at most 1.32 V at ff_cold | 1.20 V | 1.32 V (ff_cold, rail to rail, clock inverter) | headroom |
 | Largest voltage at the AC-coupled nodes over one settled clock period | at most 1.42 V at ff_cold | 1.33 V (mixer gate GL) | 1.40 V (ff_cold, isolation gate GN) | headroom |
+
+On the tree with the live auto-zero (AZL tied low in every bench, comparators on CLK's falling edge, 500 fF preamp
+storage), four benches were rerun at tt alone with `signoff sim signoff/bohx2.toml BENCH --corner tt`, nominal except
+for two cal samples; no other bench or corner was rerun.
+
+| bench | figure at tt on this tree | in the CI run of commit 51888a2 |
+|---|---|---|
+| sparam | S11 -29.9 dB | -29.9 dB |
+| headroom | margin 187 mV, CMRR 23.0 dB, stress 1.20 V (operating point) and 1.33 V (coupled nodes) | the same |
+| startup | 68.3 ns (LOP) | 68.3 ns |
+| cal, samples 1 and 2 | rejection 23.7 and 23.2 dB, on the model 23.8 and 23.3 dB; cal_time 901.4 ns | 22.1 and 28.3 dB; 901.4 ns |
+
+The cal figures moved with the comparators' clock edge alone: with the old rising-edge clock and everything else of
+this tree, the same two samples gave 22.1 and 28.0 dB, and with 1 pF storage instead of 500 fF they were unchanged
+(23.7 and 23.2 dB). The cal bench still ends its detector windows just before CLK's rising edge, which is now the
+comparators' precharge, so the firing kickback falls inside every window (`doc/failures.rst`, Benches).
 
 The RF path and the bias now hold their operating points at 1.08 V and at both temperature ends: the match's PMOS is
 a current source set from the constant-gm reference, the driver's followers are AC-coupled with their own gate bias,
@@ -87,6 +104,58 @@ budget are marked open. At ff_cold the bench stops: window 5 of the detector alo
 
 These runs were not timed; on the tree before they cost 15.6 to 19.1 CPU-minutes a corner (3 in the plan).
 
+### Live auto-zero
+
+Each preamp stores the output of its second stage on CSP and CSN against VREF, in one of two modes. The search uses
+the live mode for its learning tests: it stores the live input at code A, moves the code to B, and reads the sign of
+the change on both comparators, so the detector's offsets drop out of the reading. The two inputs come from the logic
+through standard-cell buffers and are never high together.
+
+| AZ | AZL | preamp |
+|---|---|---|
+| low | low | amplifies the change of its input since the last store |
+| high | low | inputs parked, its own offset stored |
+| low | high | live input stored, offsets included |
+
+The comparators fire on CLK's falling edge (a NOR of CLK and DET_ENB clocks them) and their output latches hold each
+decision through the precharge, so the logic reads it on the next rising edge, where the codes move.
+
+The `liveaz` bench (`signoff sim signoff/design/design.toml liveaz --corner C`, outside CI, about 10.5 minutes of
+wall time a corner) first measures the detector's gain at the mixer outputs. It runs the detector alone with an ideal SP-SN
+(150 mV of 2f and fundamental residues of 2 % at four phases) and a 200 mV V1 tone, and fails if an output still
+moves over a window's last clock period or differs between the first and a repeated window. It then runs one preamp
+alone at its bias, with a comparator on the gated falling-edge clock and a second comparator for the clock load. The
+input comes from a differential source through 1.5 kohm a side and always carries an offset of 3 % of the 2f.
+DET_EN rises from hold four cycles before the first test. Each test stores for one clock cycle at a level A, and the
+input steps to B with a 1 ns ramp as AZL falls; the outputs are read before each of the next three falling edges and
+the decisions at the rising edges after them. Levels are in % of the 2f at SP-SN, through the smaller of the two
+measured gains. The bench fails on a wrong decision and on a comparator output that strays more than 10 % of the
+supply from its rail before the next falling edge. It ran nominal only (no mismatch samples), on the schematic:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| detector gain at the mixer outputs, I and Q (mV per % of the 2f) | 0.459, 0.465 | 0.454, 0.454 | 0.465, 0.474 |
+| 0.3 % of the 2f at the preamp input (uV) | 137.6 | 136.1 | 139.6 |
+| gain to a 2 % step, read at the first falling edge after AZL falls and two cycles later | 52.4, 55.2 | 42.9, 46.4 | 62.7, 64.9 |
+| gain of a step stored at 13 % and at 23 % of the 2f, over that at 3 % | 1.003, 0.955 | 1.053, 1.021 | 0.975, 0.902 |
+| error left by the store, at the input (% of the 2f) | -0.015 | 0.027 | -0.021 |
+| droop over two cycles, at the input (uV) | 0.82 | 1.48 | 0.31 |
+| smaller output after a step of 0.3 % at the first falling edge (mV) | 7.19 | 5.93 | 8.68 |
+| wrong decisions (steps of 0.3 and 2 % each way, three reads each) | 0 | 0 | 0 |
+| least time from a settled comparator output to the read edge, preamp alone and CMPI/CMPQ (ns) | 11.15, 11.34 | 10.75, 10.71 | 11.82, 11.77 |
+| largest stray from the rail from the read edge to the next falling edge, the same (mV) | 0.024, 0.028 | 0.022, 0.025 | 0.018, 0.029 |
+
+As a control, the same 0.3 % steps after a one-cycle auto-zero with parked inputs decide with the offset's sign both
+ways at every corner, so the offset would win without the live store. The gain at 13 % includes what is left of the
+10 % level change at the start of its store. Note that the detector gain at the mixer outputs is about 0.46 mV per %,
+so a 0.3 % step is about 0.14 mV at the preamp input, and the preamp's gain sets the decision's margin against the
+comparator's offset (1.1 to 1.6 mV, estimated).
+
+Until the first store after DET_EN rises from hold, the storage nodes follow the second stage up: at ss_hot they sit
+at 0.48 V against a VREF of 0.22 V, which leaves the third stage's tail 0.11 V (in triode). The first live store
+brings them to 0.35 V (tail at 0.22 V) and four stores to within 6 mV of VREF. A parked auto-zero during the wait
+for the bias and LO would set them before the learning tests.
+
 ## Simulation cost
 
 Wall time of each run at tt in the clean-clone CI run of commit 51888a2, with all eight cores busy, which is close to
@@ -106,6 +175,7 @@ the codes with `alter` between windows.
 | sweep | 11.6 (12.3 at ff_cold) | 10 | h3, h4, gain, idd |
 | powerup | 25.5 (34.8 at ff_cold) | 18 | function_typ, function, powerup_rejection, powerup_time |
 | powerup_ramp | 26.1 (30.9 at ff_cold) | 21 | function_ramp |
+| liveaz (outside CI) | 10.5 wall time (9 for the detector alone, 1.5 for the preamp), not timed in CPU | | none; figures above |
 | detector (outside CI) | not timed on this tree; 15.6 to 19.1 on the tree before | 3 | the detector's budgets, rows of `signoff/design/design.toml` |
 
 The clean-clone CI run of commit 51888a2 took 104 minutes on 8 cores, against 91 for commit bddb7ff: within the
