@@ -153,8 +153,8 @@ comparator's offset (1.1 to 1.6 mV, estimated).
 
 Until the first store after DET_EN rises from hold, the storage nodes follow the second stage up: at ss_hot they sit
 at 0.48 V against a VREF of 0.22 V, which leaves the third stage's tail 0.11 V (in triode). The first live store
-brings them to 0.35 V (tail at 0.22 V) and four stores to within 6 mV of VREF. A parked auto-zero during the wait
-for the bias and LO would set them before the learning tests.
+brings them to 0.35 V (tail at 0.22 V), four stores to within 14 mV of VREF and eight to within 5 mV. A parked
+auto-zero during the wait for the bias and LO would set them before the learning tests.
 
 ## Simulation cost
 
