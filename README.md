@@ -120,8 +120,8 @@ through standard-cell buffers and are never high together.
 The comparators fire on CLK's falling edge (a NOR of CLK and DET_ENB clocks them) and their output latches hold each
 decision through the precharge, so the logic reads it on the next rising edge, where the codes move.
 
-The `liveaz` bench (`signoff sim signoff/design/design.toml liveaz --corner C`, outside CI, about 10.5 minutes of
-wall time a corner) first measures the detector's gain at the mixer outputs. It runs the detector alone with an ideal SP-SN
+The `liveaz` bench (`signoff sim signoff/design/design.toml liveaz --corner C`, outside CI, 10.7 CPU-minutes at
+tt) first measures the detector's gain at the mixer outputs. It runs the detector alone with an ideal SP-SN
 (150 mV of 2f and fundamental residues of 2 % at four phases) and a 200 mV V1 tone, and fails if an output still
 moves over a window's last clock period or differs between the first and a repeated window. It then runs one preamp
 alone at its bias, with a comparator on the gated falling-edge clock and a second comparator for the clock load. The
@@ -175,7 +175,7 @@ the codes with `alter` between windows.
 | sweep | 11.6 (12.3 at ff_cold) | 10 | h3, h4, gain, idd |
 | powerup | 25.5 (34.8 at ff_cold) | 18 | function_typ, function, powerup_rejection, powerup_time |
 | powerup_ramp | 26.1 (30.9 at ff_cold) | 21 | function_ramp |
-| liveaz (outside CI) | 10.5 wall time (9 for the detector alone, 1.5 for the preamp), not timed in CPU | | none; figures above |
+| liveaz (outside CI) | 10.7 CPU-minutes (9.3 for the detector alone, 1.4 for the preamp) | | none; figures above |
 | detector (outside CI) | not timed on this tree; 15.6 to 19.1 on the tree before | 3 | the detector's budgets, rows of `signoff/design/design.toml` |
 
 The clean-clone CI run of commit 51888a2 took 104 minutes on 8 cores, against 91 for commit bddb7ff: within the
