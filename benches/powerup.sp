@@ -6,9 +6,6 @@ bohx2 power-up calibration with the search logic
 .include include/clock.sp
 .include include/search_logic.sp
 
-* live auto-zero held off: this search does not drive it
-Vazl azl_in 0 0
-
 * enable steps up at en_time with the supplies up
 .param en_time=20n
 Venable en_src 0 pwl(0 0 {en_time} 0 {en_time+100p} {vdd})

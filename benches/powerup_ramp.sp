@@ -6,9 +6,6 @@ bohx2 power-up calibration from a supply ramp with enable tied high
 .include include/clock.sp
 .include include/search_logic.sp
 
-* live auto-zero held off: this search does not drive it
-Vazl azl_in 0 0
-
 * both supplies ramp from zero over 200 ns, and EN follows the supply
 .param ramp=1 ramp_time=200n
 Benable en_src 0 v={v(vdd_pkg)}
