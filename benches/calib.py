@@ -40,9 +40,9 @@ DETECTOR_SETTLE = 30e-9
 HOLD_SETTLE = 50e-9
 LEVEL_SETTLE = 30e-9
 
-# a window read with the detector on ends just before a decision edge of the clock source, so every window
-# sees the same clock ripple
-CLOCK_EDGE = 2.05e-9
+# a window read with the detector on ends just before the falling clock edge that fires the comparators, so every
+# window sees the same clock ripple and none holds their kickback
+CLOCK_EDGE = 14.55e-9
 EDGE_GUARD = 0.2e-9
 
 # settled means: the two halves of a window agree, held windows agree in pairs, and detector windows one clock
@@ -272,19 +272,19 @@ def until_agreed(sample, gain, phase, det_en, settle, count, agrees):
 
 
 def aligned_start(earliest, measure=MEASURE):
-    """First window start, at or after earliest, whose window of length measure ends EDGE_GUARD before a rising
+    """First window start, at or after earliest, whose window of length measure ends EDGE_GUARD before a falling
     clock edge."""
     edges_after = np.ceil((earliest + measure + EDGE_GUARD - CLOCK_EDGE) / CLOCK_PERIOD - 1e-9)
     return CLOCK_EDGE + edges_after * CLOCK_PERIOD - measure - EDGE_GUARD
 
 
 def check_edge(wave, edge, vdd_det):
-    """The clock must rise through half the supply where the window schedule expects it."""
+    """The clock must fall through half the supply where the window schedule expects it."""
     time, clock = wave.time, wave.signal("v(clk)")
     near = (time > edge - CLOCK_PERIOD / 4) & (time < edge + CLOCK_PERIOD / 4)
-    rising = np.nonzero(near[1:] & (clock[:-1] < vdd_det / 2) & (clock[1:] >= vdd_det / 2))[0]
-    if len(rising) != 1 or abs(time[rising[0] + 1] - edge) > 0.1e-9:
-        raise BenchError(f"the clock does not rise at {edge * 1e9:.2f} ns, where the detector window ends")
+    falling = np.nonzero(near[1:] & (clock[:-1] > vdd_det / 2) & (clock[1:] <= vdd_det / 2))[0]
+    if len(falling) != 1 or abs(time[falling[0] + 1] - edge) > 0.1e-9:
+        raise BenchError(f"the clock does not fall at {edge * 1e9:.2f} ns, where the detector window ends")
 
 
 def emf(dbm):

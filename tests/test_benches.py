@@ -179,7 +179,7 @@ def test_clock_average_removes_clock_ripple_but_keeps_a_step():
     assert startup_post.settle_time(grid, average, 20e-9) == pytest.approx(92.5e-9, abs=1e-9)
 
 
-@pytest.mark.parametrize("earliest", [0.0, 150e-9, 167.05e-9 - 1e-12, 190e-9])
+@pytest.mark.parametrize("earliest", [0.0, 150e-9, 154.55e-9 - 1e-12, 190e-9])
 def test_aligned_window_ends_just_before_a_clock_edge(earliest):
     start = calib.aligned_start(earliest)
     end = start + calib.MEASURE + calib.EDGE_GUARD
@@ -188,8 +188,8 @@ def test_aligned_window_ends_just_before_a_clock_edge(earliest):
     assert cycles == pytest.approx(round(cycles), abs=1e-6)
 
 
-def test_aligned_window_at_150_ns_starts_at_167_ns():
-    assert calib.aligned_start(150e-9) == pytest.approx(177.05e-9 - calib.MEASURE - calib.EDGE_GUARD, abs=1e-15)
+def test_aligned_window_at_150_ns_ends_before_the_fall_at_164_ns():
+    assert calib.aligned_start(150e-9) == pytest.approx(164.55e-9 - calib.MEASURE - calib.EDGE_GUARD, abs=1e-15)
 
 
 def clock_waves(tmp_path, delay):
@@ -200,13 +200,14 @@ def clock_waves(tmp_path, delay):
 
 
 def test_clock_edge_where_the_schedule_expects_it(tmp_path):
-    calib.check_edge(clock_waves(tmp_path, 2.05e-9), 52.05e-9, 1.2)
+    calib.check_edge(clock_waves(tmp_path, 2.05e-9), 64.55e-9, 1.2)
 
 
+# a rising edge where the fall should be (delay 14.55 ns) must fail as well
 @pytest.mark.parametrize("delay", [1.05e-9, 3.05e-9, 14.55e-9])
 def test_clock_edge_elsewhere_fails(tmp_path, delay):
-    with pytest.raises(calib.BenchError, match="does not rise"):
-        calib.check_edge(clock_waves(tmp_path, delay), 52.05e-9, 1.2)
+    with pytest.raises(calib.BenchError, match="does not fall"):
+        calib.check_edge(clock_waves(tmp_path, delay), 64.55e-9, 1.2)
 
 
 class Stepping:
