@@ -175,7 +175,7 @@ also stands in ``signoff/pending``.
      - The ramp case is its own bench ``powerup_ramp`` with a 200 ns ramp; the detector bench runs nominal at every
        corner in CI.
      - ``powerup_ramp`` with its own row ``function_ramp``; the README's CPU table and CI's wall time.
-     - partly: ``powerup_ramp`` runs in CI; the detector bench costs 15 to 20 CPU-minutes a corner (3 in the plan)
+     - partly: ``powerup_ramp`` runs in CI; the detector bench costs 15 to 20 CPU-minutes a corner (5 in the plan)
        and runs outside CI until its servo settles faster
    * - R3.9
      - The gain step per code goes as 1/V1, so quantization is 0.78 % of residue at ss_hot, not 0.5 %.

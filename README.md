@@ -85,32 +85,35 @@ budget are marked open. At ff_cold the bench stops: window 5 of the detector alo
 | axis gain, I and Q (mV at the comparator per % of the 2f) | | 28.1, 28.5 | 24.5 to 29.7 | 22.8, 22.8 | no figure | 23.1, 23.9 | 22.9, 23.3 |
 | LO settled after DET_EN (ns) | | 385 | 360 to 410 | 610 | no figure | 210 | 360 |
 
-These runs were not timed; on the tree before they cost 15.6 to 19.1 CPU-minutes a corner (3 in the plan).
+These runs were not timed; on the tree before they cost 15.6 to 19.1 CPU-minutes a corner (5 in the plan).
 
 ## Simulation cost
 
-Wall time of each run at tt in the clean-clone CI run of commit 51888a2, with all eight cores busy, which is close to
-its CPU time; one thread a run. Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on each node. The cal
-and sweep benches run each sample as one ngspice session through libngspice, with one start-up of 150 ns, and change
-the codes with `alter` between windows.
+Wall time of each run in the clean-clone CI run of commit b62d9e4, with all eight cores busy, which is close to its
+CPU time; one thread a run. Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on each node, and the
+truncation tolerance at ngspice's 7, which the powerup decks set again with `set xtrtol=7` because the bridges of the
+search logic would otherwise cut it to 1. The cal and sweep benches run each sample as one ngspice session through
+libngspice, with one start-up of 150 ns, and change the codes with `alter` between windows.
 
 | bench | minutes a run at tt (slowest corner) | budget of the plan | rows |
 |---|---|---|---|
 | sparam | 0.1 | 2 | s11 |
-| noise | 0.6 | 2 | noise |
+| noise | 0.5 | 2 | noise |
 | stability | 1.9 (it stops at the duty-servo loops, see the results) | 2 | stability |
-| headroom | 1.6 (1.8 at ff_cold) | | headroom_margin, headroom_cmrr, headroom_stress_op, headroom_stress_ac |
-| startup | 7.4 (11.8 at ff_cold) | 2 | startup |
-| logic | 0.4 | 1 | logic_bench, logic_reset |
-| cal | 13.9 to 14.8 a sample (17.6 at ff_cold) | 8 a sample | rejection, cal_time, rejection_mid, model_rejection |
-| sweep | 11.6 (12.3 at ff_cold) | 10 | h3, h4, gain, idd |
-| powerup | 25.5 (34.8 at ff_cold) | 18 | function_typ, function, powerup_rejection, powerup_time |
-| powerup_ramp | 26.1 (30.9 at ff_cold) | 21 | function_ramp |
-| detector (outside CI) | not timed on this tree; 15.6 to 19.1 on the tree before | 3 | the detector's budgets, rows of `signoff/design/design.toml` |
+| headroom | 1.6 (1.7 at ff_cold) | 2 | headroom_margin, headroom_cmrr, headroom_stress_op, headroom_stress_ac |
+| startup | 6.3 (10.7 at ff_cold) | 2 | startup |
+| logic | 0.3 | 1 | logic_bench, logic_reset |
+| cal | 15.2 to 16.3 a sample | 6 a sample | rejection, cal_time, rejection_mid, model_rejection |
+| sweep | 10.1 (10.9 at ff_cold) | 8 | h3, h4, gain, idd |
+| powerup | 14.3 (16.1 at ff_cold) | 18 | function_typ, function, powerup_rejection, powerup_time |
+| powerup_ramp | 15.8 (16.6 at ff_cold) | 20 | function_ramp |
+| detector (outside CI) | not timed on this tree; 15.6 to 19.1 on the tree before | 5 | the detector's budgets, rows of `signoff/design/design.toml` |
 
-The clean-clone CI run of commit 51888a2 took 104 minutes on 8 cores, against 91 for commit bddb7ff: within the
-120 that a run may take, but over the plan's 75 minutes and far over the specification's aim of 30 minutes. A cal
-sample now costs 14 to 18 minutes (11.4 to 12.0 before), and the powerup_ramp runs, which start last, end the run.
+The runs add up to 586 CPU-minutes, and the clean-clone CI run of commit b62d9e4 took 79 minutes on 8 cores (104 for
+commit 51888a2, when the powerup benches ran at a truncation tolerance of 1): within the 120 that a run may take, but
+over the plan's 75 minutes and far over the specification's aim of 30 minutes. The cal samples are the largest part
+(331 of the 586 minutes). The first eight of them (tt and three of ss_hot) shared the cores with two cal samples of
+another tree for about 17 minutes, which slowed them by up to a fifth over that time.
 
 ## Design runs outside CI
 
@@ -127,7 +130,7 @@ amplitude and DC. The detector is stepped one clock period at a time until the d
 hold still, and then through twelve windows (known fundamental residues for the gains and the settling, and a pure
 2f at eight phases for the offsets), each read once a clock period agrees with the one before it. The bench runs
 outside CI because it costs 15 to 20 CPU-minutes a corner (the LO alone needs 210 to 610 ns to settle on this tree), which would
-take the CI run, at 104 minutes without it, past its 120.
+take the CI run, at 79 minutes without it, to about 100 of its 120 and past the plan's 75.
 
 ## Set-up and use
 
