@@ -16,8 +16,6 @@ Renable en_src EN 100
 .control
 set wr_singlescale
 set wr_vecnames
-* the bridges' 'A' devices would cut the truncation tolerance to 1; keep the 7 of every other bench
-set xtrtol=7
 
 * DONE near 1.03 us, then the hold transition and its windows
 tran 5p 1.2u 0 10p

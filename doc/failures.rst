@@ -255,7 +255,7 @@ Whole circuit
        tolerance from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the run log), so the powerup
        benches alone took 4 to 7 ps steps in calibrate mode (about 18 500 time points every 100 ns at ff_cold and
        13 300 at tt, against 10 000 at the 10 ps largest step), while every other bench ran at 7.
-     - ``set xtrtol=7`` in the powerup decks. Powerup at 13.5 (tt) to 14.4 (ff_cold) CPU-minutes and powerup_ramp at
+     - ``set xtrtol=7`` beside the bridges (``benches/include/search_logic.sp``). Powerup at 13.5 (tt) to 14.4 (ff_cold) CPU-minutes and powerup_ramp at
        15.6 to 16.7, against 18 to 35 and 18 to 31 before. Rejection after the power-up from EN is 25.76 dB at tt,
        22.98 at sf_cold and 25.53 at fs_hot, within 0.03 dB of the runs at 1; from the supply ramp it is 22.91 at
        sf_cold, 25.69 at fs_hot and 16.79 at ss_hot, within 0.1 dB, but 24.01 at tt against 25.76 (``signoff sim``

@@ -12,3 +12,8 @@ adrive [d_az d_done d_det d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_g7 d_g6 d_g5 d_g4
 .model logic_out dac_bridge(out_low=0 out_high={vdd_det} t_rise=150p t_fall=150p)
 xbdone DONE done_in VDDD VSSD sg13g2_buf_1
 Rdone DONE 0 1meg
+
+* these 'A' devices would cut the truncation tolerance to 1; keep the 7 of every other bench
+.control
+set xtrtol=7
+.endc

@@ -91,8 +91,8 @@ These runs were not timed; on the tree before they cost 15.6 to 19.1 CPU-minutes
 
 Wall time of each run in the clean-clone CI run of commit b62d9e4, with all eight cores busy, which is close to its
 CPU time; one thread a run. Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on each node, and the
-truncation tolerance at ngspice's 7, which the powerup decks set again with `set xtrtol=7` because the bridges of the
-search logic would otherwise cut it to 1. The cal and sweep benches run each sample as one ngspice session through
+truncation tolerance at ngspice's 7, which the search logic's include sets again with `set xtrtol=7` because its bridges
+would otherwise cut it to 1. The cal and sweep benches run each sample as one ngspice session through
 libngspice, with one start-up of 150 ns, and change the codes with `alter` between windows.
 
 | bench | minutes a run at tt (slowest corner) | budget of the plan | rows |
