@@ -14,7 +14,11 @@ module bohx2_cal (
     output logic       done
 );
 
-    // Schedule, in edges after the synchroniser releases the clear
+    // Schedule, in edges after the synchroniser releases the clear. The wait for the bias and the LO is three
+    // cycles, not the four that the cycle budget allows, so that DONE rises on the 35th edge after EN. The
+    // preamps auto-zero with parked inputs over its first two, so that their storage starts the learning tests
+    // near VREF rather than wherever the second stage left it; AZ falls a cycle before AZL first rises.
+    localparam logic [5:0] WAIT_AZ_END = 6'd2;
     localparam logic [5:0] LEARN_START = 6'd3;
     localparam logic [5:0] LEARN_END = 6'd11;
     localparam logic [5:0] AZ_END = 6'd13;
@@ -373,6 +377,12 @@ module bohx2_cal (
             done <= 1'b0;
         end else if (!done) begin
             count <= count + 6'd1;
+
+            // Parked auto-zero over the wait
+            if (count < WAIT_AZ_END)
+                az <= 1'b1;
+            else if (count == WAIT_AZ_END)
+                az <= 1'b0;
 
             // Learning tests: store at A with AZL high, then move to B and read the change
             if (count >= LEARN_START && count < LEARN_END) begin

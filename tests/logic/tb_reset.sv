@@ -6,7 +6,7 @@ module tb_reset;
 
     localparam real HALF_NS = 12.5;
     localparam int DONE_LIMIT = 35;
-    localparam int AZ_CYCLES = 2;
+    localparam int AZ_CYCLES = 4;
     localparam int AZL_CYCLES = 4;
 
     logic clk = 1'b0;
