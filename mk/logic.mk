@@ -18,13 +18,14 @@ $(LOGIC_DIR)/verilator/bohx2_cal: $(LOGIC_RTL) model/search.py $(VENV)/.done
 cosim: $(LOGIC_DIR)/bohx2_cal_cosim.so
 
 # vlnggen names its output after the first argument ending in .v and writes
-# a bare .so for .sv sources, so the one shared object it made is renamed.
+# a bare .so for .sv sources, so the one shared object it made is renamed. It is
+# moved into place, so that a running ngspice keeps the object it loaded.
 $(LOGIC_DIR)/bohx2_cal_cosim.so: $(COSIM_RTL)
 	rm -rf $(LOGIC_DIR)/cosim && mkdir -p $(LOGIC_DIR)/cosim
 	cd $(LOGIC_DIR)/cosim && ngspice vlnggen -- --top-module bohx2_cal_cosim $(addprefix $(CURDIR)/,$(COSIM_RTL)) > vlnggen.log 2>&1
 	objects=$$(find $(LOGIC_DIR)/cosim -maxdepth 1 -name '*.so'); \
 	test "$$(echo "$$objects" | grep -c .)" = 1 || { tail -20 $(LOGIC_DIR)/cosim/vlnggen.log; exit 1; }; \
-	cp "$$objects" $@
+	cp "$$objects" $@.new && mv -f $@.new $@
 
 # self-checking search bench and reset test
 logic-bench: logic
