@@ -61,8 +61,8 @@ def run_searches(models, workdir, seed, cycle_limit=100):
 
     Each result holds the final gain and phase, cycles (rising edges from EN to the one that raised
     DONE), done, det_en at DONE, az_cycles and azl_cycles (edges with AZ or AZL high), en_phase_ns (EN, or
-    POR_N on the first case, after the last rising edge) and held (DONE, code and detector unchanged for
-    three cycles after DONE)."""
+    POR_N on the first case, after the last rising edge), held (DONE, code and detector unchanged for
+    three cycles after DONE) and tests (the stored and the read code of each learning test)."""
     cases = _load_cases(models)
     if not cases:
         raise SearchError("no models given")
@@ -104,11 +104,11 @@ def run_searches(models, workdir, seed, cycle_limit=100):
 
 
 def run_search(model_json, workdir, seed, cycle_limit=100):
-    """Run the search on one model file, return gain, phase, cycles and done."""
+    """Run the search on one model file, return gain, phase, cycles, done and the learning tests."""
     result = run_searches([model_json], workdir, seed, cycle_limit)[0]
     if not result["done"]:
         raise SearchError(f"done never rose within {result['cycles']} cycles")
-    return {key: result[key] for key in ("gain", "phase", "cycles", "done")}
+    return {key: result[key] for key in ("gain", "phase", "cycles", "done", "tests")}
 
 
 def main():

@@ -23,6 +23,8 @@ class Preamps:
         self.rng = rng
         self.mode = None
         self.stored = None
+        # each learning test read: the stored code and the code read against it
+        self.tests = []
 
     def fire(self, det_en, az, azl, code):
         # Nothing is stored while the detector is off, and a preamp in auto-zero gives no information
@@ -36,6 +38,7 @@ class Preamps:
         if self.mode == "parked":
             return self.model.decisions(*code)
         if self.mode == "live":
+            self.tests.append([list(self.stored), list(code)])
             return self.model.learning_test(self.stored, code)
         return self.rng.randint(0, 1), self.rng.randint(0, 1)
 
@@ -97,7 +100,7 @@ async def run_case(dut, model, rng, first, cycle_limit):
             break
     result = {"gain": int(dut.gain.value), "phase": int(dut.phase.value), "cycles": cycles, "done": done,
               "det_en": int(dut.det_en.value), "az_cycles": az_cycles, "azl_cycles": azl_cycles,
-              "en_phase_ns": phase_ps / 1000}
+              "en_phase_ns": phase_ps / 1000, "tests": preamps.tests}
 
     # Check that the code and the detector stay put once DONE is high
     held = done

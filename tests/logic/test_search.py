@@ -1,6 +1,7 @@
 """Tests of the search RTL and its harness"""
 
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -67,8 +68,13 @@ def test_done_within_35_cycles_of_en(tmp_path):
         assert result["cycles"] <= DONE_CYCLES
         assert result["det_en"] == 0
         assert result["held"] is True
-        assert result["az_cycles"] == 2
+        assert result["az_cycles"] == 4
         assert result["azl_cycles"] == 4
+        # four learning tests, each a step of 16 codes along one of the 22.5 deg test directions
+        assert len(result["tests"]) == 4
+        for stored, read in result["tests"]:
+            step = math.hypot(read[0] - stored[0], read[1] - stored[1])
+            assert step == pytest.approx(16, abs=0.8)
 
 
 def test_same_seed_same_result(tmp_path):
