@@ -145,6 +145,7 @@ def judge(cases, models, results):
     max_cycles = 0
     outside = 0
     floor = 0
+    worst_clear = math.inf
     for number, (case, model, result) in enumerate(zip(cases, models, results)):
         gain, phase, cycles, done, det_en = check_result(number, result)
         max_cycles = max(max_cycles, cycles)
@@ -168,6 +169,8 @@ def judge(cases, models, results):
             worst = min(worst, rejection)
             zero = detector_zero_db(model)
             floor += zero < MIN_REJECTION_DB
+            if zero >= MIN_REJECTION_DB:
+                worst_clear = min(worst_clear, rejection)
             if rejection < MIN_REJECTION_DB:
                 misses.append((case, result, rejection, "detector zero", zero))
         else:
@@ -176,8 +179,20 @@ def judge(cases, models, results):
             if rejection < best - OUTSIDE_MARGIN_DB:
                 misses.append((case, result, rejection, "best in range", best))
 
+    # A miss inside the range whose detector zero is itself below the bar is the offsets', not the search's
+    kinds = collections.Counter(miss_kind(miss) for miss in misses)
     return {"failures": failures, "misses": misses, "worst_rejection_db": worst,
-            "max_cycles": max_cycles, "outside_range": outside, "floor_cases": floor}
+            "worst_clear_zero_db": worst_clear, "max_cycles": max_cycles, "outside_range": outside,
+            "floor_cases": floor, "misses_search": kinds["search"], "misses_offset": kinds["offset"],
+            "misses_outside": kinds["outside"]}
+
+
+def miss_kind(miss):
+    """outside: optimum outside the range; offset: the detector's own zero is below the bar; search: the rest."""
+    _, _, _, reference, reference_db = miss
+    if reference == "best in range":
+        return "outside"
+    return "offset" if reference_db < MIN_REJECTION_DB else "search"
 
 
 def reset_test(workdir):
@@ -264,10 +279,9 @@ def main():
         print(f"  miss: {describe_miss(miss)}")
     if misses:
         missed = [miss[0] for miss in misses]
-        floor = sum(1 for miss in misses if miss[3] == "detector zero" and miss[4] < MIN_REJECTION_DB)
-        print(f"  {floor} of the misses inside the range, and {verdict['floor_cases']} of the "
+        print(f"  {verdict['misses_offset']} of the misses inside the range, and {verdict['floor_cases']} of the "
               f"{len(cases) - verdict['outside_range']} cases there, have the detector's own zero "
-              f"below {MIN_REJECTION_DB:g} dB")
+              f"below {MIN_REJECTION_DB:g} dB, which no search that nulls the detector can pass")
         print(f"  misses by I angle: {count_by(missed, lambda case: case.i_deg)}")
         print(f"  misses by Q angle: {count_by(missed, lambda case: case.q_deg)}")
         print(f"  misses by trim angle: {count_by(missed, lambda case: case.trim_deg)}")
@@ -277,7 +291,11 @@ def main():
     print(f"outside_range = {verdict['outside_range']}")
     print(f"worst_rejection_db = {verdict['worst_rejection_db']:.2f}")
     print(f"max_cycles = {verdict['max_cycles']}")
+    print(f"worst_rejection_clear_zero_db = {verdict['worst_clear_zero_db']:.2f}")
     print(f"misses = {len(misses)}")
+    print(f"misses_search = {verdict['misses_search']}")
+    print(f"misses_offset = {verdict['misses_offset']}")
+    print(f"misses_outside = {verdict['misses_outside']}")
     print(f"failures = {len(failures) + reset_errors}")
     print(f"reset_unknowns = {reset_unknowns}")
     return 0

@@ -185,6 +185,36 @@ def test_29_db_inside_is_a_miss_and_not_a_failure():
     assert verdict["worst_rejection_db"] == pytest.approx(29.0)
 
 
+def test_miss_with_a_clear_detector_zero_is_the_search_s():
+    verdict = judge_one("clean", optimum_for(29.0))
+    assert (verdict["misses_search"], verdict["misses_offset"], verdict["misses_outside"]) == (1, 0, 0)
+    assert verdict["worst_clear_zero_db"] == pytest.approx(29.0)
+
+
+def test_miss_whose_detector_zero_is_below_the_bar_is_the_offsets():
+    # Offsets of 1.5 % on axes 150 deg apart put the detector's own zero near 27 dB
+    case = logic.Case(0, -150, -131, 1.0, (1.5, 1.5), optimum_for(29.0))
+    model = logic.make_model(*case)
+    assert logic.detector_zero_db(model) < logic.MIN_REJECTION_DB
+    verdict = logic.judge([case], [model], [RESULTS["clean"]])
+    assert (verdict["misses_search"], verdict["misses_offset"], verdict["misses_outside"]) == (0, 1, 0)
+    assert verdict["worst_clear_zero_db"] == math.inf
+
+
+def test_miss_kinds_count_in_both_orders():
+    clean = logic.Case(0, -90, -90, 1.0, (0.0, 0.0), optimum_for(29.0))
+    floor = logic.Case(0, -150, -131, 1.0, (1.5, 1.5), optimum_for(28.0))
+    for order in ((clean, floor), (floor, clean)):
+        verdict = logic.judge(list(order), [logic.make_model(*case) for case in order], [RESULTS["clean"]] * 2)
+        assert (verdict["misses_search"], verdict["misses_offset"]) == (1, 1)
+        assert verdict["worst_clear_zero_db"] == pytest.approx(29.0)
+
+
+def test_miss_outside_the_range_is_counted_apart():
+    verdict = judge_one("gain_250", (280, 64))
+    assert (verdict["misses_search"], verdict["misses_offset"], verdict["misses_outside"]) == (0, 0, 1)
+
+
 def test_31_db_inside_is_no_miss():
     verdict = judge_one("clean", optimum_for(31.0))
     assert verdict["misses"] == []
@@ -275,7 +305,8 @@ def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     print(output)
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line and not line.startswith(" "))
-    assert set(figures) == {"cases", "outside_range", "worst_rejection_db", "max_cycles", "misses", "failures",
+    assert set(figures) == {"cases", "outside_range", "worst_rejection_db", "worst_rejection_clear_zero_db",
+                            "max_cycles", "misses", "misses_search", "misses_offset", "misses_outside", "failures",
                             "reset_unknowns"}
     assert figures["cases"] == "3"
     assert figures["outside_range"] == "1"
