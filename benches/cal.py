@@ -13,6 +13,7 @@ def main():
 
     # characterise the whole circuit, fit the model and search on it through the RTL
     sample, coarse, fine, found = calib.calibrate(setting, "cal")
+    drift = calib.learning_drift(sample.waves())
 
     # hold the found code on the transistors, then mid code for the untrimmed figure
     calibrate, held = calib.hold_found(sample, found)
@@ -28,6 +29,16 @@ def main():
     calib.report("cal_time_ns", (por + found["cycles"] * calib.CLOCK_PERIOD) * 1e9)
     calib.report("model_rejection_db", model.rejection_db(found["gain"], found["phase"], hold=True))
     calib.report("alpha_deg", model.alpha_deg)
+    # the detector's geometry, each angle from the gain trim's residue vector, and each axis fit's misfit
+    for name, angle in model.angles_deg.items():
+        calib.report(f"{name}_deg", angle)
+    for axis in ("i", "q"):
+        calib.report(f"fit_residual_{axis}_pct", model.residual_pct(axis))
+        calib.report(f"fit_windows_{axis}", model.fit_windows[axis])
+    # the smallest learning test's change against the drift over the same span
+    learning = calib.learning_figures(model, found["tests"], drift, calib.mixer_gains(fine + [calibrate]))
+    for name, value in learning.items():
+        calib.report(name, value)
     calib.report("gain_opt_code", optimum_gain)
     calib.report("phase_opt_code", optimum_phase)
     calib.report("gain_code", found["gain"])

@@ -57,10 +57,25 @@ SETTLE_WINDOWS = 4
 # a code step must move the residue by this share of the 2f, toward the fitted plane's prediction
 STEP_FLOOR = 0.003
 
-# detector nodes read as DC, in the polarity of the comparator that each axis feeds
+# detector nodes read as DC, in the polarity of the comparator that each axis feeds, and the mixer outputs that
+# feed the preamps
 DETECTOR = {"det_i": ("xdut.xdet.ain", "xdut.xdet.aip"), "det_q": ("xdut.xdet.aqp", "xdut.xdet.aqn")}
+MIXER = {"mix_i": ("xdut.xdet.bip", "xdut.xdet.bin"), "mix_q": ("xdut.xdet.bqp", "xdut.xdet.bqn")}
 SAVES = ["v(lop)", "v(lon)", "v(rf_src)", "v(por_n)", "v(clk)", "i(vvdd)", "i(vvddd)"] + [
-    f"v({node})" for pair in DETECTOR.values() for node in pair]
+    f"v({node})" for pair in (*DETECTOR.values(), *MIXER.values()) for node in pair]
+
+# the preamps' linear range at their outputs: the preamp_linear bench (one preamp swept after a parked auto-zero)
+# keeps its incremental gain within 3 % of the small-signal gain out to 97 mV at sf_cold and fs_hot and to 131 to
+# 163 mV elsewhere; the detector is fitted only from readings inside this
+LINEAR_V = 0.095
+
+# A learning test stores its live input from the rising edge where AZL rises and is read at the falling edge
+# after AZL falls, 37.5 ns later. The drift that could flip it is read at the mixer outputs at mid code over the
+# last 37.5 ns before the preamps' start-up auto-zero ends (EN + 105 to EN + 142.5 ns), when the bias, LO and
+# duty servo have had less time to settle than at the first test (about EN + 125 ns).
+LEARN_SPAN = 37.5e-9
+DRIFT_START = EN_TIME + 105e-9
+DRIFT_PERIODS = 6
 
 # coarse steps that span the residue plane from mid code, then fine steps around its zero
 COARSE_GAIN_STEP = 24
@@ -207,6 +222,8 @@ Vazl azl_in 0 0
         if read_detector:
             entry.update(detector_reading(wave, start))
         read = f", I {1e3 * entry['det_i']:.1f} mV, Q {1e3 * entry['det_q']:.1f} mV" if read_detector else ""
+        if read_detector and max(abs(entry["det_i"]), abs(entry["det_q"])) > LINEAR_V:
+            read += " (outside the preamps' linear range)"
         print(f"window at {start * 1e9:.1f} ns, code ({gain}, {phase}), detector {'on' if det_en else 'off'}: "
               f"{db(value):.2f} dB{read}", flush=True)
         return entry
@@ -312,11 +329,48 @@ def settled_residue(wave, start):
     return residue(wave, start)
 
 
-def detector_reading(wave, start, periods=PERIODS):
+def detector_reading(wave, start, periods=PERIODS, nodes=None):
+    """DC of each detector axis, and of each mixer output, over whole periods of the tone."""
     readings = {}
-    for key, (positive, negative) in DETECTOR.items():
+    for key, (positive, negative) in (nodes or {**DETECTOR, **MIXER}).items():
         readings[key] = tones.phasors(wave, (f"v({positive})", f"v({negative})"), F_IN, (0,), start, periods)[0].real
     return readings
+
+
+def learning_drift(wave):
+    """Change of each mixer output (V) over a learning test's span at mid code, before the first test."""
+    first = detector_reading(wave, DRIFT_START, DRIFT_PERIODS, MIXER)
+    second = detector_reading(wave, DRIFT_START + LEARN_SPAN, DRIFT_PERIODS, MIXER)
+    if DRIFT_START + LEARN_SPAN + DRIFT_PERIODS * PERIOD > AZ_END:
+        raise BenchError("the drift windows run past the end of the start-up auto-zero")
+    return {key: second[key] - first[key] for key in MIXER}
+
+
+def mixer_gains(windows):
+    """Each mixer output's gain in V per unit residue, fitted like a detector axis over the given windows."""
+    measured = np.array([entry["residue"] for entry in windows])
+    basis = np.column_stack([measured.real, measured.imag, np.ones(len(windows))])
+    if len(windows) < 3 or np.linalg.matrix_rank(basis) < 3:
+        raise BenchError("the detector windows do not span the residue plane for the mixer outputs")
+    gains = {}
+    for key in MIXER:
+        a, b, _ = np.linalg.lstsq(basis, np.array([entry[key] for entry in windows]), rcond=None)[0]
+        gains[key] = float(np.hypot(a, b))
+        if not gains[key] > 1e-6:
+            raise BenchError(f"the {key} mixer output does not follow the residue")
+    return gains
+
+
+def learning_figures(model, tests, drift, gains):
+    """Smallest change that a learning test gives either axis, the drift over a test's span, both in % of the 2f
+    along the axis, and how many test readings the drift exceeds."""
+    if len(tests) != 4:
+        raise BenchError(f"the search ran {len(tests)} learning tests, not 4")
+    changes = [abs(model.test_change_pct(axis, stored, read)) for stored, read in tests for axis in ("i", "q")]
+    drifts = [100 * abs(drift[f"mix_{axis}"]) / gains[f"mix_{axis}"] for axis in ("i", "q")]
+    largest = max(drifts)
+    return {"learn_change_pct": min(changes), "learn_drift_pct": largest,
+            "learn_flippable": sum(change <= largest for change in changes)}
 
 
 def held_agree(first, second):
@@ -362,27 +416,49 @@ def characterise(sample):
     r0, kg, kp = plane(coarse)
     for stepped in coarse[1:]:
         check_step(coarse[0], stepped, kg, kp)
+    fine = fine_set(sample, *plane_zero(r0, kg, kp), kg, kp)
 
-    # zero of r0 + kg*dg + kp*dp with real dg, dp, kept inside the range so that the fine codes stay distinct
+    # a fine window whose reading the preamps compress stays out of the fit; when too few are left on an axis,
+    # a second set is read around the zero of the plane through every window so far
+    if not linear_enough(fine):
+        r0, kg, kp = plane(coarse + fine)
+        gain, phase = plane_zero(r0, kg, kp)
+        print(f"too few fine windows inside the preamps' linear range of {1e3 * LINEAR_V:g} mV: a second set "
+              f"around ({gain}, {phase})", flush=True)
+        fine += fine_set(sample, gain, phase, kg, kp)
+    return coarse, fine
+
+
+def plane_zero(r0, kg, kp):
+    """Zero of r0 + kg*dg + kp*dp with real dg, dp, kept inside the range so that the fine codes stay distinct."""
     matrix = np.array([[kg.real, kp.real], [kg.imag, kp.imag]])
     dg, dp = np.linalg.solve(matrix, [-r0.real, -r0.imag])
-    gain, phase = clamp(GAIN_MID + dg, GAIN_TOP, FINE_GAIN_STEP), clamp(PHASE_MID + dp, PHASE_TOP, FINE_PHASE_STEP)
+    return clamp(GAIN_MID + dg, GAIN_TOP, FINE_GAIN_STEP), clamp(PHASE_MID + dp, PHASE_TOP, FINE_PHASE_STEP)
+
+
+def fine_set(sample, gain, phase, kg, kp):
+    """Detector windows at a code and a fine step either way on each trim."""
     fine = [sample.calibrated(gain, phase, DETECTOR_SETTLE)]
     for step_gain, step_phase in ((FINE_GAIN_STEP, 0), (-FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (0, -FINE_PHASE_STEP)):
         fine.append(sample.calibrated(gain + step_gain, phase + step_phase, DETECTOR_SETTLE))
         check_step(fine[0], fine[-1], kg, kp)
-    return coarse, fine
+    return fine
+
+
+def linear_enough(windows):
+    """At least three windows inside the preamps' linear range on each axis."""
+    return all(sum(abs(entry[key]) <= LINEAR_V for entry in windows) >= 3 for key in DETECTOR)
 
 
 def calibrate(setting, name):
     """One session: characterise, fit the model and run the search RTL on it. Returns the sample, the coarse and
-    fine windows and the found code."""
+    fine windows and the found code with its learning tests."""
     sample = Sample(setting, name)
     coarse, fine = characterise(sample)
 
     # the model of calibrate mode drives the search; the hold shift is fitted once the code is held
     try:
-        model = Doubler.fit(fine, plane_only=coarse, shift=False)
+        model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=LINEAR_V)
     except ValueError as error:
         raise BenchError(f"model fit: {error}") from None
     model_path = setting.folder / "model_calibrate.json"
@@ -402,7 +478,7 @@ def hold_found(sample, found):
 def fit_with_hold(setting, detector_windows, plane_windows):
     """The model with its calibrate-to-hold shift, from every window of the sample."""
     try:
-        model = Doubler.fit(detector_windows, plane_only=plane_windows)
+        model = Doubler.fit(detector_windows, plane_only=plane_windows, linear_v=LINEAR_V)
     except ValueError as error:
         raise BenchError(f"model fit with the hold: {error}") from None
     (setting.folder / "model.json").write_text(model.to_json())

@@ -42,10 +42,12 @@ class Doubler:
 
     r is the fundamental phasor at LOP-LON over the 2f amplitude there.  In
     calibrate mode each detector axis reads d = a*Re(r) + b*Im(r) + o, and its
-    comparator decides d > 0.
+    comparator decides d > 0.  With a linear range L the preamps hold d within
+    +/-L, which leaves every decision as it was but keeps readings beyond L out
+    of a fit.
     """
 
-    def __init__(self, r0, kg, kp, s, det_i, det_q):
+    def __init__(self, r0, kg, kp, s, det_i, det_q, linear_v=None):
         self.r0 = _complex(r0, "r0")
         self.kg = _complex(kg, "kg")
         self.kp = _complex(kp, "kp")
@@ -56,13 +58,20 @@ class Doubler:
             raise ValueError("each detector axis needs (a, b, o)")
         if abs(self.kg) == 0 or abs(self.kp) == 0:
             raise ValueError("a trim sensitivity is zero")
+        self.linear_v = None if linear_v is None else _real(linear_v, "linear_v")
+        if self.linear_v is not None and not self.linear_v > 0:
+            raise ValueError(f"linear_v must be positive, not {self.linear_v!r}")
+        # RMS misfit of each axis and the windows it was fitted from, set by fit
+        self.residual = {"i": None, "q": None}
+        self.fit_windows = {"i": None, "q": None}
 
     # Fit from measured windows
     @classmethod
-    def fit(cls, windows, plane_only=(), shift=True):
+    def fit(cls, windows, plane_only=(), shift=True, linear_v=None):
         """windows: each with its detector readings in calibrate mode; plane_only: windows whose detector was
         not settled, used for the residue plane alone. shift=False fits calibrate windows alone and leaves the
-        calibrate-to-hold shift at zero, for a search that runs before the code is held."""
+        calibrate-to-hold shift at zero, for a search that runs before the code is held. linear_v: the preamps'
+        linear range; each axis is fitted only from the windows whose reading on that axis lies within it."""
         if not isinstance(windows, (list, tuple)) or not isinstance(plane_only, (list, tuple)):
             raise ValueError("windows must be a list of dicts")
         rows = []
@@ -107,28 +116,44 @@ class Doubler:
             raise ValueError("the windows do not span gain, phase" + (" and hold" if shift else ""))
         r0, kg, kp, s = (*np.linalg.lstsq(design, residue, rcond=None)[0], 0.0)[:4]
 
-        # Solve each detector axis against the measured residue
-        measured = np.array([row["residue"] for row in calibrate])
-        basis = np.column_stack([measured.real, measured.imag, np.ones(len(calibrate))])
-        if np.linalg.matrix_rank(basis) < 3:
-            raise ValueError("the calibrate residues do not span the plane")
-        det_i = np.linalg.lstsq(basis, np.array([row["det_i"] for row in calibrate]), rcond=None)[0]
-        det_q = np.linalg.lstsq(basis, np.array([row["det_q"] for row in calibrate]), rcond=None)[0]
-        return cls(r0, kg, kp, s, det_i, det_q)
+        # Solve each detector axis against the measured residue, from the windows inside the linear range
+        if linear_v is not None:
+            linear_v = _real(linear_v, "linear_v")
+        axes = {}
+        for key in ("i", "q"):
+            rows_in = [row for row in calibrate if linear_v is None or abs(row[f"det_{key}"]) <= linear_v]
+            measured = np.array([row["residue"] for row in rows_in])
+            basis = np.column_stack([measured.real, measured.imag, np.ones(len(rows_in))])
+            if len(rows_in) < 3 or np.linalg.matrix_rank(basis) < 3:
+                where = f" inside the linear range of {1e3 * linear_v:g} mV" if linear_v is not None else ""
+                raise ValueError(f"the calibrate residues{where} do not span the plane for the "
+                                 f"{key.upper()} axis ({len(rows_in)} windows)")
+            readings = np.array([row[f"det_{key}"] for row in rows_in])
+            coefficients = np.linalg.lstsq(basis, readings, rcond=None)[0]
+            axes[key] = (coefficients, float(np.sqrt(np.mean((basis @ coefficients - readings) ** 2))),
+                         len(rows_in))
+        model = cls(r0, kg, kp, s, axes["i"][0], axes["q"][0], linear_v)
+        for key, (_, residual, count) in axes.items():
+            model.residual[key] = residual
+            model.fit_windows[key] = count
+        return model
 
     # Save and load
     def to_json(self):
         def pair(value):
             return [value.real, value.imag]
 
-        return json.dumps({
+        data = {
             "r0": pair(self.r0),
             "kg": pair(self.kg),
             "kp": pair(self.kp),
             "s": pair(self.s),
             "det_i": list(self.det_i),
             "det_q": list(self.det_q),
-        }, indent=1)
+        }
+        if self.linear_v is not None:
+            data["linear_v"] = self.linear_v
+        return json.dumps(data, indent=1)
 
     @classmethod
     def from_json(cls, text):
@@ -144,7 +169,8 @@ class Doubler:
         for key in ("det_i", "det_q"):
             if not isinstance(data[key], list) or len(data[key]) != 3:
                 raise ValueError(f"model JSON {key} must be [a, b, o]")
-        return cls(data["r0"], data["kg"], data["kp"], data["s"], data["det_i"], data["det_q"])
+        return cls(data["r0"], data["kg"], data["kp"], data["s"], data["det_i"], data["det_q"],
+                   data.get("linear_v"))
 
     @classmethod
     def load(cls, path):
@@ -163,8 +189,11 @@ class Doubler:
         residue = self.residue(gain, phase, 0)
         a_i, b_i, o_i = self.det_i
         a_q, b_q, o_q = self.det_q
-        return (a_i * residue.real + b_i * residue.imag + o_i,
-                a_q * residue.real + b_q * residue.imag + o_q)
+        readings = (a_i * residue.real + b_i * residue.imag + o_i,
+                    a_q * residue.real + b_q * residue.imag + o_q)
+        if self.linear_v is None:
+            return readings
+        return tuple(np.clip(reading, -self.linear_v, self.linear_v) for reading in readings)
 
     def decisions(self, gain, phase):
         d_i, d_q = self.detector(gain, phase)
@@ -197,6 +226,26 @@ class Doubler:
             "angle_deg": math.degrees(math.atan2(b, a)),
             "offset_pct": -100.0 * o / gain if gain else math.inf,
         }
+
+    def residual_pct(self, which):
+        """RMS misfit of an axis's fit, in % of the 2f along that axis."""
+        residual = self.residual[which]
+        return None if residual is None else 100.0 * residual / self.axis(which)["gain"]
+
+    def test_change_pct(self, which, a, b):
+        """Change of an axis's reading from code a to code b, in % of the 2f along that axis."""
+        change = self.residue(b[0], b[1], 0) - self.residue(a[0], a[1], 0)
+        a_x, b_x, _ = self.det_i if which == "i" else self.det_q
+        return 100.0 * (a_x * change.real + b_x * change.imag) / math.hypot(a_x, b_x)
+
+    @property
+    def angles_deg(self):
+        """I axis, Q axis and phase trim from the gain trim direction, and Q axis from I axis."""
+        gain = math.degrees(np.angle(self.kg))
+        axis_i = self.axis("i")["angle_deg"]
+        axis_q = self.axis("q")["angle_deg"]
+        return {"axis_i": _wrap_deg(axis_i - gain), "axis_q": _wrap_deg(axis_q - gain),
+                "trim": _wrap_deg(math.degrees(np.angle(self.kp)) - gain), "iq": _wrap_deg(axis_q - axis_i)}
 
     @property
     def alpha_deg(self):

@@ -202,3 +202,101 @@ def test_fit_without_shift_refuses_hold_windows():
     model = Doubler(**TRUE)
     with pytest.raises(ValueError, match="without the shift"):
         Doubler.fit(synthetic_windows(model, CODES, [(140, 60)]), shift=False)
+
+
+# Linear range of the preamps (readings beyond it are compressed and stay out of the fit)
+def compressed(reading, limit=0.4):
+    """A preamp output that compresses like tanh toward a limit, in V."""
+    return limit * math.tanh(reading / limit)
+
+
+def test_fit_inside_the_linear_range_ignores_a_compressed_reading():
+    # Axes a tenth of TRUE's: readings within 70 mV at CODES, the two far windows compressed beyond 150 mV
+    scaled = dict(TRUE, det_i=tuple(value / 10 for value in TRUE["det_i"]),
+                  det_q=tuple(value / 10 for value in TRUE["det_q"]))
+    model = Doubler(**scaled)
+    codes = CODES + [(200, 64), (128, 120), (60, 10)]
+    windows = synthetic_windows(model, codes, [(140, 60)])
+    for window in windows:
+        if window["hold"] == 0:
+            for key in ("det_i", "det_q"):
+                if abs(window[key]) > 0.15:
+                    window[key] = compressed(window[key])
+    inside = Doubler.fit(windows, linear_v=0.15)
+    assert inside.det_i == pytest.approx(scaled["det_i"], abs=1e-9)
+    assert inside.det_q == pytest.approx(scaled["det_q"], abs=1e-9)
+    assert inside.fit_windows == {"i": len(CODES) + 2, "q": len(CODES) + 1}
+    assert inside.linear_v == 0.15
+    assert inside.residual_pct("i") == pytest.approx(0, abs=1e-9)
+    # Fitted through the compressed readings, the axes turn and the misfit shows it
+    everything = Doubler.fit(windows)
+    assert abs(everything.axis("i")["angle_deg"] - inside.axis("i")["angle_deg"]) > 1
+    assert everything.residual_pct("i") > 0.05
+
+
+def test_fit_fails_with_too_few_windows_inside_the_linear_range():
+    model = Doubler(**TRUE)
+    windows = synthetic_windows(model, CODES, [(140, 60)])
+    largest = max(abs(window["det_i"]) for window in windows if window["hold"] == 0)
+    with pytest.raises(ValueError, match="inside the linear range"):
+        Doubler.fit(windows, linear_v=largest / 100)
+
+
+def test_fitted_misfit_of_a_known_error():
+    # One window's I reading off by 6 mV among six: the RMS misfit is that of the least-squares fit
+    model = Doubler(**TRUE)
+    windows = synthetic_windows(model, CODES, [(140, 60)])
+    windows[0]["det_i"] += 0.006
+    fitted = Doubler.fit(windows)
+    measured = np.array([window["residue"] for window in windows if window["hold"] == 0])
+    basis = np.column_stack([measured.real, measured.imag, np.ones(len(measured))])
+    error = np.zeros(len(measured))
+    error[0] = 0.006
+    rms = math.sqrt(np.mean((basis @ np.linalg.lstsq(basis, error, rcond=None)[0] - error) ** 2))
+    assert fitted.residual["i"] == pytest.approx(rms, rel=1e-6)
+    assert fitted.residual_pct("i") == pytest.approx(100 * rms / math.hypot(*fitted.det_i[:2]), rel=1e-6)
+    assert fitted.residual["q"] == pytest.approx(0, abs=1e-12)
+
+
+def test_clipped_detector_keeps_the_decisions():
+    clipped = Doubler(**TRUE, linear_v=0.1)
+    free = Doubler(**TRUE)
+    for gain, phase in [(0, 0), (255, 127), (128, 64), (60, 100)]:
+        assert clipped.decisions(gain, phase) == free.decisions(gain, phase)
+        assert all(abs(value) <= 0.1 for value in clipped.detector(gain, phase))
+
+
+def test_linear_range_survives_json():
+    model = Doubler(**TRUE, linear_v=0.15)
+    assert Doubler.from_json(model.to_json()).linear_v == 0.15
+    assert Doubler.from_json(Doubler(**TRUE).to_json()).linear_v is None
+
+
+@pytest.mark.parametrize("limit", [0.0, -0.1, "wide"])
+def test_bad_linear_range_fails(limit):
+    with pytest.raises(ValueError):
+        Doubler(**TRUE, linear_v=limit)
+
+
+def test_angles_of_known_axes():
+    # gain vector at 10 deg, phase vector at 10 + 131 deg, I axis at 10 + 16 deg, Q axis 102 deg behind I
+    gain = math.radians(10)
+    model = Doubler(0.01, 0.004 * cmath.exp(1j * gain), 0.005 * cmath.exp(1j * (gain + math.radians(131))), 0,
+                    (math.cos(gain + math.radians(16)), math.sin(gain + math.radians(16)), 0.0),
+                    (math.cos(gain + math.radians(16 - 102)), math.sin(gain + math.radians(16 - 102)), 0.0))
+    angles = model.angles_deg
+    assert angles["axis_i"] == pytest.approx(16)
+    assert angles["axis_q"] == pytest.approx(-86)
+    assert angles["trim"] == pytest.approx(131)
+    assert angles["iq"] == pytest.approx(-102)
+
+
+@pytest.mark.parametrize("a, b, which, expected", [
+    # KNOWN: I reads the real residue, Q the imaginary, 0.4 % of the 2f a code on each trim
+    ((128, 64), (144, 64), "i", 6.4),
+    ((144, 64), (128, 64), "i", -6.4),
+    ((128, 64), (144, 64), "q", 0.0),
+    ((128, 64), (128, 48), "q", -6.4),
+])
+def test_test_change_of_known_steps(a, b, which, expected):
+    assert Doubler(**KNOWN).test_change_pct(which, a, b) == pytest.approx(expected, abs=1e-9)
