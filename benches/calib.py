@@ -82,6 +82,11 @@ COARSE_GAIN_STEP = 24
 COARSE_PHASE_STEP = 12
 FINE_GAIN_STEP = 8
 FINE_PHASE_STEP = 2
+# when the detector's own zero lies beyond the preamps' linear range from the residue's zero, up to two smaller
+# sets are read around the detector's zero as the windows so far place it; half the gain step keeps a step's
+# reading within about 50 mV of the centre's (33 mV per % of the 2f at ff_cold)
+EXTRA_FINE_SETS = 2
+EXTRA_STEPS = ((FINE_GAIN_STEP // 2, 0), (0, FINE_PHASE_STEP))
 CODE_NAMES = [f"g{bit}" for bit in range(GAIN_BITS)] + [f"p{bit}" for bit in range(PHASE_BITS)] + ["det_en"]
 
 
@@ -418,15 +423,34 @@ def characterise(sample):
         check_step(coarse[0], stepped, kg, kp)
     fine = fine_set(sample, *plane_zero(r0, kg, kp), kg, kp)
 
-    # a fine window whose reading the preamps compress stays out of the fit; when too few are left on an axis,
-    # a second set is read around the zero of the plane through every window so far
-    if not linear_enough(fine):
+    # a fine window whose reading the preamps compress stays out of the fit; when too few are left on an axis, a
+    # smaller set is read around the detector's zero as every window so far places it
+    for _ in range(EXTRA_FINE_SETS):
+        if linear_enough(fine):
+            break
         r0, kg, kp = plane(coarse + fine)
-        gain, phase = plane_zero(r0, kg, kp)
-        print(f"too few fine windows inside the preamps' linear range of {1e3 * LINEAR_V:g} mV: a second set "
-              f"around ({gain}, {phase})", flush=True)
-        fine += fine_set(sample, gain, phase, kg, kp)
+        gain, phase = estimated_detector_zero(coarse, fine)
+        print(f"too few fine windows inside the preamps' linear range of {1e3 * LINEAR_V:g} mV: a further set "
+              f"around ({gain}, {phase}), where the detector reads zero", flush=True)
+        fine += fine_set(sample, gain, phase, kg, kp, EXTRA_STEPS)
     return coarse, fine
+
+
+def estimated_detector_zero(coarse, fine):
+    """Code where both axes read zero, from the fine windows inside the linear range when they span the plane on
+    each axis, else from all of them; kept inside the range so that the fine codes stay distinct."""
+    try:
+        model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=LINEAR_V)
+    except ValueError:
+        try:
+            model = Doubler.fit(fine, plane_only=coarse, shift=False)
+        except ValueError as error:
+            raise BenchError(f"no detector zero from the fine windows: {error}") from None
+    try:
+        gain, phase = model.detector_zero()
+    except ValueError as error:
+        raise BenchError(f"no detector zero from the fine windows: {error}") from None
+    return clamp(gain, GAIN_TOP, FINE_GAIN_STEP), clamp(phase, PHASE_TOP, FINE_PHASE_STEP)
 
 
 def plane_zero(r0, kg, kp):
@@ -436,10 +460,13 @@ def plane_zero(r0, kg, kp):
     return clamp(GAIN_MID + dg, GAIN_TOP, FINE_GAIN_STEP), clamp(PHASE_MID + dp, PHASE_TOP, FINE_PHASE_STEP)
 
 
-def fine_set(sample, gain, phase, kg, kp):
-    """Detector windows at a code and a fine step either way on each trim."""
+FINE_STEPS = ((FINE_GAIN_STEP, 0), (-FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (0, -FINE_PHASE_STEP))
+
+
+def fine_set(sample, gain, phase, kg, kp, steps=FINE_STEPS):
+    """Detector windows at a code and at each step from it."""
     fine = [sample.calibrated(gain, phase, DETECTOR_SETTLE)]
-    for step_gain, step_phase in ((FINE_GAIN_STEP, 0), (-FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (0, -FINE_PHASE_STEP)):
+    for step_gain, step_phase in steps:
         fine.append(sample.calibrated(gain + step_gain, phase + step_phase, DETECTOR_SETTLE))
         check_step(fine[0], fine[-1], kg, kp)
     return fine

@@ -208,6 +208,18 @@ class Doubler:
         return (bool(a_i * change.real + b_i * change.imag > 0),
                 bool(a_q * change.real + b_q * change.imag > 0))
 
+    # Unclamped codes where both detector axes read zero in calibrate mode, as far as the fitted axes know
+    def detector_zero(self):
+        rows = []
+        for a, b, o in (self.det_i, self.det_q):
+            rows.append((a * self.kg.real + b * self.kg.imag, a * self.kp.real + b * self.kp.imag,
+                         -(a * self.r0.real + b * self.r0.imag + o)))
+        matrix = np.array([row[:2] for row in rows])
+        if abs(np.linalg.det(matrix)) < 1e-9 * np.abs(matrix).max() ** 2:
+            raise ValueError("the detector axes read the trims alike, no zero")
+        x, y = np.linalg.solve(matrix, [row[2] for row in rows])
+        return GAIN_MID + float(x), PHASE_MID + float(y)
+
     # Unclamped codes where the held residue is zero
     def optimum(self):
         target = -(self.r0 + self.s)

@@ -117,6 +117,8 @@ def test_linear_enough_needs_three_windows_on_each_axis(outside):
 
 
 class CurvedSample:
+    offset_i = 0.0
+
     """Windows of a residue with a bow along the gain trim and its zero at (60, 30), far from mid code, so that the
     coarse plane's zero lands 22 codes off on each trim and the first fine set reads 165 to 395 mV; a detector of
     28 mV per % of the 2f on each axis; in place of a whole-circuit session."""
@@ -132,7 +134,7 @@ class CurvedSample:
     def entry(self, gain, phase):
         residue = self.residue(gain, phase)
         return {"gain": gain, "phase": phase, "hold": 0, "residue": residue,
-                "det_i": 2.8 * residue.real, "det_q": 2.8 * residue.imag}
+                "det_i": 2.8 * residue.real + self.offset_i, "det_q": 2.8 * residue.imag}
 
     def settled(self, gain, phase, settle):
         self.codes.append((gain, phase))
@@ -143,15 +145,16 @@ class CurvedSample:
         return self.entry(gain, phase)
 
 
-def test_second_fine_set_when_the_first_is_compressed(capsys):
+def test_further_fine_set_when_the_first_is_compressed(capsys):
     sample = CurvedSample()
     coarse, fine = calib.characterise(sample)
-    assert "a second set" in capsys.readouterr().out
-    assert len(coarse) == 3 and len(fine) == 10
-    # the second set's centre lies nearer the zero at (60, 30) than the first
-    first, second = fine[0], fine[5]
-    assert abs(second["gain"] - 60) + abs(second["phase"] - 30) < abs(first["gain"] - 60) + abs(first["phase"] - 30)
-    assert not calib.linear_enough(fine[:5])
+    assert "a further set" in capsys.readouterr().out
+    # the first further set leaves only two readings of I within 95 mV, so a second one follows, and each centre
+    # lies nearer the zero at (60, 30) than the one before
+    assert len(coarse) == 3 and len(fine) == 11
+    distances = [abs(fine[index]["gain"] - 60) + abs(fine[index]["phase"] - 30) for index in (0, 5, 8)]
+    assert distances[0] > distances[1] > distances[2]
+    assert not calib.linear_enough(fine[:5]) and not calib.linear_enough(fine[:8])
     assert calib.linear_enough(fine)
     model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=calib.LINEAR_V)
     assert model.fit_windows["i"] >= 3 and model.fit_windows["q"] >= 3
@@ -162,4 +165,30 @@ def test_one_fine_set_when_it_is_linear(capsys):
     sample.residue = lambda gain, phase: 0.0038 * (gain - 60) + 0.004j * (phase - 30)
     _, fine = calib.characterise(sample)
     assert len(fine) == 5
-    assert "a second set" not in capsys.readouterr().out
+    assert "a further set" not in capsys.readouterr().out
+
+
+def test_further_set_goes_to_the_detector_zero_of_an_offset_axis(capsys):
+    # 150 mV of offset on I (5.4 % of the 2f) puts the detector's zero 14 gain codes above the residue's, and
+    # every window of the first set outside the linear range on I
+    sample = CurvedSample()
+    sample.offset_i = 0.15
+    sample.residue = lambda gain, phase: 0.0038 * (gain - 60) + 0.004j * (phase - 30)
+    coarse, fine = calib.characterise(sample)
+    assert not calib.linear_enough(fine[:5])
+    assert len(fine) == 8 and calib.linear_enough(fine)
+    assert abs(fine[5]["gain"] - (60 - 0.15 / 2.8 / 0.0038)) <= 1
+    assert abs(fine[5]["phase"] - 30) <= 1
+    model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=calib.LINEAR_V)
+    # the further set, and the first set's window 8 gain codes below its centre (65 mV)
+    assert model.fit_windows["i"] == 4
+
+
+def test_at_most_two_further_sets_when_the_zero_is_beyond_the_range(capsys):
+    # the detector's zero lies 140 gain codes below code 0, so no code reads I inside the linear range
+    sample = CurvedSample()
+    sample.offset_i = 2.8 * 0.0038 * 200
+    sample.residue = lambda gain, phase: 0.0038 * (gain - 60) + 0.004j * (phase - 30)
+    _, fine = calib.characterise(sample)
+    assert capsys.readouterr().out.count("a further set") == 2
+    assert len(fine) == 11 and not calib.linear_enough(fine)

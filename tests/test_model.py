@@ -300,3 +300,16 @@ def test_angles_of_known_axes():
 ])
 def test_test_change_of_known_steps(a, b, which, expected):
     assert Doubler(**KNOWN).test_change_pct(which, a, b) == pytest.approx(expected, abs=1e-9)
+
+
+def test_detector_zero_of_known_axes():
+    # I reads 10 Re(r) + 0.3 and Q 10 Im(r) - 0.3: zero at r = -0.03 + 0.03j, 12.5 gain codes below mid and 5
+    # phase codes above
+    gain, phase = Doubler(**KNOWN).detector_zero()
+    assert gain == pytest.approx(115.5)
+    assert phase == pytest.approx(69.0)
+
+
+def test_detector_zero_of_parallel_axes_fails():
+    with pytest.raises(ValueError, match="no zero"):
+        Doubler(**dict(KNOWN, det_q=(20.0, 0.0, -0.3))).detector_zero()
