@@ -429,16 +429,26 @@ def characterise(sample):
         if linear_enough(fine):
             break
         r0, kg, kp = plane(coarse + fine)
-        gain, phase = estimated_detector_zero(coarse, fine)
+        model = estimated_detector(coarse, fine)
+        gain, phase = estimated_detector_zero(model)
         print(f"too few fine windows inside the preamps' linear range of {1e3 * LINEAR_V:g} mV: a further set "
               f"around ({gain}, {phase}), where the detector reads zero", flush=True)
-        fine += fine_set(sample, gain, phase, kg, kp, EXTRA_STEPS)
+        fine += fine_set(sample, gain, phase, kg, kp, [toward_zero(model, gain, phase, step) for step in EXTRA_STEPS])
     return coarse, fine
 
 
-def estimated_detector_zero(coarse, fine):
-    """Code where both axes read zero, from the fine windows inside the linear range when they span the plane on
-    each axis, else from all of them; kept inside the range so that the fine codes stay distinct."""
+def toward_zero(model, gain, phase, step):
+    """The step or its opposite, whichever the estimated detector reads nearer zero on its larger axis."""
+    def larger(code):
+        return max(abs(float(reading)) for reading in model.detector(*code))
+    ahead = (gain + step[0], phase + step[1])
+    behind = (gain - step[0], phase - step[1])
+    return step if larger(ahead) <= larger(behind) else (-step[0], -step[1])
+
+
+def estimated_detector(coarse, fine):
+    """The detector fitted from the fine windows inside the linear range when they span the plane on each axis,
+    else from all of them, with its readings unclipped."""
     try:
         model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=LINEAR_V)
     except ValueError:
@@ -446,6 +456,13 @@ def estimated_detector_zero(coarse, fine):
             model = Doubler.fit(fine, plane_only=coarse, shift=False)
         except ValueError as error:
             raise BenchError(f"no detector zero from the fine windows: {error}") from None
+    model.linear_v = None
+    return model
+
+
+def estimated_detector_zero(model):
+    """Code where both axes of the estimated detector read zero, kept inside the range so that the fine codes
+    stay distinct."""
     try:
         gain, phase = model.detector_zero()
     except ValueError as error:

@@ -192,3 +192,13 @@ def test_at_most_two_further_sets_when_the_zero_is_beyond_the_range(capsys):
     _, fine = calib.characterise(sample)
     assert capsys.readouterr().out.count("a further set") == 2
     assert len(fine) == 11 and not calib.linear_enough(fine)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.05, (-4, 0)), (-0.05, (4, 0))])
+def test_further_steps_go_toward_the_detector_zero(offset, expected):
+    # I reads 10 Re(r) + offset; at its zero code a gain step of 4 codes moves it by 0.16 V either way, and the
+    # step is taken on the side where the I reading shrinks from the centre's
+    model = Doubler(0.0, 0.004, 0.004j, 0, (10.0, 0.0, offset), (0.0, 10.0, 0.0))
+    centre = (128 - offset / 10 / 0.004 / 2, 64)
+    assert calib.toward_zero(model, *centre, (4, 0)) == expected
+    assert calib.toward_zero(model, *centre, (-4, 0)) == expected
