@@ -421,16 +421,25 @@ def characterise(sample):
     r0, kg, kp = plane(coarse)
     for stepped in coarse[1:]:
         check_step(coarse[0], stepped, kg, kp)
-    fine = fine_set(sample, *plane_zero(r0, kg, kp), kg, kp)
+    # one step up on each trim first; the steps down follow unless the centre already reads outside the preamps'
+    # linear range, since a further set is then as good as certain and reads nearer the detector's zero
+    fine = fine_set(sample, *plane_zero(r0, kg, kp), kg, kp, FINE_STEPS[:2])
+    if linear_enough(fine[:1], needed=1):
+        fine += steps_from(sample, fine[0], kg, kp, FINE_STEPS[2:])
 
     # a fine window whose reading the preamps compress stays out of the fit; when too few are left on an axis, a
     # smaller set is read around the detector's zero as every window so far places it
+    centres = [(fine[0]["gain"], fine[0]["phase"])]
     for _ in range(EXTRA_FINE_SETS):
         if linear_enough(fine):
             break
         r0, kg, kp = plane(coarse + fine)
         model = estimated_detector(coarse, fine)
         gain, phase = estimated_detector_zero(model)
+        # a zero beyond the range clamps to the same code again, where a set would read nothing new
+        if (gain, phase) in centres:
+            break
+        centres.append((gain, phase))
         print(f"too few fine windows inside the preamps' linear range of {1e3 * LINEAR_V:g} mV: a further set "
               f"around ({gain}, {phase}), where the detector reads zero", flush=True)
         fine += fine_set(sample, gain, phase, kg, kp, [toward_zero(model, gain, phase, step) for step in EXTRA_STEPS])
@@ -450,10 +459,10 @@ def estimated_detector(coarse, fine):
     """The detector fitted from the fine windows inside the linear range when they span the plane on each axis,
     else from all of them, with its readings unclipped."""
     try:
-        model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=LINEAR_V)
+        model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=LINEAR_V, min_codes=3)
     except ValueError:
         try:
-            model = Doubler.fit(fine, plane_only=coarse, shift=False)
+            model = Doubler.fit(fine, plane_only=coarse, shift=False, min_codes=3)
         except ValueError as error:
             raise BenchError(f"no detector zero from the fine windows: {error}") from None
     model.linear_v = None
@@ -477,21 +486,27 @@ def plane_zero(r0, kg, kp):
     return clamp(GAIN_MID + dg, GAIN_TOP, FINE_GAIN_STEP), clamp(PHASE_MID + dp, PHASE_TOP, FINE_PHASE_STEP)
 
 
-FINE_STEPS = ((FINE_GAIN_STEP, 0), (-FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (0, -FINE_PHASE_STEP))
+FINE_STEPS = ((FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (-FINE_GAIN_STEP, 0), (0, -FINE_PHASE_STEP))
 
 
 def fine_set(sample, gain, phase, kg, kp, steps=FINE_STEPS):
     """Detector windows at a code and at each step from it."""
-    fine = [sample.calibrated(gain, phase, DETECTOR_SETTLE)]
+    centre = sample.calibrated(gain, phase, DETECTOR_SETTLE)
+    return [centre] + steps_from(sample, centre, kg, kp, steps)
+
+
+def steps_from(sample, centre, kg, kp, steps):
+    """Detector windows at each step from a centre window's code, each checked against the residue plane."""
+    windows = []
     for step_gain, step_phase in steps:
-        fine.append(sample.calibrated(gain + step_gain, phase + step_phase, DETECTOR_SETTLE))
-        check_step(fine[0], fine[-1], kg, kp)
-    return fine
+        windows.append(sample.calibrated(centre["gain"] + step_gain, centre["phase"] + step_phase, DETECTOR_SETTLE))
+        check_step(centre, windows[-1], kg, kp)
+    return windows
 
 
-def linear_enough(windows):
-    """At least three windows inside the preamps' linear range on each axis."""
-    return all(sum(abs(entry[key]) <= LINEAR_V for entry in windows) >= 3 for key in DETECTOR)
+def linear_enough(windows, needed=3):
+    """At least `needed` windows inside the preamps' linear range on each axis."""
+    return all(sum(abs(entry[key]) <= LINEAR_V for entry in windows) >= needed for key in DETECTOR)
 
 
 def calibrate(setting, name):

@@ -67,11 +67,12 @@ class Doubler:
 
     # Fit from measured windows
     @classmethod
-    def fit(cls, windows, plane_only=(), shift=True, linear_v=None):
+    def fit(cls, windows, plane_only=(), shift=True, linear_v=None, min_codes=MIN_CALIBRATE_WINDOWS):
         """windows: each with its detector readings in calibrate mode; plane_only: windows whose detector was
         not settled, used for the residue plane alone. shift=False fits calibrate windows alone and leaves the
         calibrate-to-hold shift at zero, for a search that runs before the code is held. linear_v: the preamps'
-        linear range; each axis is fitted only from the windows whose reading on that axis lies within it."""
+        linear range; each axis is fitted only from the windows whose reading on that axis lies within it.
+        min_codes: the fewest distinct calibrate codes; three determine the axes exactly, with no misfit left."""
         if not isinstance(windows, (list, tuple)) or not isinstance(plane_only, (list, tuple)):
             raise ValueError("windows must be a list of dicts")
         rows = []
@@ -99,9 +100,8 @@ class Doubler:
         calibrate = [row for row in rows if row["detector"]]
         held = [row for row in rows if row["hold"] == 1]
         codes = {(row["gain"], row["phase"]) for row in calibrate}
-        if len(codes) < MIN_CALIBRATE_WINDOWS:
-            raise ValueError(f"need calibrate windows at {MIN_CALIBRATE_WINDOWS} distinct codes, "
-                             f"got {len(codes)}")
+        if len(codes) < max(min_codes, 3):
+            raise ValueError(f"need calibrate windows at {max(min_codes, 3)} distinct codes, got {len(codes)}")
         if shift and not held:
             raise ValueError("need at least one hold window")
         if not shift and held:

@@ -149,12 +149,13 @@ def test_further_fine_set_when_the_first_is_compressed(capsys):
     sample = CurvedSample()
     coarse, fine = calib.characterise(sample)
     assert "a further set" in capsys.readouterr().out
-    # the first further set leaves only two readings of I within 95 mV, so a second one follows, and each centre
-    # lies nearer the zero at (60, 30) than the one before
-    assert len(coarse) == 3 and len(fine) == 11
-    distances = [abs(fine[index]["gain"] - 60) + abs(fine[index]["phase"] - 30) for index in (0, 5, 8)]
+    # the centre reads outside the range, so the first set stops after its steps up; the first further set leaves
+    # only two readings of Q within 95 mV, so a second one follows, and each centre lies nearer the zero at (60, 30)
+    # than the one before
+    assert len(coarse) == 3 and len(fine) == 9
+    distances = [abs(fine[index]["gain"] - 60) + abs(fine[index]["phase"] - 30) for index in (0, 3, 6)]
     assert distances[0] > distances[1] > distances[2]
-    assert not calib.linear_enough(fine[:5]) and not calib.linear_enough(fine[:8])
+    assert not calib.linear_enough(fine[:3]) and not calib.linear_enough(fine[:6])
     assert calib.linear_enough(fine)
     model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=calib.LINEAR_V)
     assert model.fit_windows["i"] >= 3 and model.fit_windows["q"] >= 3
@@ -175,23 +176,25 @@ def test_further_set_goes_to_the_detector_zero_of_an_offset_axis(capsys):
     sample.offset_i = 0.15
     sample.residue = lambda gain, phase: 0.0038 * (gain - 60) + 0.004j * (phase - 30)
     coarse, fine = calib.characterise(sample)
-    assert not calib.linear_enough(fine[:5])
-    assert len(fine) == 8 and calib.linear_enough(fine)
-    assert abs(fine[5]["gain"] - (60 - 0.15 / 2.8 / 0.0038)) <= 1
-    assert abs(fine[5]["phase"] - 30) <= 1
+    assert not calib.linear_enough(fine[:3])
+    assert len(fine) == 6 and calib.linear_enough(fine)
+    assert abs(fine[3]["gain"] - (60 - 0.15 / 2.8 / 0.0038)) <= 1
+    assert abs(fine[3]["phase"] - 30) <= 1
+    # the further set's gain step goes down, where I reads -42 mV rather than +44
+    assert fine[4]["gain"] == fine[3]["gain"] - 4
     model = Doubler.fit(fine, plane_only=coarse, shift=False, linear_v=calib.LINEAR_V)
-    # the further set, and the first set's window 8 gain codes below its centre (65 mV)
-    assert model.fit_windows["i"] == 4
+    assert model.fit_windows["i"] == 3
 
 
-def test_at_most_two_further_sets_when_the_zero_is_beyond_the_range(capsys):
+def test_no_repeated_set_when_the_zero_is_beyond_the_range(capsys):
     # the detector's zero lies 140 gain codes below code 0, so no code reads I inside the linear range
     sample = CurvedSample()
     sample.offset_i = 2.8 * 0.0038 * 200
     sample.residue = lambda gain, phase: 0.0038 * (gain - 60) + 0.004j * (phase - 30)
     _, fine = calib.characterise(sample)
-    assert capsys.readouterr().out.count("a further set") == 2
-    assert len(fine) == 11 and not calib.linear_enough(fine)
+    # the second further set would clamp to the first one's code, so it is not read
+    assert capsys.readouterr().out.count("a further set") == 1
+    assert len(fine) == 6 and not calib.linear_enough(fine)
 
 
 @pytest.mark.parametrize("offset, expected", [(0.05, (-4, 0)), (-0.05, (4, 0))])
