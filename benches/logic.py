@@ -146,6 +146,7 @@ def judge(cases, models, results):
     outside = 0
     floor = 0
     worst_clear = math.inf
+    beyond = 0
     for number, (case, model, result) in enumerate(zip(cases, models, results)):
         gain, phase, cycles, done, det_en = check_result(number, result)
         max_cycles = max(max_cycles, cycles)
@@ -168,31 +169,39 @@ def judge(cases, models, results):
         if inside_range(*model.optimum()):
             worst = min(worst, rejection)
             zero = detector_zero_db(model)
+            zero_inside = inside_range(*model.detector_zero())
             floor += zero < MIN_REJECTION_DB
-            if zero >= MIN_REJECTION_DB:
+            beyond += zero >= MIN_REJECTION_DB and not zero_inside
+            if zero >= MIN_REJECTION_DB and zero_inside:
                 worst_clear = min(worst_clear, rejection)
             if rejection < MIN_REJECTION_DB:
-                misses.append((case, result, rejection, "detector zero", zero))
+                misses.append((case, result, rejection,
+                               "detector zero" if zero_inside else "detector zero beyond the range", zero))
         else:
             outside += 1
             best = best_in_range_db(model)
             if rejection < best - OUTSIDE_MARGIN_DB:
                 misses.append((case, result, rejection, "best in range", best))
 
-    # A miss inside the range whose detector zero is itself below the bar is the offsets', not the search's
+    # A miss inside the range whose detector zero is itself below the bar, or beyond the code range, is the
+    # offsets', not the search's: a search that nulls the detector cannot pass there
     kinds = collections.Counter(miss_kind(miss) for miss in misses)
     return {"failures": failures, "misses": misses, "worst_rejection_db": worst,
             "worst_clear_zero_db": worst_clear, "max_cycles": max_cycles, "outside_range": outside,
-            "floor_cases": floor, "misses_search": kinds["search"], "misses_offset": kinds["offset"],
+            "floor_cases": floor, "beyond_cases": beyond, "misses_search": kinds["search"],
+            "misses_offset": kinds["offset"], "misses_zero_beyond": kinds["zero_beyond"],
             "misses_outside": kinds["outside"]}
 
 
 def miss_kind(miss):
-    """outside: optimum outside the range; offset: the detector's own zero is below the bar; search: the rest."""
+    """outside: optimum outside the range; offset: the detector's own zero is below the bar; zero_beyond: the
+    detector's zero passes the bar but lies beyond the code range; search: the rest."""
     _, _, _, reference, reference_db = miss
     if reference == "best in range":
         return "outside"
-    return "offset" if reference_db < MIN_REJECTION_DB else "search"
+    if reference_db < MIN_REJECTION_DB:
+        return "offset"
+    return "zero_beyond" if reference == "detector zero beyond the range" else "search"
 
 
 def reset_test(workdir):
@@ -282,6 +291,8 @@ def main():
         print(f"  {verdict['misses_offset']} of the misses inside the range, and {verdict['floor_cases']} of the "
               f"{len(cases) - verdict['outside_range']} cases there, have the detector's own zero "
               f"below {MIN_REJECTION_DB:g} dB, which no search that nulls the detector can pass")
+        print(f"  {verdict['misses_zero_beyond']} more of the misses inside the range, and {verdict['beyond_cases']} "
+              f"more of the cases there, have the detector's zero beyond the code range")
         print(f"  misses by I angle: {count_by(missed, lambda case: case.i_deg)}")
         print(f"  misses by Q angle: {count_by(missed, lambda case: case.q_deg)}")
         print(f"  misses by trim angle: {count_by(missed, lambda case: case.trim_deg)}")
@@ -295,6 +306,7 @@ def main():
     print(f"misses = {len(misses)}")
     print(f"misses_search = {verdict['misses_search']}")
     print(f"misses_offset = {verdict['misses_offset']}")
+    print(f"misses_zero_beyond = {verdict['misses_zero_beyond']}")
     print(f"misses_outside = {verdict['misses_outside']}")
     print(f"failures = {len(failures) + reset_errors}")
     print(f"reset_unknowns = {reset_unknowns}")

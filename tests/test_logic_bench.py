@@ -210,6 +210,19 @@ def test_miss_kinds_count_in_both_orders():
         assert verdict["worst_clear_zero_db"] == pytest.approx(29.0)
 
 
+def test_miss_whose_detector_zero_lies_beyond_the_range_is_the_offsets():
+    # optimum at gain code 253, and 1.5 % of offset on I (4 gain codes) puts the detector's zero beyond 255; the
+    # search's code, mid scale, is far below 30 dB
+    case = logic.Case(0, -90, -90, 1.0, (1.5, 0.0), (253, 64))
+    model = logic.make_model(*case)
+    assert model.detector_zero()[0] > logic.GAIN_TOP
+    assert logic.detector_zero_db(model) >= logic.MIN_REJECTION_DB
+    verdict = logic.judge([case], [model], [RESULTS["clean"]])
+    assert (verdict["misses_search"], verdict["misses_offset"], verdict["misses_zero_beyond"]) == (0, 0, 1)
+    assert verdict["beyond_cases"] == 1
+    assert verdict["worst_clear_zero_db"] == math.inf
+
+
 def test_miss_outside_the_range_is_counted_apart():
     verdict = judge_one("gain_250", (280, 64))
     assert (verdict["misses_search"], verdict["misses_offset"], verdict["misses_outside"]) == (0, 0, 1)
@@ -306,7 +319,8 @@ def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
     print(output)
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line and not line.startswith(" "))
     assert set(figures) == {"cases", "outside_range", "worst_rejection_db", "worst_rejection_clear_zero_db",
-                            "max_cycles", "misses", "misses_search", "misses_offset", "misses_outside", "failures",
+                            "max_cycles", "misses", "misses_search", "misses_offset", "misses_zero_beyond", "misses_outside",
+                            "failures",
                             "reset_unknowns"}
     assert figures["cases"] == "3"
     assert figures["outside_range"] == "1"
