@@ -160,8 +160,9 @@ also stands in ``signoff/pending``.
        limit; auto-zero with parked inputs leaves the rectified ripple.
      - breaks cal_time
      - At most 38 cycles from EN to DONE, with chopping only on the last unit steps.
-     - ``cal_time_ns`` at every corner and seed; the logic bench, which counts at most 38 cycles.
-     - yes: auto-zero in the settle cycles was chosen (36 cycles), so no chopping is used
+     - ``cal_time_ns`` at every corner and seed; the logic bench, which now fails a case over 35 cycles.
+     - yes: auto-zero was chosen, so no chopping is used; with the learning tests the search takes 35 cycles from
+       EN (R4.16)
    * - R3.7
      - Swapping LO and LOB after the limiter reverses the sense of a servo that senses at the switch gates, so one
        polarity is positive feedback.
@@ -197,9 +198,10 @@ also stands in ``signoff/pending``.
        chains' delay turns the detector's axes over the corners; the search converges only within about 45 deg.
      - breaks rejection, function, h3
      - The search learns each comparator's code direction at power-up and steps along the learned directions.
-     - Logic bench with the I axis over the full turn; ``cal`` at every corner and seed; the detector bench prints
-       the axes.
-     - no: the search that learns the axes is not built yet
+     - Logic bench with the I axis over the full turn, misses counted and listed (``benches/logic.py``); ``cal`` at
+       every corner and seed prints each axis's angle to the gain vector; ``powerup`` at every corner runs the
+       learning search in d_cosim; ``tests/logic/test_search.py`` checks four learning tests of 16 codes a run.
+     - yes; the detector bench prints the I/Q angle but not each axis's angle to the gain vector
    * - R4.2
      - The Q axis stands 102 to 146 deg from I, since the RC/CR split gives Q 0.40 to 0.62 of I's amplitude.
      - breaks rejection
@@ -210,8 +212,8 @@ also stands in ``signoff/pending``.
      - The phase trim's residue vector lies 127 to 136 deg from the gain trim's, so the trims are far from square.
      - eats the search's margin
      - The learned directions absorb it; the logic bench covers 131 +/- 20 deg.
-     - Logic bench grid; ``cal`` prints the trim angle.
-     - no
+     - Logic bench grid (trims 111, 131 and 151 deg apart); ``cal`` prints the trim angle (``trim_deg``).
+     - yes
    * - R4.4
      - The sweep bench printed the conversion gain as a voltage ratio, 3.01 dB above the power gain into 100 ohm, so
        -12.6 dB at ss_hot read as -9.6 dB and the row counted as met.
@@ -270,14 +272,18 @@ also stands in ``signoff/pending``.
      - Learning adds cycles: at two cycles a step the search needs 62 cycles, far over the 38 that fit in 1 us.
      - breaks cal_time
      - Coarse steps of one cycle, fine steps and learning tests of two; 35 cycles from EN.
-     - ``cal_time`` at every corner and seed.
-     - no
+     - ``cal_time`` at every corner and seed; the logic bench fails a case with more than 35 cycles; the cocotb test
+       of 12 runs at random EN phases. The detector bench's settling in half a cycle and in one is not built.
+     - yes, but for the detector bench's settling
    * - R4.12
      - Axes fitted from large residues read 8 to 14 deg off the linear axes, because the preamps compress.
      - biases the model
      - Fit the detector only from windows inside the preamps' linear range.
-     - ``cal`` prints each axis fit's residual; a test with a compressed reading.
-     - no
+     - The ``preamp_linear`` bench (outside CI) measures the range at each corner; the cal bench fits each axis only
+       from readings within 95 mV, reads a second fine set when too few are left, and prints each axis fit's
+       residual and window count; ``tests/test_model.py`` fits through compressed readings with and without the
+       range, and ``tests/test_cal_learning.py`` takes the second set on a bowed residue.
+     - yes
    * - R4.13
      - The drain loads' pole was at 3.4 to 3.6 GHz, where the schematic said above 6 GHz; 2.2 dB of 2f was lost at
        2.45 GHz.
@@ -302,22 +308,27 @@ also stands in ``signoff/pending``.
      - The cycle count started at the first clock edge, while the 1 us runs from EN.
      - breaks cal_time
      - Count from EN, with DET_EN rising with the first cycle.
-     - ``cal_time`` at every corner and seed; ``startup`` prints EN to POR_N.
-     - no
+     - ``cal_time`` at every corner and seed; ``startup`` prints EN to POR_N; ``powerup_time`` (DONE from EN) at
+       every corner; the Icarus reset test checks DET_EN, AZ and AZL over the schedule.
+     - yes
    * - R4.17
      - Comparators and codes on the same rising edge read a code one step stale.
      - breaks rejection or cal_time
      - Comparators on the falling edge, codes on the rising edge.
-     - Logic bench with the comparator model on the falling edge; the detector bench's settling.
-     - no
+     - Logic bench and cocotb tests with the comparators firing on the falling edge; the ``liveaz`` bench (outside
+       CI) reads the latch through the precharge; the cal bench's windows end before the falling edge. The detector
+       bench's settling in half a cycle and in one is not built.
+     - yes, but for the detector bench's settling
    * - R4.18
      - At the measured trim angle the map from codes to residue is ill-conditioned, and slanted moves clamp at the
        range ends.
      - breaks rejection
      - Step sizes per learned direction; clamping moves projected along the range edge; misses listed apart from
        failures.
-     - Logic bench grid with misses listed; the yield row over 200 model seeds.
-     - no
+     - Logic bench grid with misses listed and counted apart from failures, split into the search's own, those
+       whose detector zero is itself below 30 dB or beyond the code range, and those with the optimum outside the
+       range. The yield row over 200 model seeds is not built.
+     - yes, but for the yield row
    * - R4.19
      - The noise budget's split at 27 C scales to exactly the limit on the 28 mV carrier at 105 C, so any new bias
        network breaks it.

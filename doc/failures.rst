@@ -384,7 +384,20 @@ Benches
        1 pF preamp storage 23.7 and 23.2 dB. The cal bench ends each detector window 0.2 ns before a rising edge,
        which is now the comparators' precharge, so the firing kickback, whose sign follows the decision, falls
        2.5 ns into every window and enters the fitted detector (suspected, not checked).
-     - Not mended: the windows should end before the falling edge, in the cal bench's timing.
+     - The cal bench's detector windows end 0.2 ns before the falling edge, and the bench checks that the clock falls
+       there. The same two samples then gave 24.8 and 22.6 dB (23.7 and 23.2 before), with the model at 24.9 and
+       22.7 dB, so the kickback was at most a small part; what is left is the detector's offset (Detector, above).
+   * - A change to the logic tests' target dropped ``tests/test_tones.py`` from ``make logic-test``
+     - An edit on the search's branch took the file for one that did not exist there; it did. The whole test run
+       (``make pytest``) ran it all along.
+     - The list was restored when the branches were merged.
+   * - Five powerup runs, started in parallel, stopped at the start of the transient with a segmentation fault
+       (exit -11), and the same decks ran to their end when started again a minute later
+     - Not found. The d_cosim object ``build/logic/bohx2_cal_cosim.so`` was rebuilt about two minutes after the
+       stop, so a rewrite of it under the runs is not the cause of that stop; but ``make cosim`` copied the new
+       object over the old one in place, which would break any ngspice that has it loaded.
+     - ``make cosim`` now writes the object beside the old one and moves it into place, so a running ngspice keeps
+       the object it loaded. The stop was not seen again in ten powerup and powerup_ramp runs.
 
 Headroom
 --------
