@@ -303,7 +303,7 @@ also stands in ``signoff/pending``.
      - blocks landings
      - The plan's CPU table; CI within 75 minutes on 8 cores.
      - README's CPU table from the CI run; CI's wall time in each closing note.
-     - no: CI is at about 91 minutes
+     - no: the clean-clone CI run of commit 8915381 took 80 minutes
    * - R4.16
      - The cycle count started at the first clock edge, while the 1 us runs from EN.
      - breaks cal_time

@@ -442,7 +442,8 @@ subtractor, match and detector changes above mend those; the rows below are what
 Open rows and their attempts
 ----------------------------
 
-Rejection, function and h3 stay open. Each was attempted six times, and the figures below are from the runs named.
+Rejection and h3 stay open; function and function_ramp are met since the seventh attempt. Each was attempted seven
+times, and the figures below are from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +489,18 @@ Rejection, function and h3 stay open. Each was attempted six times, and the figu
        (clean-clone CI run of commit 51888a2). The slow, hot corner gains, while tt loses to the larger duty error
        that the lower mixer common mode brought (Detector, above).
 
+   * - 7
+     - The search learns each comparator's code direction at power-up by four live auto-zero tests and steps along
+       the learned directions (35 cycles from EN, comparators on the falling clock edge, AZ held over the wait), and
+       the cal bench fits the detector only from readings inside the preamps' linear range.
+     - Rejection 20.5 to 24.8 dB over the tt samples, 26.7 to 35.1 dB at ss_hot, 18.6 to 26.1 dB at ff_cold, 18.8 to
+       35.8 dB at sf_cold and 18.9 to 35.1 dB at fs_hot; function 24.2 dB at tt, 32.3 dB at ss_hot, 28.5 dB at
+       ff_cold, 24.2 dB at sf_cold and 21.2 dB at fs_hot, so function and function_ramp are met at every corner; h3
+       17.1 dB at tt and 12.4 dB at fs_hot (clean-clone CI run of commit 8915381). ss_hot and ff_cold gain most, but
+       tt and fs_hot lose (the tt samples from 22.1 to 30.6 dB to 20.5 to 24.8 dB, function at fs_hot from 25.5 to
+       21.2 dB). That loss was not traced: the comparators' clock edge and the preamps' storage changed in the same
+       tree, and both searches end where the detector, offset and all, reads zero.
+
 The analysis behind the first three attempts pointed at the detector, and the fourth bears it out at tt. The fifth
 shows that the preamps were not what failed at the other corners. Two faults remain, both outside the preamps. The
 detector's axes turn with the LO path's delay, so the I axis stands at -104 to +83 deg to the gain trim over the
@@ -495,4 +508,5 @@ corners, and the search, which steps the gain code on CMPI and the phase code on
 45 deg. The duty servo's sense pair answers only below balance, so 0.3 to 1.0 % of duty error is left at the switch
 gates, which turns the 2f into DC after the auto-zero. The next attempt is an LO path whose delay tracks the trims'
 axes over the corners, or a search that learns the axes' quadrant in its settle cycles, and a sense pair that steers
-fully on both sides of balance.
+fully on both sides of balance. The seventh attempt takes the second way for the axes; the duty error is left, and
+with it the detector's offset that now sets the rejection.

@@ -26,7 +26,7 @@ bias: constant-gm reference with start-up and power-on reset
 ## Results
 
 All figures below come from the schematic (xschem netlists with estimated wire loads) in ngspice; none comes from an
-extracted layout, because no block is drawn yet. They are from the clean-clone CI run of commit 15adac4 on 2026-12-25
+extracted layout, because no block is drawn yet. They are from the clean-clone CI run of commit 8915381 on 2026-12-26
 (`signoff run signoff/bohx2.toml` inside `.ci/run`), with no mismatch unless samples are named; that run ended
 SIGNOFF OPEN. Rows that are not met, or not yet shown at every corner and seed, stand in `signoff/pending` with their
 reasons. The conversion gain is the 2f power in the 100 ohm load over the power available from the 50 ohm source.
@@ -38,13 +38,13 @@ reasons. The conversion gain is the 2f power in the 100 ohm load over the power 
 | Phase margin: the two duty-servo loops | at least 45 deg | no figure: the gate duties still move when the bench reads them (open) | no figure at any corner (open) | stability |
 | Settling after EN, every bias and output within 1 % | at most 150 ns | 68.3 ns (LOP) | 85.5 ns (ss_hot, LOP) | startup |
 | Additive output noise at 2.45 GHz (.noise at the held bias point, no folding) | at most -120 dBc/Hz | -141.7 dBc/Hz (carrier 89.2 mV pk) | -138.3 dBc/Hz (fs_hot, carrier 55.1 mV pk) | noise |
-| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 22.1, 28.3, 26.5, 30.3 and 30.6 dB over the five samples (open) | 12.0 to 37.5 dB at ss_hot, 7.2 to 11.7 dB at ff_cold, 21.0 to 31.0 dB at sf_cold, 18.3 to 25.4 dB at fs_hot (open) | cal |
-| Calibration time, EN to POR_N plus 35 search cycles | at most 1000 ns | 901.4 ns | 902.2 ns (ss_hot) | cal |
-| Conversion gain at -15 dBm, power into 100 ohm over available power | at least -12 dB | +0.9 dB | -3.7 dB (fs_hot) | sweep |
-| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 17.1 and 20.9 dB at worst (H3 open) | H3 12.4 dB (fs_hot, open), H4 18.5 dB (ff_cold) | sweep |
+| Fundamental rejection, code found by the search on the fitted model, held | at least 30 dB | 24.8, 23.2, 21.8, 20.5 and 22.7 dB over the five samples (open) | 26.7 to 35.1 dB at ss_hot, 18.6 to 26.1 dB at ff_cold, 18.8 to 35.8 dB at sf_cold, 18.9 to 35.1 dB at fs_hot (open) | cal |
+| Calibration time, EN to POR_N plus 35 search cycles | at most 1000 ns | 876.4 ns | 877.2 ns (ss_hot) | cal |
+| Conversion gain at -15 dBm, power into 100 ohm over available power | at least -12 dB | +0.95 dB | -3.7 dB (fs_hot) | sweep |
+| H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 17.1 and 20.9 dB at worst (H3 open) | H3 12.4 dB (fs_hot, open), H4 17.9 dB (ff_cold) | sweep |
 | Supply current, code held, both supplies | at most 16 mA | 13.6 mA | 15.7 mA (ff_cold, printed) | sweep |
-| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 25.8 dB, DONE 882 ns after EN | 16.8 dB (ss_hot), 11.3 dB (ff_cold), 23.0 dB (sf_cold), 25.5 dB (fs_hot); open | powerup |
-| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 24.0 dB, DONE 928 ns after EN crosses half the supply | 16.8 dB (ss_hot), 11.3 dB (ff_cold), 22.9 dB (sf_cold), 25.7 dB (fs_hot); open | powerup_ramp |
+| Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 24.2 dB, DONE 857 ns after EN | 21.2 dB (fs_hot); 32.3 dB at ss_hot, 28.5 dB at ff_cold, 24.2 dB at sf_cold | powerup |
+| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 24.3 dB, DONE 903 ns after EN crosses half the supply | 21.2 dB (fs_hot); 32.2 dB at ss_hot, 28.5 dB at ff_cold, 24.1 dB at sf_cold | powerup_ramp |
 | Search logic bench | 0 failures | 0 of 34 992 cases, at most 35 cycles; 0 unknown outputs after reset; 477 misses of the search's own, listed (Search, below) | | logic |
 | Saturation margin, every listed current source and tail, calibrate and hold mode | at least 50 mV | 187 mV (VBN follower tail XMBT) | 57.4 mV (ss_hot, isolation sink XMKP) | headroom |
 | Subtractor CMRR at 1.225 GHz, hold mode | at least 20 dB | 23.0 dB | 21.2 dB (fs_hot) | headroom |
@@ -59,16 +59,32 @@ tail by name and prints its saturation margin in both modes, the subtractor's CM
 voltage across any device; its rows are above.
 
 The search now learns the detector's axes at power-up (Search, below), and the power-up calibration on transistors
-holds 20 dB at every corner from EN and from a supply ramp. The rejection row still fails at every corner, tt
-included, for the detector's own offset: the search nulls the detector, and the detector reads zero where the
-residue is still 2 to 10 % of the 2f. The LO duty at the mixer switch gates is off by 1.15 to 2.27 % over the
+holds 20 dB at every corner from EN and from a supply ramp (21.2 dB at worst, fs_hot). The rejection row still
+fails at every corner, tt included, for the detector's own offset: the search nulls the detector, and the model
+fitted in each cal sample agrees with the transistors within 0.8 dB at the found code, and the held residue there is
+still 1.6 to 11.7 % of the 2f (35.8 to 18.6 dB). The LO duty at the mixer switch gates is off by 1.15 to 2.27 % over the
 corners: the duty servo balances only the difference of the two gate duties, and in five detector runs at tt their
 error followed the mixer common mode, which came down from 0.55 V to about 0.3 V so that the detector's sources keep
 their margin at 1.08 V and its gates stay within the stress limit. That duty error turns the 2f into DC after the
 auto-zero (`doc/failures.rst`, Detector, with four attempts). The cal bench prints the detector's geometry at every
 corner and seed (each axis's angle to the gain trim's residue vector, the trim angle and the I/Q angle, from the
 model it fits), and the learning tests' margin: the smallest change that a test gives either comparator, against the
-drift of the mixer outputs over a test's 37.5 ns at mid code before the first test.
+drift of the mixer outputs over a test's 37.5 ns at mid code before the first test. From the same CI run, over the
+five samples of each corner (degrees; changes and drift in % of the 2f along each axis):
+
+| corner | I axis to gain trim | Q axis to gain trim | phase trim to gain trim | Q axis to I axis | largest fit misfit | smallest test change | largest drift | readings the drift could flip |
+|---|---|---|---|---|---|---|---|---|
+| tt | +26.8 to +30.6 | -82.3 to -80.4 | -128.2 to -124.8 | -111.6 to -107.8 | 0.012 | 1.29 | 0.010 | 0 |
+| ss_hot | -78.7 to -73.0 | +164.4 to +169.2 | -134.2 to -129.5 | -122.5 to -112.1 | 0.053 | 0.18 | 0.017 | 0 |
+| ff_cold | +81.1 to +82.9 | -20.3 to -18.7 (+151.6 in sample 1) | -125.5 to -116.1 | -102.3 to -100.6 (+68.6 in sample 1) | 0.051 | 0.20 | 0.009 | 0 |
+| sf_cold | -48.4 to -30.5 | -174.0 to -165.6 | -135.6 to -131.5 | -139.8 to -122.0 | 0.029 | 0.095 | 0.051 | 0 |
+| fs_hot | -19.6 to -14.6 | -127.1 to -122.9 | -126.7 to -119.8 | -110.8 to -103.4 | 0.021 | 0.26 | 0.009 | 0 |
+
+The smallest change is that of a test whose direction lies near a gradient's boundary, where its sign matters least;
+the drift stays below it in every sample. In ff_cold sample 1 the fitted Q axis stands
+about 170 deg from the other four samples' (its I axis does not); the search, which learns the axes, found a code of
+26.1 dB there, the best at that corner, and the cause of the turned fit was not looked into. Each axis is fitted from
+4 to 8 readings inside the linear range; 15 of the 25 samples needed one or two further fine sets for that.
 
 ### Detector bench
 
@@ -211,32 +227,32 @@ The output is read once a clock period, about 38 mV of output apart, so each edg
 
 ## Simulation cost
 
-Wall time of each run in the clean-clone CI run of commit b62d9e4, with all eight cores busy, which is close to its
-CPU time; one thread a run. Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on each node, and the
-truncation tolerance at ngspice's 7, which the search logic's include sets again with `set xtrtol=7` because its bridges
-would otherwise cut it to 1. The cal and sweep benches run each sample as one ngspice session through
+Wall time of each run in the clean-clone CI run of commit 8915381, with all eight cores busy for most of it, which is
+close to its CPU time; one thread a run. Every run uses `method=gear reltol=1e-3` with a 1 Tohm shunt on each node,
+and the truncation tolerance at ngspice's 7, which the search logic's include sets again with `set xtrtol=7` because
+its bridges would otherwise cut it to 1. The cal and sweep benches run each sample as one ngspice session through
 libngspice, with one start-up of 150 ns, and change the codes with `alter` between windows.
 
 | bench | minutes a run at tt (slowest corner) | budget of the plan | rows |
 |---|---|---|---|
-| sparam | 0.1 | 2 | s11 |
-| noise | 0.5 | 2 | noise |
-| stability | 1.9 (it stops at the duty-servo loops, see the results) | 2 | stability |
-| headroom | 1.6 (1.7 at ff_cold) | 2 | headroom_margin, headroom_cmrr, headroom_stress_op, headroom_stress_ac |
-| startup | 6.3 (10.7 at ff_cold) | 2 | startup |
-| logic | 0.3 | 1 | logic_bench, logic_reset |
-| cal | 15.2 to 16.3 a sample | 6 a sample | rejection, cal_time, rejection_mid, model_rejection |
-| sweep | 10.1 (10.9 at ff_cold) | 8 | h3, h4, gain, idd |
-| powerup | 14.3 (16.1 at ff_cold) | 18 | function_typ, function, powerup_rejection, powerup_time |
-| powerup_ramp | 15.8 (16.6 at ff_cold) | 20 | function_ramp |
-| liveaz (outside CI) | 10.7 CPU-minutes (9.3 for the detector alone, 1.4 for the preamp) | | none; figures above |
-| detector (outside CI) | not timed on this tree; 15.6 to 19.1 on the tree before | 5 | the detector's budgets, rows of `signoff/design/design.toml` |
+| sparam | under 0.1 | 2 | s11 |
+| noise | 0.7 | 2 | noise |
+| stability | 1.8 (1.9; it stops at the duty-servo loops, see the results) | 2 | stability |
+| headroom | 1.4 | 2 | headroom_margin, headroom_cmrr, headroom_stress_op, headroom_stress_ac |
+| startup | 6.7 (9.5 at ff_cold) | 2 | startup |
+| logic | 1.4 (34 992 cases) | 1 | logic_bench, logic_reset |
+| cal | 12.4 to 13.0 a sample (14.9 to 18.9 at ff_cold, with two further fine sets in four samples) | 6 a sample | rejection, cal_time, rejection_mid, model_rejection |
+| sweep | 11.9 (13.2 at ff_cold) | 8 | h3, h4, gain, idd |
+| powerup | 15.3 (15.7 at ff_cold) | 18 | function_typ, function, powerup_rejection, powerup_time |
+| powerup_ramp | 14.8 (14.9 at ff_cold) | 20 | function_ramp |
+| liveaz (outside CI) | 10.7 CPU-minutes (9.3 for the detector alone, 1.4 for the preamp), on the tree before | | none; figures above |
+| preamp_linear (outside CI) | about 1 CPU-minute a corner | | none; figures above |
+| detector (outside CI) | not timed on this tree; 15.6 to 19.1 on an earlier tree | 5 | the detector's budgets, rows of `signoff/design/design.toml` |
 
-The runs add up to 586 CPU-minutes, and the clean-clone CI run of commit b62d9e4 took 79 minutes on 8 cores (104 for
-commit 51888a2, when the powerup benches ran at a truncation tolerance of 1): within the 120 that a run may take, but
-over the plan's 75 minutes and far over the specification's aim of 30 minutes. The cal samples are the largest part
-(331 of the 586 minutes). The first eight of them (tt and three of ss_hot) shared the cores with two cal samples of
-another tree for about 17 minutes, which slowed them by up to a fifth over that time.
+The runs add up to 595 CPU-minutes, and the clean-clone CI run of commit 8915381 took 80 minutes on 8 cores (79 for
+commit b62d9e4, before the learning search): within the 120 that a run may take, but over the plan's 75 minutes and
+far over the specification's aim of 30 minutes. The cal samples are the largest part (336 of the 595 minutes), and
+for its last 11 minutes only the five powerup_ramp runs were left, on five of the eight cores.
 
 ## Design runs outside CI
 
