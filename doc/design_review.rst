@@ -280,9 +280,10 @@ also stands in ``signoff/pending``.
      - biases the model
      - Fit the detector only from windows inside the preamps' linear range.
      - The ``preamp_linear`` bench (outside CI) measures the range at each corner; the cal bench fits each axis only
-       from readings within 95 mV, reads a second fine set when too few are left, and prints each axis fit's
-       residual and window count; ``tests/test_model.py`` fits through compressed readings with and without the
-       range, and ``tests/test_cal_learning.py`` takes the second set on a bowed residue.
+       from readings within 95 mV, reads up to two further fine sets around the detector's zero when too few are
+       left (15 of the 25 CI samples needed them), and prints each axis fit's residual and window count;
+       ``tests/test_model.py`` fits through compressed readings with and without the range, and
+       ``tests/test_cal_learning.py`` takes the further sets on a bowed residue and on an offset axis.
      - yes
    * - R4.13
      - The drain loads' pole was at 3.4 to 3.6 GHz, where the schematic said above 6 GHz; 2.2 dB of 2f was lost at
