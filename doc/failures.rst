@@ -387,6 +387,17 @@ Benches
      - The cal bench's detector windows end 0.2 ns before the falling edge, and the bench checks that the clock falls
        there. The same two samples then gave 24.8 and 22.6 dB (23.7 and 23.2 before), with the model at 24.9 and
        22.7 dB, so the kickback was at most a small part; what is left is the detector's offset (Detector, above).
+   * - The cal bench's fine windows, centred on the residue's zero, read outside the preamps' linear range of 95 mV
+       on an axis in 15 of 25 samples (at tt sample 2 the detector read 144 and 117 mV there; at ff_cold -382 and
+       -251 mV), so a fit inside the range had too few readings
+     - The detector's offset, not the residue: at the residue's zero the detector still reads its offset times the
+       preamps' gain, about 5 % of the 2f at tt sample 2 (144 mV at about 28 mV per %).
+     - Up to two smaller sets (a gain step of 4 codes and a phase step of 2) around the detector's zero as the
+       windows so far place it. A first version centred them on the residue plane's zero again, which read -379 mV
+       at ff_cold; a second took each step on a fixed side, and at ff_cold the phase step read -98 mV, 3 mV outside,
+       which left two readings on I and failed the fit; each step now goes the way the estimated detector reads
+       nearer zero, and every sample of the CI run fits 4 to 8 readings an axis. When the first set's centre is
+       already outside the range its two steps down are skipped, which keeps the bench's time near what it was.
    * - A change to the logic tests' target dropped ``tests/test_tones.py`` from ``make logic-test``
      - An edit on the search's branch took the file for one that did not exist there; it did. The whole test run
        (``make pytest``) ran it all along.
