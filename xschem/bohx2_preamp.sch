@@ -155,7 +155,7 @@ C {lab_pin.sym} 20 1470 0 0 {name=l89 sig_type=std_logic lab=CP}
 C {lab_pin.sym} -20 1500 0 0 {name=l90 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 20 1530 0 0 {name=l91 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 1500 0 0 {name=l92 sig_type=std_logic lab=VSSD}
-T {transmission gate, so that the charge each half injects at release mostly cancels. Wide enough to settle 1 pF well within the auto-zero at the slow low-supply corners} 60 1440 0 0 0.2 0.2 {}
+T {transmission gate, so that the charge each half injects at release mostly cancels. Wide enough to settle 1 pF, twice the 500 fF storage, well within the auto-zero at the slow low-supply corners} 60 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1500 0 0 {name=MRPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1470 0 0 {name=l93 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 400 1500 0 0 {name=l94 sig_type=std_logic lab=AZB}
