@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.session import MAX_STEP, Session, SessionError  # noqa: E402
 from measure import edges, tones  # noqa: E402
-from model.doubler import Doubler  # noqa: E402
+from model.doubler import Doubler, fit_axis  # noqa: E402
 from model.search import SearchError, run_search  # noqa: E402
 
 F_IN = 1.225e9
@@ -82,6 +82,8 @@ COARSE_GAIN_STEP = 24
 COARSE_PHASE_STEP = 12
 FINE_GAIN_STEP = 8
 FINE_PHASE_STEP = 2
+# the first fine set steps up on each trim, then down
+FINE_STEPS = ((FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (-FINE_GAIN_STEP, 0), (0, -FINE_PHASE_STEP))
 # when the detector's own zero lies beyond the preamps' linear range from the residue's zero, up to two smaller
 # sets are read around the detector's zero as the windows so far place it; half the gain step keeps a step's
 # reading within about 50 mV of the centre's (33 mV per % of the 2f at ff_cold)
@@ -344,22 +346,21 @@ def detector_reading(wave, start, periods=PERIODS, nodes=None):
 
 def learning_drift(wave):
     """Change of each mixer output (V) over a learning test's span at mid code, before the first test."""
-    first = detector_reading(wave, DRIFT_START, DRIFT_PERIODS, MIXER)
-    second = detector_reading(wave, DRIFT_START + LEARN_SPAN, DRIFT_PERIODS, MIXER)
     if DRIFT_START + LEARN_SPAN + DRIFT_PERIODS * PERIOD > AZ_END:
         raise BenchError("the drift windows run past the end of the start-up auto-zero")
+    first = detector_reading(wave, DRIFT_START, DRIFT_PERIODS, MIXER)
+    second = detector_reading(wave, DRIFT_START + LEARN_SPAN, DRIFT_PERIODS, MIXER)
     return {key: second[key] - first[key] for key in MIXER}
 
 
 def mixer_gains(windows):
     """Each mixer output's gain in V per unit residue, fitted like a detector axis over the given windows."""
-    measured = np.array([entry["residue"] for entry in windows])
-    basis = np.column_stack([measured.real, measured.imag, np.ones(len(windows))])
-    if len(windows) < 3 or np.linalg.matrix_rank(basis) < 3:
-        raise BenchError("the detector windows do not span the residue plane for the mixer outputs")
     gains = {}
     for key in MIXER:
-        a, b, _ = np.linalg.lstsq(basis, np.array([entry[key] for entry in windows]), rcond=None)[0]
+        try:
+            (a, b, _), _ = fit_axis([entry["residue"] for entry in windows], [entry[key] for entry in windows])
+        except ValueError:
+            raise BenchError("the detector windows do not span the residue plane for the mixer outputs") from None
         gains[key] = float(np.hypot(a, b))
         if not gains[key] > 1e-6:
             raise BenchError(f"the {key} mixer output does not follow the residue")
@@ -485,8 +486,6 @@ def plane_zero(r0, kg, kp):
     dg, dp = np.linalg.solve(matrix, [-r0.real, -r0.imag])
     return clamp(GAIN_MID + dg, GAIN_TOP, FINE_GAIN_STEP), clamp(PHASE_MID + dp, PHASE_TOP, FINE_PHASE_STEP)
 
-
-FINE_STEPS = ((FINE_GAIN_STEP, 0), (0, FINE_PHASE_STEP), (-FINE_GAIN_STEP, 0), (0, -FINE_PHASE_STEP))
 
 
 def fine_set(sample, gain, phase, kg, kp, steps=FINE_STEPS):

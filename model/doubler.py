@@ -33,6 +33,18 @@ def _real(value, what):
     return value
 
 
+def fit_axis(residues, readings):
+    """Least-squares reading = a*Re(r) + b*Im(r) + o over the given residues: (a, b, o) and the RMS misfit.
+    Raises ValueError unless there are three residues that span the plane."""
+    residues = np.asarray(residues, dtype=complex)
+    readings = np.asarray(readings, dtype=float)
+    basis = np.column_stack([residues.real, residues.imag, np.ones(len(residues))])
+    if len(residues) < 3 or np.linalg.matrix_rank(basis) < 3:
+        raise ValueError(f"{len(residues)} residues do not span the plane")
+    coefficients = np.linalg.lstsq(basis, readings, rcond=None)[0]
+    return coefficients, float(np.sqrt(np.mean((basis @ coefficients - readings) ** 2)))
+
+
 def _wrap_deg(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
@@ -122,16 +134,14 @@ class Doubler:
         axes = {}
         for key in ("i", "q"):
             rows_in = [row for row in calibrate if linear_v is None or abs(row[f"det_{key}"]) <= linear_v]
-            measured = np.array([row["residue"] for row in rows_in])
-            basis = np.column_stack([measured.real, measured.imag, np.ones(len(rows_in))])
-            if len(rows_in) < 3 or np.linalg.matrix_rank(basis) < 3:
+            try:
+                coefficients, residual = fit_axis([row["residue"] for row in rows_in],
+                                                  [row[f"det_{key}"] for row in rows_in])
+            except ValueError:
                 where = f" inside the linear range of {1e3 * linear_v:g} mV" if linear_v is not None else ""
                 raise ValueError(f"the calibrate residues{where} do not span the plane for the "
-                                 f"{key.upper()} axis ({len(rows_in)} windows)")
-            readings = np.array([row[f"det_{key}"] for row in rows_in])
-            coefficients = np.linalg.lstsq(basis, readings, rcond=None)[0]
-            axes[key] = (coefficients, float(np.sqrt(np.mean((basis @ coefficients - readings) ** 2))),
-                         len(rows_in))
+                                 f"{key.upper()} axis ({len(rows_in)} windows)") from None
+            axes[key] = (coefficients, residual, len(rows_in))
         model = cls(r0, kg, kp, s, axes["i"][0], axes["q"][0], linear_v)
         for key, (_, residual, count) in axes.items():
             model.residual[key] = residual
