@@ -5,8 +5,8 @@ The plan was reviewed once before any design work, by reading and arithmetic. Ea
 against the plan, and the plan was fixed without easing a requirement. A second reading of the plan added the
 cases R2.1 to R2.4, and a third round, measured on the first whole circuit, added R3.1 to R3.10. A fourth round,
 measured on the tree with the detector's isolation stage, duty servos and auto-zeroed preamps at every corner,
-added R4.1 to R4.20. "Built" says whether the test or run that covers a case exists in this tree; an open case
-also stands in ``signoff/pending``.
+added R4.1 to R4.20. A reading of the README against the circuit added R5.1. "Built" says whether the test or
+run that covers a case exists in this tree; an open case also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -344,4 +344,11 @@ also stands in ``signoff/pending``.
      - Settled samples at the operating point for every device; transient peaks only at the AC-coupled or boosted
        nodes, within 1.32 V plus 100 mV, with the worst device and node printed.
      - ``headroom`` at ff_cold (rows ``headroom_stress_op`` and ``headroom_stress_ac``), printed at every corner.
+     - yes
+   * - R5.1
+     - The README showed EN tied high from any supply ramp, and a held code and the AC stress row without their
+       conditions.
+     - misleads a user
+     - The README states the conditions.
+     - ``powerup_ramp`` and ``headroom`` in CI, at their conditions.
      - yes

@@ -13,7 +13,7 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=POR_N}
 C {opin.sym} -400 240 0 0 {name=p7 lab=NBIAS}
 C {opin.sym} -400 280 0 0 {name=p8 lab=PBIAS}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=IDET}
-T {Constant-gm reference, start-up, enable, power-on reset
+T {Constant-gm reference, start-up, enable, run flag (POR_N)
 NBIAS unit: sg13_lv_nmos w=2u l=0.5u, 20 uA
 PBIAS unit: sg13_lv_pmos w=4u l=0.5u, 20 uA} -400 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6e-13 ad=6e-13 ps=4.6e-06 pd=4.6e-06

@@ -20,7 +20,7 @@ RFIN --> match --V1--+--> N gate path + phase bank --> MN (threshold replica + g
                                           preamp I (auto-zero) --> StrongARM I --> CMPI --+
                                           preamp Q (auto-zero) --> StrongARM Q --> CMPQ --+--> bohx2_cal (search) --> GAIN[7:0], PHASE[6:0], DET_EN, AZ, AZL, DONE
 CLK 40 MHz, EN, POR_N ----------------------------------------------------------+
-bias: constant-gm reference with start-up and power-on reset
+bias: constant-gm reference with start-up and run flag (POR_N)
 ```
 
 ## Results
@@ -44,12 +44,14 @@ reasons. The conversion gain is the 2f power in the 100 ohm load over the power 
 | H3 and H4 below 2f, -20 to -10 dBm | at least 20 and 15 dB | 17.1 and 20.9 dB at worst (H3 open) | H3 12.4 dB (fs_hot, open), H4 17.9 dB (ff_cold) | sweep |
 | Supply current, code held, both supplies | at most 16 mA | 13.6 mA | 15.7 mA (ff_cold, printed) | sweep |
 | Power-up calibration with the search RTL in d_cosim, then rejection once two held windows agree | at least 20 dB (function) | 24.2 dB, DONE 857 ns after EN | 21.2 dB (fs_hot); 32.3 dB at ss_hot, 28.5 dB at ff_cold, 24.2 dB at sf_cold | powerup |
-| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`) | at least 20 dB | 24.3 dB, DONE 903 ns after EN crosses half the supply | 21.2 dB (fs_hot); 32.2 dB at ss_hot, 28.5 dB at ff_cold, 24.1 dB at sf_cold | powerup_ramp |
+| The same from a 200 ns supply ramp with EN tied high (own row `function_ramp`; a 2 us ramp fails) | at least 20 dB | 24.3 dB, DONE 903 ns after EN crosses half the supply | 21.2 dB (fs_hot); 32.2 dB at ss_hot, 28.5 dB at ff_cold, 24.1 dB at sf_cold | powerup_ramp |
 | Search logic bench | 0 failures | 0 of 34 992 cases, at most 35 cycles; 0 unknown outputs after reset; 477 misses of the search's own, listed (Search, below) | | logic |
 | Saturation margin, every listed current source and tail, calibrate and hold mode | at least 50 mV | 187 mV (VBN follower tail XMBT) | 57.4 mV (ss_hot, isolation sink XMKP) | headroom |
 | Subtractor CMRR at 1.225 GHz, hold mode | at least 20 dB | 23.0 dB | 21.2 dB (fs_hot) | headroom |
 | Largest voltage across two terminals of an sg13_lv device, operating point | at most 1.32 V at ff_cold | 1.20 V | 1.32 V (ff_cold, rail to rail, clock inverter) | headroom |
-| Largest voltage at the AC-coupled nodes over one settled clock period | at most 1.42 V at ff_cold | 1.33 V (mixer gate GL) | 1.40 V (ff_cold, isolation gate GN) | headroom |
+| Largest voltage at the AC-coupled nodes over one settled clock period, calibrate mode, -15 dBm | at most 1.42 V at ff_cold | 1.33 V (mixer gate GL) | 1.40 V (ff_cold, isolation gate GN) | headroom |
+
+In hold mode, and at -10 dBm in either mode, the AC-coupled gates exceed 1.42 V (failing).
 
 The RF path and the bias now hold their operating points at 1.08 V and at both temperature ends: the match's PMOS is
 a current source set from the constant-gm reference, the driver's followers are AC-coupled with their own gate bias,
@@ -162,7 +164,12 @@ learning tests near VREF; the storage nodes were not read again after that chang
 
 ### Search
 
-`bohx2_cal` counts rising clock edges from EN. It learns, for each comparator, the code direction along which its
+`bohx2_cal` counts rising clock edges from EN. EN must rise only once VDD and VDDD have settled and the input tone
+is present, because POR_N reports that the bias reference runs and does not sense the supply level. EN tied high was
+run only from a 200 ns supply ramp. From a 2 us ramp the search runs on the rising supply and fails. The code is found
+once, at the input level, temperature and supply of the calibration, and is not tracked. Cycle EN to calibrate again
+after any of them moves: at tt the code found at -15 dBm gives 11.5 dB of fundamental rejection at -20 dBm and 15.1 dB
+at -10 dBm (sweep bench, schematic). The search learns, for each comparator, the code direction along which its
 reading changes, and then steps each axis's error toward zero along the direction that leaves the other comparator's
 reading unchanged, so the detector's axes may stand at any angle to the trims.
 
